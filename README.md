@@ -1,0 +1,55 @@
+# egret standard cells for SKY130
+
+egret is a standard-cell library for the SKY130 process, made for the leaf cells of an embedded FPGA fabric whose leakage matters most while the fabric sleeps. Every cell is drawn by Python PCells on a 12-track template of its own (site `egret12t`, 0.46 by 4.08 um) and built only from those PCells. The central cell is `egret__tlff_1`, the threshold-logic flip-flop of "A CMOS flip-flop featuring embedded Threshold logic functions" (Section II), which stores Q+ = (D0 + 3 D1 + 4 D2) >= (T0 + 3 T1 + 4 T2).
+
+## 1. Cells
+
+The table below lists the cells that are drawn now. The datasheet sections in `doc/` give their function, ports and sizes.
+
+| cell | function | width (sites) |
+|---|---|---|
+| `egret__tlff_1` | threshold-logic flip-flop | see `doc/tlff.rst` |
+| `egret__inv_1` | inverter | 3 |
+| `egret__tap_1` | well and substrate tap | 1 |
+
+Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built.
+
+## 2. Use
+
+Two commands do all set-up on a fresh machine of the project's kind (Debian with the kit under `$PDK_ROOT` and the EDA tools on `PATH`):
+
+    make         # installs the Python packages into .venv, then builds every view
+    make test    # builds as above, then runs the unit tests and signoff
+
+`make` writes only under `build/`: GDS in `build/gds/`, LEF in `build/lef/` and the extracted netlists in `build/extracted/`. The committed views in `lef/` are copied from `build/` by `make views`, which CI never runs, so that the sign-off's comparison of committed and rebuilt views can fail. `bash .ci/run` installs what the build uses (Debian packages where a tool is missing, Python packages into `.venv`) and runs `make test`, printing the time of each step.
+
+## 3. Sign-off
+
+The project needs the `signoff` command of this machine (`signoff help`). `make test` runs `signoff run signoff/egret.toml`, whose configuration includes the locked specification `signoff/egret.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, which CI prints. A row keyed `unbuilt:KIND:NAME` names a cell, bench, fault or case of the specification that is not built yet.
+
+## 4. Layout stack and fallbacks
+
+The PCells in `egret/pcells.py` are built on PDKMaster 0.12.1 and c4m-pdk-sky130 0.2.7. The rule values come from the technology that c4m-pdk-sky130 defines (`egret/tech.py`), and the transistor bodies, diffusion contacts, poly contacts and via arrays are laid out by PDKMaster's primitive layouts and exported with `pdkmaster.io.klayout`. Where PDKMaster cannot draw what the kit's Magic and KLayout rules need, the PCells draw with `klayout.db` instead. The table below records each fallback and the failure behind it.
+
+| what | failure in PDKMaster or c4m-pdk-sky130 | fallback |
+|---|---|---|
+| npc over poly contacts | no npc layer (95/20) is drawn, so every poly contact is open in Magic's extraction and the kit cell fails licon.9 + psdm.5a | klayout.db rectangles enclosing each poly licon by 0.1 um, and an npc band across each cell |
+| tap diffusion | `difftap` is exported on 65/20 only, which Magic reads as diffusion rather than tap | tap shapes on 65/44 drawn with klayout.db |
+| n-well of a narrow `pfet_01v8_hvt` | the primitive layout encloses the diffusion by 0.18 um only, under the n-well's minimum width of 0.84 um (nwell.1) for w below 0.48 um | the well is grown with klayout.db, and each cell carries an n-well band |
+| diffusion contact enclosure | the licon rule on `difftap` uses the tap value of 0.12 um (licon.7) in both directions | PDKMaster's via layout is called with the diffusion values of 0.04 and 0.06 um (licon.5a, licon.5c) |
+| rules PDKMaster does not carry | licon.9 + psdm.5a (0.235 um), licon.14, npc enclosure, li.6 and m1.6 areas | the values are kept in `egret.tech.Rules` with their rule names |
+| template, wiring and pins | c4m-flexcell's canvas is a different template | rails, bands, wires and pins are drawn with klayout.db in `egret/template.py` |
+
+## 5. Layout
+
+The repository is arranged as the table below shows.
+
+| path | contents |
+|---|---|
+| `egret/` | technology rules, PCells, template, cell generators, LEF writer |
+| `cells/` | hand-written schematics (`CELL.spice`) and functional models (`CELL.v`) |
+| `lef/` | committed LEF of each cell and of the site, made by `make views` |
+| `signoff/` | the configuration, the locked specification and the pending list |
+| `doc/` | datasheet sections and the design review table |
+| `tests/` | unit tests of the PCells, the template, the LEF writer and the device sizes |
+| `benches/dev/` | schematic-level design aids, not part of the sign-off |
