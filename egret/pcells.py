@@ -116,7 +116,8 @@ def _pitch(rules, l):
 
 
 def mosfet(layout, model, w, l=0.15, fingers=1, *, gate="top", reach=None,
-           pads=None, join=None, contacts=None, pitch=None, kit=tech.KIT):
+           pads=None, join=None, groups=None, bar_side="pads", contacts=None, pitch=None,
+           kit=tech.KIT):
     """Draw `fingers` gates of one device in a shared diffusion strip.
 
     The strip runs along x, with source-drain region j centred on x = j * pitch
@@ -124,8 +125,11 @@ def mosfet(layout, model, w, l=0.15, fingers=1, *, gate="top", reach=None,
     ("top", "bottom" or None) and, where `reach` is given, end in a poly
     contact whose centre lies `reach` beyond the diffusion's edge. `pads` maps
     finger indices to the x offset of their contact (default: every finger, no
-    offset); `join` ties the gates with a poly bar ("poly") or also with li
-    ("li"). `contacts` lists for each source-drain region whether it is
+    offset); `join` ties the gates of each of `groups` (lists of finger
+    indices; default all fingers) with a poly bar ("poly") or also with li
+    ("li"); with `bar_side` "far" the poly bars run along the diffusion's
+    other edge, and only the contacted fingers reach the contact row.
+    `contacts` lists for each source-drain region whether it is
     contacted (default: all), so series stacks and shared ends can be drawn.
     """
     sky130, rules = _tech(kit)
@@ -207,15 +211,38 @@ def mosfet(layout, model, w, l=0.15, fingers=1, *, gate="top", reach=None,
             drawing.raw("npc", x_pad - enclosure, y_pad - enclosure,
                         x_pad + enclosure, y_pad + enclosure)
             placed.append((x_pad, y_pad))
-        for x in gate_x:
+        if bar_side not in ("pads", "far"):
+            raise RuleError(f"bar side {bar_side!r} is not pads or far")
+        reaching = sorted(wanted) if bar_side == "far" else range(fingers)
+        for finger in reaching:
+            x = gate_x[finger]
             if gate == "top":
                 drawing.raw("poly", x - l / 2, w, x + l / 2, y_hi)
             else:
                 drawing.raw("poly", x - l / 2, y_lo, x + l / 2, 0)
+        if bar_side == "far":
+            # a bar of minimum width one poly-to-diffusion space beyond the far edge
+            offset = rules.poly_diff_space
+            if gate == "top":
+                bar_lo, bar_hi = -offset - rules.poly_width, -offset
+            else:
+                bar_lo, bar_hi = w + offset, w + offset + rules.poly_width
+        else:
+            bar_lo, bar_hi = y_lo, y_hi
         if join:
-            drawing.raw("poly", gate_x[0] - l / 2, y_lo, gate_x[-1] + l / 2, y_hi)
-        if join == "li" and placed:
-            drawing.raw("li", placed[0][0] - half, y_lo, placed[-1][0] + half, y_hi)
+            for group in groups or [list(range(fingers))]:
+                if sorted(group) != list(range(min(group), max(group) + 1)):
+                    raise RuleError(f"gate group {group} is not a run of neighbouring fingers")
+                first, last = gate_x[min(group)], gate_x[max(group)]
+                drawing.raw("poly", first - l / 2, bar_lo, last + l / 2, bar_hi)
+                if bar_side == "far":
+                    for finger in group:
+                        x = gate_x[finger]
+                        drawing.raw("poly", x - l / 2, min(bar_lo, 0), x + l / 2, max(bar_hi, w))
+                if join == "li":
+                    xs = [x_pad for x_pad, _ in placed if first - pitch / 2 <= x_pad <= last + pitch / 2]
+                    if xs:
+                        drawing.raw("li", min(xs) - half, y_lo, max(xs) + half, y_hi)
     elif gate and reach is None and (pads or join):
         raise RuleError("gate contacts need a reach")
     elif gate:
@@ -256,26 +283,38 @@ def pfet_hvt(layout, w, l=0.15, fingers=1, **options):
     return pcell
 
 
-def nbank(layout, w, l, weights, half=False, *, reach=None, kit=tech.KIT):
+def nbank(layout, w, l, weights, half=False, *, half_first=False, reach=None, pitch=None,
+          gate="top", bar_side="pads", contact=None, kit=tech.KIT):
     """A bank of unit nMOS devices: each weight is two identical fingers a unit,
     and the half-weight device is one more finger of the same size.
 
-    Fingers run left to right in the order of `weights`, the half device last.
-    Every source-drain region is contacted, and the even ones are the common
-    source. The returned groups give each weight's finger indices.
+    Fingers run left to right in the order of `weights`, the half device last
+    (or first). Every source-drain region is contacted, and the even ones are
+    the common source. The returned groups give each weight's finger indices,
+    in the order of `weights`, then the half device's. `contact` gives, in
+    the same order, each group's contacted finger and its offset (default:
+    the middle finger, no offset).
     """
     sky130, rules = _tech(kit)
     if not weights or any(int(weight) != weight or weight < 1 for weight in weights):
         raise RuleError("weights are whole numbers of one unit or more")
     fingers = 2 * sum(weights) + (1 if half else 0)
-    groups, start = [], 0
+    groups, start = [], 1 if (half and half_first) else 0
     for weight in weights:
         groups.append(list(range(start, start + 2 * weight)))
         start += 2 * weight
     if half:
-        groups.append([start])
-    pads = {group[len(group) // 2]: 0.0 for group in groups} if reach is not None else None
-    pcell = mosfet(layout, "nfet_01v8", w, l, fingers, gate="top", reach=reach, pads=pads, kit=kit)
+        groups.append([0] if half_first else [start])
+    if contact is None:
+        contact = [(group[len(group) // 2], 0.0) for group in groups]
+    if len(contact) != len(groups) or any(finger not in group for (finger, _), group in zip(contact, groups)):
+        raise RuleError("each group needs one contacted finger of its own")
+    pads = {finger: offset for finger, offset in contact} if reach is not None else None
+    pcell = mosfet(layout, "nfet_01v8", w, l, fingers, gate=gate, reach=reach, pads=pads,
+                   join="poly" if reach is not None else None, groups=groups, bar_side=bar_side,
+                   pitch=pitch, kit=kit)
+    order = sorted(range(len(groups)), key=lambda index: groups[index][0])
+    pcell.pads = [pcell.pads[order.index(index)] for index in range(len(groups))] if pads else []
     pcell.groups = groups
     return pcell
 
@@ -384,23 +423,28 @@ def _fill_cuts(drawing, name, x0, y0, x1, y1, cut, step, margin):
 # Via stack
 # ==============================================================================
 
-def via_stack(layout, top="met1", rows=1, columns=1, kit=tech.KIT):
+def via_stack(layout, top="met1", rows=1, columns=1, bottom="li", along_x=False, kit=tech.KIT):
     """mcon (and via1 up to met2) arrays centred on the origin, with the
     enclosures that li.5, m1.4/5 and via.4a/5a ask, and pads that meet the
-    minimum areas of li, met1 and met2 by themselves."""
+    minimum areas of li, met1 and met2 by themselves. From met1, only via1
+    is drawn. With `along_x`, the met1 and met2 pads put their longer
+    enclosure along x, to suit a wire that runs along x."""
     sky130, rules = _tech(kit)
-    if top not in ("met1", "met2"):
-        raise RuleError(f"a via stack from li reaches met1 or met2, not {top}")
+    if bottom not in ("li", "met1"):
+        raise RuleError(f"a via stack starts on li or met1, not {bottom}")
+    if top not in ("met1", "met2") or (bottom, top) == ("met1", "met1"):
+        raise RuleError(f"a via stack from {bottom} reaches met1 or met2, not {top}")
     if rows < 1 or columns < 1:
         raise RuleError("a via stack has at least one cut")
-    drawing = _Drawing(layout, f"via_li_{top}_{rows}x{columns}", kit)
-    drawing.primitive("mcon", x=0.0, y=0.0, rows=rows, columns=columns)
+    drawing = _Drawing(layout, f"via_{bottom}_{top}_{rows}x{columns}{'_x' if along_x else ''}", kit)
     cut, space = rules.mcon, rules.mcon_space
     width = columns * cut + (columns - 1) * space
     height = rows * cut + (rows - 1) * space
-    _pad(drawing, "li", width, height, 0.0, rules.li_licon_end, rules.li_area, rules.li_width)
-    _pad(drawing, "met1", width, height, rules.met1_mcon_side, rules.met1_mcon_end,
-         rules.met1_area, rules.met1_width)
+    if bottom == "li":
+        drawing.primitive("mcon", x=0.0, y=0.0, rows=rows, columns=columns)
+        _pad(drawing, "li", width, height, 0.0, rules.li_licon_end, rules.li_area, rules.li_width)
+        _pad(drawing, "met1", width, height, rules.met1_mcon_side, rules.met1_mcon_end,
+             rules.met1_area, rules.met1_width)
     if top == "met2":
         drawing.primitive("via", x=0.0, y=0.0, rows=rows, columns=columns)
         vcut, vspace = rules.via, rules.via_space
@@ -410,10 +454,17 @@ def via_stack(layout, top="met1", rows=1, columns=1, kit=tech.KIT):
              rules.met2_area, rules.met2_width)
     cell = drawing.finish()
     # one met1 rectangle over both cuts' enclosures, so no notch is left
-    met1 = cell.shapes(tech.layer(layout, "met1"))
-    outline = kdb.Region(met1).bbox()
-    met1.clear()
-    met1.insert(outline)
+    for name in ("met1", "met2"):
+        shapes = cell.shapes(tech.layer(layout, name))
+        if shapes.is_empty():
+            continue
+        outline = kdb.Region(shapes).bbox()
+        if along_x and outline.height() > outline.width():
+            centre = outline.center()
+            half_w, half_h = outline.height() // 2, outline.width() // 2
+            outline = kdb.Box(centre.x - half_w, centre.y - half_h, centre.x + half_w, centre.y + half_h)
+        shapes.clear()
+        shapes.insert(outline)
     return PCell(cell=cell)
 
 

@@ -40,10 +40,12 @@ def models(process):
     return f".lib {path} {process}"
 
 
-def run(deck, folder, name="run", max_steps=None):
+def run(deck, folder, name="run"):
     """Run one deck in batch mode on one thread; return its standard output.
 
     A non-zero exit, an error line or a missing output fails the run."""
+    if OPTIONS not in deck:
+        raise SimulationError(f"every deck carries '{OPTIONS}'")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")

@@ -21,6 +21,11 @@ WELL_TOP = HEIGHT + 0.19
 WELL_OVERHANG = 0.19
 PIN_LENGTH = 0.60
 PIN_WIDTH = 0.26          # via1 with via.4a on both sides
+WELL_CUT_MARGIN = 1.0     # a well cut keeps this far from the cell's sides
+CUT_WIDTH = 1.27          # nwell.2a across the cut
+CUT_NSDM_TOP = 3.89       # where the row above begins its own bands
+CUT_BRIDGE = HEIGHT + 0.19 - 0.84   # the well stays whole above a cut (nwell.1)
+CUT_NDIFF_TOP = CUT_BRIDGE - 0.34   # nMOS in a cut end this far below the well
 
 # y of the poly contact row that every gate reaches
 GATE_ROW = 1.90
@@ -88,6 +93,7 @@ class Frame:
         self.pins = []
         self.bands = {"nsdm": [NSDM_BAND], "psdm": [PSDM_BAND], "hvtp": [HVTP_BAND],
                       "npc": [NPC_BAND]}
+        self.cutouts = []
 
     # ---- placement -----------------------------------------------------------
 
@@ -113,8 +119,9 @@ class Frame:
         pcell = pcells.pfet_hvt(self.layout, w, l, fingers, kit=self.kit, **options)
         return self.place(pcell, x, bottom)
 
-    def via(self, x, y, top="met1", rows=1, columns=1):
-        pcell = pcells.via_stack(self.layout, top=top, rows=rows, columns=columns, kit=self.kit)
+    def via(self, x, y, top="met1", rows=1, columns=1, bottom="li", along_x=False):
+        pcell = pcells.via_stack(self.layout, top=top, rows=rows, columns=columns, bottom=bottom,
+                                 along_x=along_x, kit=self.kit)
         return self.place(pcell, x, y)
 
     # ---- wires ---------------------------------------------------------------
@@ -140,6 +147,16 @@ class Frame:
         self.wire("met1_pin", *shape)
         self._label("met1_lbl", name, x, (y0 + y1) / 2)
         self.pins.append((name, direction, shape))
+
+    def cutout(self, x0, x1):
+        """Take the n-well out of the upper half between x0 and x1, so that
+        nMOS can be placed there, up to CUT_NDIFF_TOP. The cut keeps clear of
+        the cell's sides, so that the well and bands meet every neighbour as
+        usual, and a strip of well stays above it, so that the well remains
+        one piece and every pMOS keeps its path to a tap."""
+        if x0 < WELL_CUT_MARGIN or x1 > self.width - WELL_CUT_MARGIN or x1 - x0 < CUT_WIDTH:
+            raise pcells.RuleError(f"a well cut from {x0} to {x1} um does not fit the cell")
+        self.cutouts.append((x0, x1))
 
     def band(self, layer_name, y0, y1):
         self.bands[layer_name].append((y0, y1))
@@ -169,6 +186,8 @@ class Frame:
             for y0, y1 in spans:
                 self.wire(layer_name, 0, y0, width, y1)
         self.wire("boundary", 0, 0, width, HEIGHT)
+        for x0, x1 in self.cutouts:
+            self.wire("nsdm", x0, PSDM_BAND[0], x1, CUT_NSDM_TOP)
 
         self.top.flatten(True)
         for index in self.layout.layer_indexes():
@@ -198,6 +217,13 @@ class Frame:
             region = kdb.Region(shapes) & clip
             shapes.clear()
             shapes.insert(region)
+        for x0, x1 in self.cutouts:
+            for name, y0, y1 in (("nwell", WELL_EDGE, CUT_BRIDGE), ("hvtp", WELL_EDGE, HEIGHT),
+                                 ("psdm", PSDM_BAND[0], CUT_NSDM_TOP)):
+                shapes = self.top.shapes(tech.layer(self.layout, name))
+                region = kdb.Region(shapes) - kdb.Region(tech.box(x0, y0, x1, y1))
+                shapes.clear()
+                shapes.insert(region)
         nsdm = self.top.shapes(tech.layer(self.layout, "nsdm"))
         psdm = self.top.shapes(tech.layer(self.layout, "psdm"))
         overlap = kdb.Region(nsdm) & kdb.Region(psdm)

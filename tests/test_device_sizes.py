@@ -55,3 +55,8 @@ def test_missing_value_fails():
 def test_garbled_value_fails():
     with pytest.raises(spice.SimulationError):
         spice.values("size0 = 1e-3x\n", ["size0"])
+
+
+def test_deck_without_tolerances_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="gmin"):
+        spice.run("* bare\nv1 a 0 1\n.end\n", tmp_path)

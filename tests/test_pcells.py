@@ -176,3 +176,43 @@ def test_via_stack_reaches_its_top(layout, top, cuts):
 def test_via_stack_refuses_met3(layout):
     with pytest.raises(pcells.RuleError, match="met3"):
         pcells.via_stack(layout, top="met3")
+
+
+def test_bank_groups_have_their_own_bars(layout):
+    bank = pcells.nbank(layout, 0.42, 0.25, [1, 3, 4], half=True, reach=0.35)
+    poly = region(bank.cell, "poly")
+    assert poly.count() == 4
+    assert len(bank.pads) == 4
+
+
+def test_gate_group_with_a_gap_fails(layout):
+    with pytest.raises(pcells.RuleError, match="neighbouring"):
+        pcells.nfet(layout, 0.42, 0.15, 3, reach=0.3, join="poly", groups=[[0, 2], [1]])
+
+
+def test_via1_alone_from_met1(layout):
+    stack = pcells.via_stack(layout, top="met2", bottom="met1")
+    assert region(stack.cell, "mcon").is_empty() and region(stack.cell, "li").is_empty()
+    assert region(stack.cell, "via").count() == 1
+    assert region(stack.cell, "met2").area() * tech.DBU ** 2 >= 0.0676 - 1e-9
+
+
+def test_via_stack_from_poly_is_refused(layout):
+    with pytest.raises(pcells.RuleError, match="poly"):
+        pcells.via_stack(layout, bottom="poly")
+
+
+def test_half_device_first(layout):
+    bank = pcells.nbank(layout, 0.42, 0.25, [1, 3, 4], half=True, half_first=True, reach=0.35)
+    assert bank.groups == [[1, 2], list(range(3, 9)), list(range(9, 17)), [0]]
+    assert bank.pads[3][0] == pytest.approx(bank.gate_x[0])
+    assert bank.pads[0][0] == pytest.approx(bank.gate_x[2])
+
+
+def test_far_bars_leave_one_finger_a_group_at_the_contact_row(layout):
+    bank = pcells.nbank(layout, 0.42, 0.25, [1, 3, 4], half=True, reach=0.35, bar_side="far")
+    poly = region(bank.cell, "poly")
+    assert poly.count() == 4
+    above = poly & __import__("klayout.db").db.Region(tech.box(-1, 0.42 + 0.14, 20, 2))
+    assert above.count() == 4
+    assert gates(bank.cell) == [(0.42, 0.25, "nfet")] * 17

@@ -1,0 +1,75 @@
+# ------------------------------------------------------------------------------
+# test_lef.py      LEF abstracts read off GDS
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from egret import lef, template
+
+INVERTER = {"A": "input", "VGND": "supply", "VNB": "supply", "VPB": "supply",
+            "VPWR": "supply", "Y": "output"}
+
+
+@pytest.fixture(scope="module")
+def inverter_gds(tmp_path_factory, frames):
+    path = tmp_path_factory.mktemp("gds") / "egret__inv_1.gds"
+    frames["egret__inv_1"].write(path)
+    return path
+
+
+def test_pins_follow_the_schematic_order(inverter_gds):
+    text = lef.cell_lef(inverter_gds, INVERTER)
+    order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert order == list(INVERTER)
+    assert "SITE egret12t ;" in text and "SIZE 1.380 BY 4.080 ;" in text
+    assert "DIRECTION OUTPUT" in text.split("PIN Y")[1].split("END Y")[0]
+
+
+def test_unlabelled_pin_fails(inverter_gds):
+    with pytest.raises(lef.LefError, match="no label for Z"):
+        lef.cell_lef(inverter_gds, dict(INVERTER, Z="input"))
+
+
+def test_stray_label_fails(inverter_gds):
+    ports = {name: kind for name, kind in INVERTER.items() if name != "A"}
+    with pytest.raises(lef.LefError, match="does not declare"):
+        lef.cell_lef(inverter_gds, ports)
+
+
+def test_two_top_cells_fail(tmp_path, frames):
+    import klayout.db as kdb
+    path = tmp_path / "two.gds"
+    layout = frames["egret__inv_1"].layout.dup()
+    layout.create_cell("stray")
+    layout.write(str(path))
+    with pytest.raises(lef.LefError, match="top cells"):
+        lef.cell_lef(path, INVERTER)
+
+
+def test_site_lef():
+    text = lef.site_lef()
+    assert "SITE egret12t" in text and "SIZE 0.460 BY 4.080 ;" in text
+    assert "SYMMETRY Y ;" in text
+
+
+@pytest.mark.parametrize("text", [
+    "module m (input A, output Y);\nendmodule\n",
+    "module m (A, Y);\n  input A;\n  output Y;\nendmodule\n",
+    "module m (\n  input wire A, // data\n  output reg Y\n);\nendmodule\n",
+])
+def test_verilog_directions(text):
+    assert lef._verilog_directions(text) == {"A": "input", "Y": "output"}
+
+
+def test_undeclared_direction_fails(tmp_path):
+    (tmp_path / "c.spice").write_text(".subckt c A B VGND VNB VPB VPWR Y\n.ends\n")
+    (tmp_path / "c.v").write_text("module c (input A, output Y);\nendmodule\n")
+    with pytest.raises(lef.LefError, match="no direction for B"):
+        lef.schematic_directions(tmp_path / "c.spice", tmp_path / "c.v")
+
+
+def test_schematic_without_subckt_fails(tmp_path):
+    (tmp_path / "c.spice").write_text("* nothing\n")
+    (tmp_path / "c.v").write_text("module c ();\nendmodule\n")
+    with pytest.raises(lef.LefError, match="subckt"):
+        lef.schematic_directions(tmp_path / "c.spice", tmp_path / "c.v")
