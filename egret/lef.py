@@ -130,7 +130,7 @@ def cell_lef(gds_path, directions):
     if strays:
         raise LefError(f"{name} labels {', '.join(strays)}, which its schematic does not declare")
 
-    obstruction = {"li1": _region(cell, "li"), "met1": met1 - used}
+    obstruction = {"li1": _region(cell, "li"), "met1": met1 - used, "met2": _region(cell, "met2")}
     if not all(region.is_empty() for region in obstruction.values()):
         lines.append("  OBS")
         for layer_name, region in obstruction.items():

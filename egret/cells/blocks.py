@@ -48,12 +48,12 @@ class Inverter:
     pmos: object
 
 
-def inverter(frame, x, n, p, mirror=False, p_source_to_rail=True):
+def inverter(frame, x, n, p, mirror=False, p_source_to_rail=True, pitch=None):
     """An inverter whose left region is at x: source then drain, or drain then
     source when mirrored. The gate contact sits in the gate row beside the
     gate, on the source side, and the drain strap runs from the n to the p
     diffusion through the gate row."""
-    pitch = _pitch(max(n.l, p.l))
+    pitch = pitch or _pitch(max(n.l, p.l))
     if mirror:
         drain, source = x, x + pitch
         offset = DOGLEG

@@ -12,6 +12,7 @@ from egret.template import CUT_NDIFF_TOP, Frame, HEIGHT, SITE_WIDTH, track_x
 NAME = "egret__tlff_1"
 GAP = 0.30                   # diffusion to diffusion between blocks
 WIDE = 0.69                  # gate pitch with centred gate contacts and room for a strap
+TAPPED = 0.58                # gate pitch where every region carries a stack
 
 # met2 trunks
 N1, N2, N3 = 0.58, 0.92, 1.26
@@ -22,6 +23,8 @@ LOWER_TOP, UPPER_BOTTOM = 1.395, 2.405
 FOOT_BUS = (0.41, 0.58)
 FOOT_BAR = (3.40, 3.57)
 CUT_CLEARANCE = 0.34         # ndiff to n-well (difftap.9)
+RISER = 0.43                 # from the banks' last region to the data drain riser
+FOOT_START = 0.91            # from the banks' last region to the foot's first
 WELL_INSIDE = 0.18           # pdiff inside n-well (difftap.8)
 
 
@@ -29,14 +32,28 @@ def tlff_1(kit="sky130"):
     return TlffDrawing(sizes(NAME), kit).draw()
 
 
+DRAWN = {
+    "tie_low", "tie_high", "precharge_x", "precharge_y", "precharge_a", "precharge_b",
+    "latch_x", "latch_y", "shutoff_x", "shutoff_y", "data0", "data1", "data2", "half",
+    "threshold0", "threshold1", "threshold2", "balance", "foot", "isolate_data",
+    "isolate_threshold", "set_n", "set_p", "reset_n",
+    "reset_p", "q_reset_n", "q_hold_n", "qn_set_n", "qn_hold_n", "q_hold_p", "q_reset_p",
+    "qn_hold_p", "qn_set_p", "q_n", "qn_n", "q_p", "qn_p",
+}
+
+
 class TlffDrawing:
 
     def __init__(self, size, kit="sky130"):
+        if set(size) != DRAWN:
+            extra, missing = sorted(set(size) - DRAWN), sorted(DRAWN - set(size))
+            raise pcells.RuleError(f"the schematic and the drawing differ: not drawn {extra}, "
+                                   f"not in the schematic {missing}")
         self.size, self.kit = size, kit
 
     def draw(self):
         right = self._layout(Frame(NAME, 400, self.kit), pins=False)
-        sites = int(-(-(right + 0.30) // SITE_WIDTH))
+        sites = int(-(-(right + 0.15) // SITE_WIDTH))
         frame = Frame(NAME, sites, self.kit)
         self._layout(frame, pins=True)
         return frame.finish()
@@ -63,8 +80,9 @@ class TlffDrawing:
         self.frame = frame
         size = self.size
         nets = {name: Net(frame, name, y) for name, y in (
-            ("tie_high", P1), ("foot", N1), ("b", N2), ("a_high", P3), ("a", N3),
-            ("x", P2), ("y", P4), ("reset", N1), ("q_latch", N3), ("qn_latch", P1))}
+            ("tie_high", P1), ("foot", N1), ("threshold_drain", N2), ("data_high", P3),
+            ("data_drain", N3), ("b", N1), ("a", N2), ("x", P2), ("y", P4), ("reset", P3),
+            ("q_latch", N1), ("qn_latch", P1))}
         x = 0.30
 
         # tie pair: tie_low to the balance finger, tie_high to the half finger
@@ -84,9 +102,9 @@ class TlffDrawing:
 
         # reset, the two comparator halves, set
         reset = inverter(frame, x + 0.145, size["reset_n"], size["reset_p"], mirror=True,
-                         p_source_to_rail=False)
-        self._side(nets["x"], reset.source, reset.pmos)
-        nets["reset"].strap(reset.out, reset.nmos.bottom, reset.pmos.top)
+                         p_source_to_rail=False, pitch=TAPPED)
+        self._side(nets["x"], reset.source, reset.pmos, along_x=True)
+        nets["reset"].strap(reset.out)
         x = reset.right + GAP
 
         side_y = self._half(x + 0.145, "shutoff_y", "latch_y")
@@ -119,7 +137,7 @@ class TlffDrawing:
         nor_q = self._nor(x + 0.145, ("q_hold_n", "q_hold_p"), ("q_reset_n", "q_reset_p"))
         nets["qn_latch"].pad(nor_q["pad_a"][0])
         nets["reset"].pad(nor_q["pad_b"][0])
-        self._side(nets["q_latch"], nor_q["n_out"], None)
+        nets["q_latch"].strap(nor_q["n_out"], GATE_ROW, GATE_ROW)
         x = nor_q["right"] + GAP
 
         # output inverters
@@ -179,8 +197,9 @@ class TlffDrawing:
         # foot: li bus below, li bar above, joined where no contact is near
         for sd in low.sd_x[0::2]:
             li_drop(frame, sd, FOOT_BUS[0], low.top)
-        exit_x = low.sd_x[-1] + 0.50
-        frame.wire("li", low.sd_x[0] - 0.085, FOOT_BUS[0], exit_x + 0.085, FOOT_BUS[1])
+        # the bus runs on to the foot device's first source, which carries the trunk
+        last = low.sd_x[-1]
+        frame.wire("li", low.sd_x[0] - 0.085, FOOT_BUS[0], last + FOOT_START + 0.085, FOOT_BUS[1])
         for sd in up.sd_x[0::2]:
             li_drop(frame, sd, up.bottom, FOOT_BAR[1])
         frame.wire("li", up.sd_x[0] - 0.085, FOOT_BAR[0], up.sd_x[-1 - (len(up.sd_x) + 1) % 2] + 0.085,
@@ -192,15 +211,14 @@ class TlffDrawing:
             raise pcells.RuleError("no foot column is free to join the banks")
         for sd in through:
             li_drop(frame, sd, FOOT_BUS[0], FOOT_BAR[1])
-        nets["foot"].strap(exit_x)
 
         # drains: the lower bank's on N2, the upper bank's on P3, each beside its strap
         for sd in low.sd_x[1::2]:
             li_drop(frame, sd, N2 - 0.085, low.top)
-            self._drain_tap(nets["b"], sd, -1 if sd == low.sd_x[-1] else 1)
+            self._drain_tap(nets["threshold_drain"], sd, -1 if sd == low.sd_x[-1] else 1)
         for sd in up.sd_x[1::2]:
             li_drop(frame, sd, up.bottom, P3 + 0.085)
-            self._drain_tap(nets["a_high"], sd, 1)
+            self._drain_tap(nets["data_high"], sd, -1 if sd == up.sd_x[-1] else 1)
 
         # gate contacts: pins for T and D, the tie pair for the two fixed fingers
         names = ["T2", "T1", "T0"]
@@ -213,11 +231,10 @@ class TlffDrawing:
         gate_bar(frame, tie.pad[0], low.pads[3][0])
         nets["tie_high"].pad(up.pads[3][0])
 
-        # the data drains come down to N3 beside the banks
-        right = max(low.diff[2], up.diff[2])
-        riser = right + 0.50
-        nets["a_high"].riser(riser, nets["a"])
-        return {"right": riser + 0.50}
+        # the data drains come down to N3 beside the banks, as close as the
+        # last drain tap on one side and the next block's stacks on the other allow
+        nets["data_high"].riser(last + RISER, nets["data_drain"])
+        return {"right": last + FOOT_START - 0.145}
 
     def _drain_tap(self, net, x, side):
         """mcon on a drain strap at the trunk, via1 beside it, so a drop can
@@ -240,12 +257,14 @@ class TlffDrawing:
 
     def _clocked(self, x, nets, pins):
         """Foot with the x and y precharge above its first two gates, then the
-        a and b precharge over an empty n row; one CLK poly bar joins all."""
+        threshold and data isolation devices, each under its node's precharge;
+        one CLK poly bar joins every gate, with contacts over the foot only."""
         frame, size = self.frame, self.size
         foot, pre_x, pre_a = size["foot"], size["precharge_x"], size["precharge_a"]
-        for name, other in (("precharge_y", "precharge_x"), ("precharge_b", "precharge_a")):
-            if (size[name].w, size[name].l) != (size[other].w, size[other].l):
-                raise pcells.RuleError(f"{name} and {other} are drawn as one strip of equal fingers")
+        for name, other in (("precharge_y", "precharge_x"), ("precharge_b", "precharge_a"),
+                            ("isolate_threshold", "isolate_data")):
+            if (size[name].w, size[name].l, size[name].m) != (size[other].w, size[other].l, size[other].m):
+                raise pcells.RuleError(f"{name} and {other} are drawn alike")
         foot_n = frame.nfet(foot.w, foot.l, foot.m, x=x + 0.145, join="li")
         pre_xy = frame.pfet(pre_x.w, pre_x.l, 2, x=x + 0.145, pitch=foot_n.pcell.pitch, pads={})
         for index, sd in enumerate(foot_n.sd_x):
@@ -258,17 +277,23 @@ class TlffDrawing:
         nets["y"].strap(pre_xy.sd_x[2], pre_xy.bottom, pre_xy.top)
         if pins:
             self._pin("CLK", foot_n.sd_x[2], GATE_ROW)
+        last_gate = foot_n.gate_x[-1]
         x = foot_n.diff[2] + GAP
 
-        pre_ab = frame.pfet(pre_a.w, pre_a.l, 2, x=x + 0.145, pads={})
-        frame.strap("li", pre_ab.sd_x[1], pre_ab.bottom, HEIGHT)
-        li_drop(frame, pre_ab.sd_x[0], N3 - 0.165, pre_ab.top)
-        li_drop(frame, pre_ab.sd_x[2], N2 - 0.165, pre_ab.top)
-        nets["a"].strap(pre_ab.sd_x[0])
-        nets["b"].strap(pre_ab.sd_x[2])
-        frame.wire("poly", foot_n.gate_x[-1], GATE_ROW - 0.165, pre_ab.gate_x[-1] + 0.075,
-                   GATE_ROW + 0.165)
-        return pre_ab.diff[2] + GAP
+        # isolation: node (middle) up to its precharge, bank drains (ends) on their trunk
+        iso = size["isolate_data"]
+        for drain, node in (("threshold_drain", "b"), ("data_drain", "a")):
+            iso_n = frame.nfet(iso.w, iso.l, iso.m, x=x + 0.145, pads={}, join="poly", pitch=TAPPED)
+            pre = frame.pfet(pre_a.w, pre_a.l, 1, x=x + 0.145, pads={}, pitch=TAPPED)
+            frame.strap("li", pre.sd_x[0], pre.bottom, HEIGHT)
+            middle = iso_n.sd_x[1]
+            frame.strap("li", middle, iso_n.bottom, pre.top)
+            nets[node].strap(middle)
+            nets[drain].strap(iso_n.sd_x[0]).strap(iso_n.sd_x[2])
+            frame.wire("poly", last_gate, GATE_ROW - 0.165, iso_n.gate_x[0], GATE_ROW + 0.165)
+            last_gate = iso_n.gate_x[-1]
+            x = iso_n.diff[2] + GAP
+        return x
 
     # ---- logic ---------------------------------------------------------------
 
