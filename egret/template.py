@@ -16,6 +16,7 @@ HEIGHT = 4.08
 TRACK_PITCH = 0.34
 TRACK_OFFSET = 0.17
 RAIL_WIDTH = 0.48
+LI_FLOOR = RAIL_WIDTH / 2 + 0.17       # li.3 from the rail
 WELL_EDGE = 2.04
 WELL_TOP = HEIGHT + 0.19
 WELL_OVERHANG = 0.19
@@ -75,6 +76,16 @@ class Placed:
     @property
     def top(self):
         return self.diff[3]
+
+    @property
+    def strap_bottom(self):
+        """Lowest end of a signal strap over this device, clear of the ground rail."""
+        return max(self.bottom, LI_FLOOR)
+
+    @property
+    def strap_top(self):
+        """Highest end of a signal strap over this device, clear of the power rail."""
+        return min(self.top, HEIGHT - LI_FLOOR)
 
 
 class Frame:

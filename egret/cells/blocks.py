@@ -66,7 +66,7 @@ def inverter(frame, x, n, p, mirror=False, p_source_to_rail=True, pitch=None):
     frame.strap("li", source, 0.0, nmos.top)
     if p_source_to_rail:
         frame.strap("li", source, pmos.bottom, HEIGHT)
-    frame.strap("li", drain, nmos.bottom, pmos.top)
+    frame.strap("li", drain, nmos.strap_bottom, pmos.strap_top)
     return Inverter(pad=nmos.pads[0], out=drain, source=source,
                     left=min(nmos.diff[0], pmos.diff[0]), right=max(nmos.diff[2], pmos.diff[2]),
                     nmos=nmos, pmos=pmos)

@@ -21,7 +21,7 @@ def inv_1(kit="sky130"):
     frame.strap("li", source, pmos.bottom, HEIGHT)
 
     # output
-    frame.strap("li", drain, nmos.bottom, pmos.top)
+    frame.strap("li", drain, nmos.strap_bottom, pmos.strap_top)
     frame.via(drain, 2.90)
     frame.bar("met1", 2.90, drain, track_x(2), width=0.29)
     frame.pin("Y", 2, 2.60, 3.20, "output")

@@ -287,7 +287,7 @@ class TlffDrawing:
             pre = frame.pfet(pre_a.w, pre_a.l, 1, x=x + 0.145, pads={}, pitch=TAPPED)
             frame.strap("li", pre.sd_x[0], pre.bottom, HEIGHT)
             middle = iso_n.sd_x[1]
-            frame.strap("li", middle, iso_n.bottom, pre.top)
+            frame.strap("li", middle, iso_n.strap_bottom, pre.strap_top)
             nets[node].strap(middle)
             nets[drain].strap(iso_n.sd_x[0]).strap(iso_n.sd_x[2])
             frame.wire("poly", last_gate, GATE_ROW - 0.165, iso_n.gate_x[0], GATE_ROW + 0.165)
@@ -316,7 +316,7 @@ class TlffDrawing:
         nmos = frame.nfet(n.w, n.l, 2, x=x, pads={1: 0.20}, join="poly")
         pmos = frame.pfet(p.w, p.l, 1, x=x, pads={})
         out = nmos.sd_x[1]
-        frame.strap("li", out, nmos.bottom, pmos.top)
+        frame.strap("li", out, nmos.strap_bottom, pmos.strap_top)
         frame.strap("li", pmos.sd_x[0], pmos.bottom, HEIGHT)
         return {"pad": nmos.pads[0], "out": out, "sources": [nmos.sd_x[0], nmos.sd_x[2]],
                 "right": max(nmos.diff[2], pmos.diff[2])}
@@ -330,7 +330,7 @@ class TlffDrawing:
         pmos = frame.pfet(p.w, p.l, 1, x=x, pitch=WIDE, pads={})
         frame.strap("li", x, 0.0, nmos.top)
         drain = nmos.sd_x[1]
-        frame.strap("li", drain, nmos.bottom, pmos.top)
+        frame.strap("li", drain, nmos.strap_bottom, pmos.strap_top)
         return Inverter(pad=nmos.pads[0], out=drain, source=x, left=nmos.diff[0],
                         right=max(nmos.diff[2], pmos.diff[2]), nmos=nmos, pmos=pmos)
 
@@ -350,7 +350,7 @@ class TlffDrawing:
         frame.strap("li", nmos.sd_x[2], 0.0, nmos.top)
         frame.strap("li", pmos.sd_x[rail_sd], pmos.bottom, HEIGHT)
         top = pmos.top + 0.215
-        frame.strap("li", nmos.sd_x[1], nmos.bottom, top)
+        frame.strap("li", nmos.sd_x[1], nmos.strap_bottom, top)
         p_out = pmos.sd_x[out_sd]
         frame.strap("li", p_out, pmos.bottom if mirror else GATE_ROW - 0.165, top)
         frame.wire("li", min(nmos.sd_x[1], p_out) - 0.085, top - 0.17, max(nmos.sd_x[1], p_out) + 0.085, top)
