@@ -5,7 +5,7 @@
 PYTHON_BASE ?= python3.11
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
-CELLS       := egret__inv_1 egret__tap_1
+CELLS       := egret__tlff_1 egret__inv_1 egret__tap_1
 SITE        := egret12t
 GDS         := $(CELLS:%=build/gds/%.gds)
 LEF         := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
@@ -34,7 +34,7 @@ $(VENV)/.installed: pyproject.toml
 
 cells: $(GDS)
 
-$(GDS) &: $(SOURCES) $(VENV)/.installed
+$(GDS) &: $(SOURCES) $(CELLS:%=cells/%.spice) $(VENV)/.installed
 	$(PYTHON) -m egret.build $(CELLS)
 
 lef: $(LEF)
@@ -50,7 +50,7 @@ $(EXTRACTED) &: $(GDS) $(LEF) $(CELLS:%=cells/%.spice) signoff/egret.toml
 # committed copies; CI never runs this
 views: lef
 	mkdir -p lef
-	cp build/lef/*.lef lef/
+	cp $(LEF) lef/
 
 # ==============================================================================
 # Tests

@@ -8,7 +8,7 @@ The table below lists the cells that are drawn now. The datasheet sections in `d
 
 | cell | function | width (sites) |
 |---|---|---|
-| `egret__tlff_1` | threshold-logic flip-flop | see `doc/tlff.rst` |
+| `egret__tlff_1` | threshold-logic flip-flop | 64 |
 | `egret__inv_1` | inverter | 3 |
 | `egret__tap_1` | well and substrate tap | 1 |
 
@@ -40,7 +40,13 @@ The PCells in `egret/pcells.py` are built on PDKMaster 0.12.1 and c4m-pdk-sky130
 | rules PDKMaster does not carry | licon.9 + psdm.5a (0.235 um), licon.14, npc enclosure, li.6 and m1.6 areas | the values are kept in `egret.tech.Rules` with their rule names |
 | template, wiring and pins | c4m-flexcell's canvas is a different template | rails, bands, wires and pins are drawn with klayout.db in `egret/template.py` |
 
-## 5. Layout
+## 5. Cell layout
+
+Every cell sits on the `egret12t` template of `egret/template.py`: rails of li1 and met1 on both edges, the n-well over the upper half, nsdm, psdm, hvtp and npc drawn as bands across the cell, and met1 signal pins on the vertical tracks. Gates are contacted in one poly-contact row at y = 1.90 um. Inside a cell, wiring runs in li1 and met1 and, in the TLFF, on met2 trunks along x.
+
+The TLFF is the one cell that leaves the plain two-row pattern. Its 34 bank fingers would not fit a row under the tap distance, so the data bank is drawn in the upper half, in a cut of the n-well, facing the threshold bank across the gate-contact row. A strip of well stays above the cut, so the well remains one piece. The cell is 64 sites (29.44 um) wide, the most that the 15 um from any diffusion to a tap allows: signoff's DRC places every row cell between two `egret__tap_1`, and a cell of 29.90 um failed Magic's LU.2 and LU.3.
+
+## 6. Repository
 
 The repository is arranged as the table below shows.
 
