@@ -164,7 +164,6 @@ def mosfet(layout, model, w, l=0.15, fingers=1, *, gate="top", reach=None,
     x_left, x_right = -end, fingers * pitch + end
 
     # diffusion, gates and implants through PDKMaster
-    prim = drawing.prims[model]
     sd_inner = (pitch - l) / 2
     for finger in range(fingers):
         centre = (finger + 0.5) * pitch
@@ -243,10 +242,8 @@ def mosfet(layout, model, w, l=0.15, fingers=1, *, gate="top", reach=None,
                     xs = [x_pad for x_pad, _ in placed if first - pitch / 2 <= x_pad <= last + pitch / 2]
                     if xs:
                         drawing.raw("li", min(xs) - half, y_lo, max(xs) + half, y_hi)
-    elif gate and reach is None and (pads or join):
+    elif gate and (pads or join):
         raise RuleError("gate contacts need a reach")
-    elif gate:
-        pass
     if gate is None and (pads or join):
         raise RuleError("gate contacts need a gate side")
 
@@ -374,7 +371,6 @@ def guard_ring(layout, inner, kind="ptap", width=0.29, kit=tech.KIT):
     drawing = _Drawing(layout, f"guard_{kind}", kit)
     implant = "psdm" if kind == "ptap" else "nsdm"
     outer = (x0 - width, y0 - width, x1 + width, y1 + width)
-    region = kdb.Region(tech.box(*outer)) - kdb.Region(tech.box(x0, y0, x1, y1))
     enc = rules.implant_enclosure
     for name, grow in (("tap", 0.0), ("li", 0.0), ("met1", 0.0), (implant, enc)):
         ring = kdb.Region(tech.box(outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow))
@@ -389,7 +385,6 @@ def guard_ring(layout, inner, kind="ptap", width=0.29, kit=tech.KIT):
     for cut, step, name in ((rules.licon, pitch, "licon"), (rules.mcon, mpitch, "mcon")):
         for (ax0, ay0, ax1, ay1) in _ring_sides(outer, width):
             _fill_cuts(drawing, name, ax0, ay0, ax1, ay1, cut, step, margin=0.12)
-    del region
     cell = drawing.finish()
     return PCell(cell=cell, diff=outer)
 

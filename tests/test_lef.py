@@ -4,7 +4,7 @@
 
 import pytest
 
-from egret import lef, template
+from egret import lef
 
 INVERTER = {"A": "input", "VGND": "supply", "VNB": "supply", "VPB": "supply",
             "VPWR": "supply", "Y": "output"}
@@ -37,7 +37,6 @@ def test_stray_label_fails(inverter_gds):
 
 
 def test_two_top_cells_fail(tmp_path, frames):
-    import klayout.db as kdb
     path = tmp_path / "two.gds"
     layout = frames["egret__inv_1"].layout.dup()
     layout.create_cell("stray")

@@ -2,11 +2,9 @@
 # tlff.py          threshold-logic flip-flop
 # ------------------------------------------------------------------------------
 
-import klayout.db as kdb
-
 from egret import pcells, tech
-from egret.cells.blocks import (GATE_ROW, Inverter, Net, channel, drop, gate_bar, inverter,
-                                li_drop, mcon, sizes)
+from egret.cells.blocks import (GATE_ROW, Inverter, Net, channel, gate_bar, inverter, li_drop,
+                                mcon, sizes)
 from egret.template import CUT_NDIFF_TOP, Frame, HEIGHT, SITE_WIDTH, track_x
 
 NAME = "egret__tlff_1"
