@@ -135,7 +135,7 @@ class TlffDrawing:
         nor_q = self._nor(x + 0.145, ("q_hold_n", "q_hold_p"), ("q_reset_n", "q_reset_p"))
         nets["qn_latch"].pad(nor_q["pad_a"][0])
         nets["reset"].pad(nor_q["pad_b"][0])
-        nets["q_latch"].strap(nor_q["n_out"], GATE_ROW, GATE_ROW)
+        nets["q_latch"].strap(nor_q["n_out"], nor_q["n_bottom"], GATE_ROW)
         x = nor_q["right"] + GAP
 
         # output inverters
@@ -355,7 +355,7 @@ class TlffDrawing:
         pads = nmos.pads
         pad_a, pad_b = (pads[1], pads[0]) if mirror else (pads[0], pads[1])
         return {"pad_a": pad_a, "pad_b": pad_b, "n_out": nmos.sd_x[1], "p_out": p_out,
-                "right": max(nmos.diff[2], pmos.diff[2])}
+                "n_bottom": nmos.bottom, "right": max(nmos.diff[2], pmos.diff[2])}
 
 
 def _groups(units, start):

@@ -14,6 +14,8 @@ The table below lists the cells that are drawn now. The datasheet sections in `d
 
 Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built.
 
+The TLFF decides right at all three corners in schematic runs, with a nominal margin of half a unit, but its decision offset under mismatch is several units, far beyond that margin (`doc/tlff.rst`, section 6). Its shut-off and isolation devices set the offset, and larger ones do not fit the 64 sites that the tap distance allows. The specification's mismatch row stays open until the cell is redesigned.
+
 ## 2. Use
 
 Two commands do all set-up on a fresh machine of the project's kind (Debian with the kit under `$PDK_ROOT` and the EDA tools on `PATH`):
