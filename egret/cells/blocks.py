@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 
 from egret import tech
-from egret.template import GATE_ROW, HEIGHT, NDIFF_TOP, PDIFF_BOTTOM
+from egret.template import GATE_ROW, HEIGHT
 
 SCHEMATICS = pathlib.Path(__file__).resolve().parents[2] / "cells"
 DOGLEG = 0.10          # gate contact moved toward the source, clear of the drain strap
@@ -48,11 +48,11 @@ class Inverter:
     pmos: object
 
 
-def inverter(frame, x, n, p, mirror=False, p_source_to_rail=True, pitch=None):
+def inverter(frame, x, n, p, mirror=False, p_source_to_rail=True, pitch=None, drain_strap=True):
     """An inverter whose left region is at x: source then drain, or drain then
     source when mirrored. The gate contact sits in the gate row beside the
     gate, on the source side, and the drain strap runs from the n to the p
-    diffusion through the gate row."""
+    diffusion through the gate row unless the caller wires the drains."""
     pitch = pitch or _pitch(max(n.l, p.l))
     if mirror:
         drain, source = x, x + pitch
@@ -66,7 +66,8 @@ def inverter(frame, x, n, p, mirror=False, p_source_to_rail=True, pitch=None):
     frame.strap("li", source, 0.0, nmos.top)
     if p_source_to_rail:
         frame.strap("li", source, pmos.bottom, HEIGHT)
-    frame.strap("li", drain, nmos.strap_bottom, pmos.strap_top)
+    if drain_strap:
+        frame.strap("li", drain, nmos.strap_bottom, pmos.strap_top)
     return Inverter(pad=nmos.pads[0], out=drain, source=source,
                     left=min(nmos.diff[0], pmos.diff[0]), right=max(nmos.diff[2], pmos.diff[2]),
                     nmos=nmos, pmos=pmos)
@@ -101,10 +102,6 @@ def drop(frame, x, y0, y1, width=0.14):
 
 def li_drop(frame, x, y0, y1):
     frame.wire("li", x - LI / 2, min(y0, y1), x + LI / 2, max(y0, y1))
-
-
-__all__ = ["Size", "sizes", "Inverter", "inverter", "mcon", "gate_bar", "channel", "drop",
-           "li_drop", "GATE_ROW", "NDIFF_TOP", "PDIFF_BOTTOM"]
 
 
 # ==============================================================================

@@ -2,7 +2,7 @@
 # tlff.py          threshold-logic flip-flop
 # ------------------------------------------------------------------------------
 
-from egret import pcells, tech
+from egret import pcells
 from egret.cells.blocks import (GATE_ROW, Inverter, Net, channel, gate_bar, inverter, li_drop,
                                 mcon, sizes)
 from egret.template import CUT_NDIFF_TOP, Frame, HEIGHT, SITE_WIDTH, track_x
@@ -84,8 +84,7 @@ class TlffDrawing:
         x = 0.30
 
         # tie pair: tie_low to the balance finger, tie_high to the half finger
-        tie = inverter(frame, x + 0.145, size["tie_low"], size["tie_high"])
-        self._cut_strap(tie)
+        tie = inverter(frame, x + 0.145, size["tie_low"], size["tie_high"], drain_strap=False)
         frame.strap("li", tie.out, tie.nmos.bottom, GATE_ROW + 0.165)
         frame.strap("li", tie.out, tie.pmos.bottom, max(tie.pmos.top, P1 + 0.165))
         nets["tie_high"].strap(tie.out)
@@ -101,7 +100,7 @@ class TlffDrawing:
         # reset, the two comparator halves, set
         reset = inverter(frame, x + 0.145, size["reset_n"], size["reset_p"], mirror=True,
                          p_source_to_rail=False, pitch=TAPPED)
-        self._side(nets["x"], reset.source, reset.pmos, along_x=True)
+        nets["x"].strap(reset.source, reset.pmos.bottom, reset.pmos.top)
         nets["reset"].strap(reset.out)
         x = reset.right + GAP
 
@@ -122,7 +121,7 @@ class TlffDrawing:
 
         set_ = self._wide_inverter(x + 0.145, "set_n", "set_p")
         nets["x"].pad(set_.pad[0])
-        self._side(nets["y"], set_.source, set_.pmos, along_x=True)
+        nets["y"].strap(set_.source, set_.pmos.bottom, set_.pmos.top)
         x = set_.right + GAP
 
         # NOR latch; input A is the pMOS at VPWR, B the one at the output
@@ -242,15 +241,6 @@ class TlffDrawing:
         self.frame.via(x + offset, net.y, top="met2", bottom="met1", along_x=True)
         net.xs.append(x + offset)
 
-    def _cut_strap(self, inv):
-        """Take out the drain strap that inverter() drew through the gate row."""
-        frame = self.frame
-        li = frame.top.shapes(tech.layer(frame.layout, "li"))
-        cut = tech.box(inv.out - 0.085, inv.nmos.bottom, inv.out + 0.085, inv.pmos.top)
-        for shape in list(li.each_overlapping(cut)):
-            if shape.box == cut:
-                li.erase(shape)
-
     # ---- clocked devices -----------------------------------------------------
 
     def _clocked(self, x, nets, pins):
@@ -294,15 +284,6 @@ class TlffDrawing:
         return x
 
     # ---- logic ---------------------------------------------------------------
-
-    def _side(self, net, x, pmos, along_x=False):
-        """A stack on a strap at x, lengthened to the trunk where needed."""
-        if pmos is not None:
-            y_lo, y_hi = pmos.bottom, pmos.top
-            if not (y_lo <= net.y - 0.165 and net.y + 0.165 <= y_hi):
-                li_drop(self.frame, x, min(y_lo, net.y - 0.165), max(y_hi, net.y + 0.165))
-        self.frame.via(x, net.y, top="met2", along_x=along_x)
-        net.xs.append(x)
 
     def _half(self, x, shutoff, latch):
         """One side of the comparator: a two-finger shut-off device under its
