@@ -19,9 +19,7 @@ module egret__tlff_1 (
 `ifdef USE_POWER_PINS
     ,
     VPWR,
-    VGND,
-    VPB ,
-    VNB
+    VGND
 `endif
 );
 
@@ -37,8 +35,6 @@ module egret__tlff_1 (
 `ifdef USE_POWER_PINS
     inout  VPWR;
     inout  VGND;
-    inout  VPB ;
-    inout  VNB ;
 `endif
 
     // weighted sums, weights 1, 3 and 4
