@@ -9,11 +9,16 @@
 
 * weak = 1 drives T0 to T2 from a rail through 50 kohm and searches the locked
 * cases only.
+*
+* span and resolution are in trim fingers, two a unit. span stays under 15
+* fingers, so the cycle before the searched edge still decides the other way
+* with the whole trim against it (8 units against 0.5).
 .param weak        = 0
 .param weak_drive  = 50k
 .param open_ohms   = 1e12
 .param short_ohms  = 1
-.param span        = 4
+.param span        = 12
+.param resolution  = 0.02
 
 .csparam weak_run     = {weak}
 .csparam mismatch_run = {MC_MM_SWITCH}
@@ -86,6 +91,7 @@ xtrim_threshold_p   trim_gate_threshold  0                   vpwr vpwr   sky130_
 xtrim_threshold_n   trim_gate_threshold  0                   0    0      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=1e-6   mult=1e6
 
 .csparam span_fingers = {span}
+.csparam resolution_fingers = {resolution}
 
 * ==============================================================================
 * Search
@@ -96,8 +102,10 @@ set num_threads=1
 set result = margins.txt
 let fingers = span_fingers
 let level = supply
+let steps = ceil(log10(span_fingers / resolution_fingers) / log10(2))
 set fingers = "$&fingers"
 set level = "$&level"
+set steps = "$&steps"
 
 * Cases as data code * 8 + threshold code. The locked cases (T = 8 tie,
 * T = 8 with D = 7, T = 7 tie, T = 7 with D = 8) come first. A nominal run
@@ -201,7 +209,7 @@ foreach code $codes
   * The trim goes on the side that lost at zero trim: data when y fell.
   set low = 0
   set high = $fingers
-  repeat 8
+  repeat $steps
     let middle = ($low + $high) / 2
     let rest = $fingers - middle
     let drive = middle / 2

@@ -13,6 +13,7 @@ WEIGHTS        = (1, 3, 4)
 CYCLES         = 64
 SETTLE_BAND    = 0.1
 RESOLVED_SHARE = 0.5
+RESOLUTION     = 0.01
 SWEEP_FILE     = "sweep.txt"
 SWEEP_COLUMNS  = ("clk", "q", "qn", "vpwr")
 MARGIN_FILE    = "margins.txt"
@@ -240,6 +241,8 @@ def margin_units(case, record, span, supply):
                          f"x - y = {prior} V, not the other way")
     if high >= span:
         raise BenchError(f"case {case}: the search reached its span of {span / 2} units")
+    if (high - low) / 2 > RESOLUTION * (1 + 1e-4):
+        raise BenchError(f"case {case}: the search ended {(high - low) / 2} units wide")
     sign = 1 if (zero > 0) == bool(expected) else -1
     return sign * (low + high) / 4
 
