@@ -247,6 +247,21 @@ def test_search_just_inside_its_span():
     assert post.margin_figures("nominal", SPAN, SUPPLY, table)["units"] == pytest.approx(0.5)
 
 
+def test_search_just_within_resolution():
+    table = records("nominal")
+    _, _, prior, zero = table[(7, 7)]
+    table[(7, 7)] = (1.0, 1.0199, prior, zero)
+    assert post.margin_units((7, 7), table[(7, 7)], SPAN, SUPPLY) == pytest.approx(0.504975)
+
+
+def test_search_coarser_than_resolution_fails():
+    table = records("nominal")
+    _, _, prior, zero = table[(7, 7)]
+    table[(7, 7)] = (1.0, 1.0201, prior, zero)
+    with pytest.raises(post.BenchError, match="wide"):
+        post.margin_figures("nominal", SPAN, SUPPLY, table)
+
+
 def test_prior_cycle_that_decided_the_same_way_fails():
     table = records("nominal")
     low, high, prior, zero = table[(7, 7)]
