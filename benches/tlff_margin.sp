@@ -62,6 +62,9 @@ xdrive_t1 t1_in     0 0 vpwr vpwr t1_inv egret__inv_1
 xdrive_t2 t2_in     0 0 vpwr vpwr t2_inv egret__inv_1
 
 * threshold pins from an inv_1, or from a rail through weak_drive
+*
+* short_ohms is kept at 1 ohm because 1 mohm stopped the transient at its
+* first time point (timestep too small on the input source).
 rt0_inv   t0_inv    t0 {short_ohms * (1 - weak) + open_ohms * weak}
 rt1_inv   t1_inv    t1 {short_ohms * (1 - weak) + open_ohms * weak}
 rt2_inv   t2_inv    t2 {short_ohms * (1 - weak) + open_ohms * weak}
