@@ -231,6 +231,10 @@ def read_margins(path):
     return kind, span, supply, records
 
 
+class OutOfSpan(BenchError):
+    pass
+
+
 def margin_units(case, record, span, supply):
     """Signed margin of one case in units (two fingers). A decision wrong at
     zero trim was searched on the other side and is negative."""
@@ -240,31 +244,51 @@ def margin_units(case, record, span, supply):
         raise BenchError(f"case {case}: the cycle before the searched edge decided "
                          f"x - y = {prior} V, not the other way")
     if high >= span:
-        raise BenchError(f"case {case}: the search reached its span of {span / 2} units")
+        raise OutOfSpan(f"case {case}: the search reached its span of {span / 2} units")
     if (high - low) / 2 > RESOLUTION * (1 + 1e-4):
         raise BenchError(f"case {case}: the search ended {(high - low) / 2} units wide")
     sign = 1 if (zero > 0) == bool(expected) else -1
     return sign * (low + high) / 4
 
 
+FIGURES = {
+    "nominal":  {"units": lambda case: case in LOCKED, "tie_units": is_tie, "below_units": is_below},
+    "mismatch": {"units": lambda case: case in LOCKED, "tie_units": is_tie, "below_units": is_below},
+    "weak":     {"weak_units": lambda case: case in LOCKED},
+}
+
+
 def margin_figures(kind, span, supply, records):
-    units = {case: margin_units(case, record, span, supply) for case, record in records.items()}
-    if kind == "weak":
-        return {"weak_units": least(units[case] for case in LOCKED)}
-    return {
-        "units":       least(units[case] for case in LOCKED),
-        "tie_units":   least(value for case, value in units.items() if is_tie(case)),
-        "below_units": least(value for case, value in units.items() if is_below(case)),
-    }
+    """Each figure as the least margin of its cases. A search that reached its
+    span has no value, so every figure that takes that case is withheld with
+    the reason, and the others still stand."""
+    units, outside = {}, {}
+    for case, record in records.items():
+        try:
+            units[case] = margin_units(case, record, span, supply)
+        except OutOfSpan as error:
+            outside[case] = str(error)
+    figures, withheld = {}, {}
+    for name, takes in FIGURES[kind].items():
+        cases = [case for case in records if takes(case)]
+        reasons = [outside[case] for case in cases if case in outside]
+        if reasons:
+            withheld[name] = "; ".join(reasons)
+        else:
+            figures[name] = least(units[case] for case in cases)
+    return figures, withheld, units
 
 
 def margin(folder):
     kind, span, supply, records = read_margins(Path(folder) / MARGIN_FILE)
-    figures = margin_figures(kind, span, supply, records)
-    for (data, threshold), record in sorted(records.items()):
-        value = margin_units((data, threshold), record, span, supply)
+    figures, withheld, units = margin_figures(kind, span, supply, records)
+    for (data, threshold), value in sorted(units.items()):
         print(f"data code {data} (sum {weight(data)}), threshold code {threshold} "
               f"(T = {weight(threshold)}): {value:.4f} units")
+    for name, reason in withheld.items():
+        print(f"{name} not measured: {reason}")
+    if not figures:
+        raise BenchError("no figure could be measured")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

@@ -200,7 +200,7 @@ def test_least_of_margins_either_order():
         table = records("nominal")
         table[low_case] = record(low_case, 0.31)
         table[high_case] = record(high_case, 0.47)
-        figures = post.margin_figures("nominal", SPAN, SUPPLY, table)
+        figures, _, _ = post.margin_figures("nominal", SPAN, SUPPLY, table)
         assert figures["tie_units"] == pytest.approx(0.31)
 
 
@@ -209,7 +209,7 @@ def test_least_locked_margin_either_order():
         table = records("mismatch")
         table[small] = record(small, 0.28)
         table[large] = record(large, 0.52)
-        assert post.margin_figures("mismatch", SPAN, SUPPLY, table)["units"] == pytest.approx(0.28)
+        assert post.margin_figures("mismatch", SPAN, SUPPLY, table)[0]["units"] == pytest.approx(0.28)
 
 
 def test_least_below_margin_either_order():
@@ -217,26 +217,53 @@ def test_least_below_margin_either_order():
         table = records("mismatch")
         table[small] = record(small, 0.33)
         table[large] = record(large, 0.44)
-        assert post.margin_figures("mismatch", SPAN, SUPPLY, table)["below_units"] == pytest.approx(0.33)
+        assert post.margin_figures("mismatch", SPAN, SUPPLY, table)[0]["below_units"] == pytest.approx(0.33)
 
 
 def test_wrong_decision_is_negative():
     table = records("nominal")
     table[(0, 0)] = record((0, 0), -0.2)
-    assert post.margin_figures("nominal", SPAN, SUPPLY, table)["tie_units"] == pytest.approx(-0.2)
+    assert post.margin_figures("nominal", SPAN, SUPPLY, table)[0]["tie_units"] == pytest.approx(-0.2)
 
 
 def test_weak_run_prints_weak_figure_only():
-    figures = post.margin_figures("weak", SPAN, SUPPLY, records("weak", 0.45))
+    figures, withheld, _ = post.margin_figures("weak", SPAN, SUPPLY, records("weak", 0.45))
     assert figures == {"weak_units": pytest.approx(0.45)}
+    assert withheld == {}
 
 
-def test_search_that_hit_its_span_fails():
+def test_search_that_hit_its_span_withholds_its_figures():
     table = records("nominal")
     low, _, prior, zero = table[(7, 7)]
     table[(7, 7)] = (SPAN - 0.01, SPAN, prior, zero)
-    with pytest.raises(post.BenchError, match="span"):
-        post.margin_figures("nominal", SPAN, SUPPLY, table)
+    figures, withheld, _ = post.margin_figures("nominal", SPAN, SUPPLY, table)
+    assert set(withheld) == {"units", "tie_units"}
+    assert "span" in withheld["units"]
+    assert figures == {"below_units": pytest.approx(0.5)}
+
+
+def test_run_with_every_figure_withheld_fails(tmp_path, monkeypatch, capsys):
+    table = records("weak")
+    low, _, prior, zero = table[(7, 7)]
+    table[(7, 7)] = (SPAN - 0.01, SPAN, prior, zero)
+    write_margins(tmp_path / post.MARGIN_FILE, "weak", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["margin"]) != 0
+    assert not re.search(r"^\w+ = ", capsys.readouterr().out, re.M)
+
+
+def test_withheld_figure_is_not_printed(tmp_path, monkeypatch, capsys):
+    table = records("mismatch")
+    low, _, prior, zero = table[(0, 0)]
+    table[(0, 0)] = (SPAN - 0.01, SPAN, prior, zero)
+    write_margins(tmp_path / post.MARGIN_FILE, "mismatch", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["margin"]) == 0
+    out = capsys.readouterr().out
+    assert not re.search(r"^tie_units = ", out, re.M)
+    assert re.search(r"^tie_units not measured: .*span", out, re.M)
+    assert re.search(r"^units = 0\.5000$", out, re.M)
+    assert re.search(r"^below_units = 0\.5000$", out, re.M)
 
 
 def test_search_just_inside_its_span():
@@ -244,7 +271,7 @@ def test_search_just_inside_its_span():
     low, _, prior, zero = table[(7, 7)]
     table[(7, 7)] = (SPAN - 0.02, SPAN - 0.01, prior, zero)
     assert post.margin_units((7, 7), table[(7, 7)], SPAN, SUPPLY) == pytest.approx(1.9925)
-    assert post.margin_figures("nominal", SPAN, SUPPLY, table)["units"] == pytest.approx(0.5)
+    assert post.margin_figures("nominal", SPAN, SUPPLY, table)[0]["units"] == pytest.approx(0.5)
 
 
 def test_search_just_within_resolution():
@@ -290,7 +317,7 @@ def test_zero_threshold_has_no_below_case():
 def test_below_figure_over_codes_without_zero_threshold():
     table = records("nominal")
     table[(0, 0)] = record((0, 0), 0.1)
-    figures = post.margin_figures("nominal", SPAN, SUPPLY, table)
+    figures, _, _ = post.margin_figures("nominal", SPAN, SUPPLY, table)
     assert figures["tie_units"] == pytest.approx(0.1)
     assert figures["below_units"] == pytest.approx(0.5)
 
