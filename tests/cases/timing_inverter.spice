@@ -1,0 +1,5 @@
+* timing_inverter.spice, hand-written case for benches/tlff_timing.py
+.subckt egret__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends egret__inv_1
