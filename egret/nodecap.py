@@ -32,9 +32,9 @@ class NetlistError(ValueError):
 @dataclass
 class Net:
     wiring: float = 0.0
-    gates: int = 0
+    gates: float = 0.0
     gate_area: float = 0.0
-    diffusions: int = 0
+    diffusions: float = 0.0
     diffusion_area: float = 0.0
     diffusion_perimeter: float = 0.0
     other: list = field(default_factory=list)
@@ -94,6 +94,7 @@ def read(text):
     in um as the kit's models take them."""
     nets = defaultdict(Net)
     subcircuits = 0
+    capacitors = 0
     for number, line in logical_lines(text):
         tokens = line.split()
         kind = tokens[0][0].upper()
@@ -112,6 +113,7 @@ def read(text):
                 value = capacitance(tokens[3])
             except NetlistError as error:
                 raise NetlistError(f"line {number}: {error}") from None
+            capacitors += 1
             if tokens[1] == tokens[2]:
                 continue
             nets[tokens[1]].wiring += value
@@ -120,6 +122,8 @@ def read(text):
             device(nets, tokens, number, line)
         else:
             raise NetlistError(f"line {number}: cannot parse '{line}'")
+    if not capacitors:
+        raise NetlistError("no capacitor in the netlist, so it is not an extracted one")
     return dict(nets)
 
 
@@ -141,10 +145,10 @@ def device(nets, tokens, number, line):
     for net in terminals:
         nets[net]
     width, length = parameter(parameters, "w", number), parameter(parameters, "l", number)
-    nets[gate].gates += 1
+    nets[gate].gates += count
     nets[gate].gate_area += width * length * count
     for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-        nets[net].diffusions += 1
+        nets[net].diffusions += count
         nets[net].diffusion_area += parameter(parameters, area, number) * count
         nets[net].diffusion_perimeter += parameter(parameters, perimeter, number) * count
 
@@ -190,8 +194,8 @@ def table(rows):
     lines.append(f"{'net':<16} {'gates':>5} {'W L um2':>8}   {'diffusions':>10} {'area um2':>8} {'perim um':>8}   other")
     for row in rows:
         for name, net in zip((row["first"], row["second"]), row["devices"]):
-            lines.append(f"{name:<16} {net.gates:5d} {net.gate_area:8.4f}   "
-                         f"{net.diffusions:10d} {net.diffusion_area:8.4f} "
+            lines.append(f"{name:<16} {net.gates:5.0f} {net.gate_area:8.4f}   "
+                         f"{net.diffusions:10.0f} {net.diffusion_area:8.4f} "
                          f"{net.diffusion_perimeter:8.3f}   {' '.join(sorted(net.other)) or '-'}")
     return "\n".join(lines)
 

@@ -69,14 +69,15 @@ def test_net_only_on_capacitors():
 
 def test_devices_by_terminal_with_multiplier():
     nets = nodecap.read(PAIR.read_text())
+    assert nets["s"].diffusions == 3
     assert (nets["a"].diffusions, nets["a"].diffusion_area, nets["a"].diffusion_perimeter) \
-        == (1, pytest.approx(0.2), pytest.approx(2.0))
+        == (2, pytest.approx(0.2), pytest.approx(2.0))
     assert (nets["b"].diffusions, nets["b"].diffusion_area, nets["b"].diffusion_perimeter) \
         == (1, pytest.approx(0.1), pytest.approx(1.0))
     assert nets["g1"].gate_area == pytest.approx(0.42 * 0.25 * 2)
     assert nets["g2"].gate_area == pytest.approx(0.42 * 0.25)
     assert nets["s"].diffusion_area == pytest.approx(0.6)
-    assert nets["a"].gates == 0
+    assert (nets["a"].gates, nets["g1"].gates, nets["g2"].gates) == (0, 2, 1)
 
 
 def test_main_prints_the_table(capsys):
@@ -123,8 +124,10 @@ def test_unparsed_line_fails(name, message, capsys):
     ("X1 a b VGND sky130_fd_pr__nfet_01v8 w=1\n",  "a MOS needs four terminals"),
     ("X1 a w=1 b c sky130_fd_pr__nfet_01v8\n",     "cannot parse the device"),
     ("X1 a b c d sky130_fd_pr__nfet_01v8 w=x\n",   "parameter w"),
+    ("X1 a b c d sky130_fd_pr__nfet_01v8 m=2x\n",  "parameter m"),
     (".subckt one a\n.ends\n.subckt two b\n",      "more than one subcircuit"),
     (".include other.spice\n",                     "cannot parse"),
+    ("X1 a b c d sky130_fd_pr__nfet_01v8 w=1\n",   "no capacitor"),
 ])
 def test_garbled_text_fails(text, message):
     with pytest.raises(nodecap.NetlistError, match=message):
