@@ -505,11 +505,16 @@ def report(title, results):
                      f"{result['clock_to_q'] * 1e12:14.1f} "
                      f"{(result['setup'] + result['clock_to_q']) * 1e12:8.1f}")
     worst_setup = worst(results, lambda result: result["setup"])
+    worst_clock_to_q = worst(results, lambda result: result["clock_to_q"])
     worst_sum = worst(results, lambda result: result["setup"] + result["clock_to_q"])
-    lines.append(f"  worst setup {worst_setup['setup'] * 1e12:.1f} ps ({worst_setup['case'].label}), "
-                 f"worst setup plus clock-to-Q {(worst_sum['setup'] + worst_sum['clock_to_q']) * 1e12:.1f} ps "
-                 f"({worst_sum['case'].label})")
-    return lines, worst_sum
+    figures = {"case": worst_sum["setup"] + worst_sum["clock_to_q"],
+               "separate": worst_setup["setup"] + worst_clock_to_q["clock_to_q"]}
+    lines += [f"  worst setup {worst_setup['setup'] * 1e12:.1f} ps ({worst_setup['case'].label}), "
+              f"worst clock-to-Q {worst_clock_to_q['clock_to_q'] * 1e12:.1f} ps "
+              f"({worst_clock_to_q['case'].label}), sum {figures['separate'] * 1e12:.1f} ps",
+              f"  worst setup plus clock-to-Q of one case {figures['case'] * 1e12:.1f} ps "
+              f"({worst_sum['case'].label})"]
+    return lines, figures
 
 
 def main(argv=None):
@@ -569,9 +574,9 @@ def main(argv=None):
             print("\n".join(lines))
 
         if len(sums) == 2:
-            ratio = ((sums["tlff"]["setup"] + sums["tlff"]["clock_to_q"])
-                     / (sums["kit"]["setup"] + sums["kit"]["clock_to_q"]))
-            print(f"worst setup plus clock-to-Q, TLFF over kit path: {ratio:.3f}")
+            print(f"setup plus clock-to-Q, TLFF over kit path: "
+                  f"{sums['tlff']['separate'] / sums['kit']['separate']:.3f} of the separate worsts, "
+                  f"{sums['tlff']['case'] / sums['kit']['case']:.3f} of the worst case")
     except (BenchError, spice.SimulationError, OSError) as error:
         print(f"tlff_timing.py: {error}", file=sys.stderr)
         return 1

@@ -259,3 +259,14 @@ def test_liberty_check_flags_a_factor_of_two():
     assert not ok and "outside" in lines[0]
     ok, _ = timing.liberty_check({"rise": 0.37e-9, "fall": 0.27e-9}, 0.03e-9, LIBERTY)
     assert not ok
+
+
+def test_report_takes_the_worsts_in_either_order():
+    slow_setup = {"case": RISE, "setup": 120e-12, "clock_to_q": 400e-12}
+    slow_clock = {"case": FALL, "setup": 20e-12, "clock_to_q": 540e-12}
+    for results in ([slow_setup, slow_clock], [slow_clock, slow_setup]):
+        lines, figures = timing.report("case", results)
+        assert figures["separate"] == pytest.approx(660e-12)
+        assert figures["case"] == pytest.approx(560e-12)
+        assert "worst setup 120.0 ps (D0 rise)" in lines[-2]
+        assert "(D0 fall)" in lines[-1]
