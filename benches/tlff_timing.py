@@ -141,7 +141,7 @@ def clock_source(vdd):
 
 @dataclass
 class Path:
-    """Cells of one path and the pin at which its data edge is timed."""
+    """Port lists and netlists of the cells of one path."""
     kind: str
     cells: dict
     texts: dict
@@ -152,16 +152,15 @@ class Path:
         lines = [f"* copy {index}: {case.label}, offset {offset * 1e12:.1f} ps"]
         suffix = f"_{index}"
 
-        def driver(pin, net):
+        def driver(pin, input_net, net):
             lines.append(instance(f"drive_{pin.lower()}{suffix}", "egret__inv_1", inverter,
-                                  {"A": f"in_{pin.lower()}{suffix}", "Y": net}))
+                                  {"A": input_net, "Y": net}))
 
-        driver("CLK", f"clk{suffix}")
-        lines[-1] = lines[-1].replace(f"in_clk{suffix}", "clk_in")
+        driver("CLK", "clk_in", f"clk{suffix}")
         inputs = ("D0", "D1", "D2", "T0", "T1", "T2") if self.kind == "tlff" else tuple("ABCD")
         for pin in inputs:
             net = f"{pin.lower()}{suffix}"
-            driver(pin, net)
+            driver(pin, f"in_{net}", net)
             if pin == case.pin:
                 lines.append(pwl(f"{pin.lower()}{suffix}", f"in_{net}",
                                  points or data_points(case.rising, EDGE - offset, vdd)))
