@@ -58,8 +58,8 @@ Xprecharge_y         y               CLK             VPWR            VPWR sky130
 
 Xcross_nx            x               y               data_drain      VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 m=2
 Xcross_ny            y               x               threshold_drain VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 m=2
-Xcross_px            x               y               VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=2.50 l=0.15
-Xcross_py            y               x               VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=2.50 l=0.15
+Xcross_px            x               y               VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.25 l=0.15 m=2
+Xcross_py            y               x               VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.25 l=0.15 m=2
 
 * ==============================================================================
 * Set, reset, latch and outputs
