@@ -28,6 +28,10 @@ CUT_NSDM_TOP = 3.89       # where the row above begins its own bands
 CUT_BRIDGE = HEIGHT + 0.19 - 0.84   # the well stays whole above a cut (nwell.1)
 CUT_NDIFF_TOP = CUT_BRIDGE - 0.34   # nMOS in a cut end this far below the well
 
+# tap columns inside wide cells, as in the tap cell
+TAP_PTAP = (0.315, 0.965)
+TAP_NTAP = (3.125, 3.765)
+
 # y of the poly contact row that every gate reaches
 GATE_ROW = 1.90
 # diffusion edges nearest the gate row, with li clearance to the gate pads
@@ -91,7 +95,7 @@ class Placed:
 class Frame:
     """One row cell: placed PCells, wires and pins inside the template."""
 
-    def __init__(self, name, sites, kit=tech.KIT):
+    def __init__(self, name, sites, kit=tech.KIT, bodies=True):
         if sites < 1:
             raise pcells.RuleError("a cell is at least one site wide")
         self.kit = kit
@@ -105,6 +109,8 @@ class Frame:
         self.bands = {"nsdm": [NSDM_BAND], "psdm": [PSDM_BAND], "hvtp": [HVTP_BAND],
                       "npc": [NPC_BAND]}
         self.cutouts = []
+        self.bodies = bodies
+        self.patches = {"nsdm": [], "psdm": []}
 
     # ---- placement -----------------------------------------------------------
 
@@ -129,6 +135,30 @@ class Frame:
             options.setdefault("reach", tech.snap(bottom - GATE_ROW))
         pcell = pcells.pfet_hvt(self.layout, w, l, fingers, kit=self.kit, **options)
         return self.place(pcell, x, bottom)
+
+    def part(self, name):
+        """A sub-layout drawn in its own coordinates, for `insert`."""
+        return Part(self, name)
+
+    def insert(self, part, x, mirror=False):
+        """Place a part with its origin at x, mirrored about that line if told."""
+        rotation = kdb.Trans.M90 if mirror else kdb.Trans.R0
+        self.top.insert(kdb.CellInstArray(part.top.cell_index(),
+                                          kdb.Trans(rotation, tech.nm(tech.snap(x)), 0)))
+        self.devices.extend(part.devices)
+
+    def tap(self, x, ptap=TAP_PTAP, ntap=TAP_NTAP):
+        """A substrate and a well tap on one column at x, strapped to the
+        rails, each in an implant patch cut out of the opposite band."""
+        enclosure = 0.125
+        for kind, (y0, y1) in (("ptap", ptap), ("ntap", ntap)):
+            maker = pcells.ptap if kind == "ptap" else pcells.ntap
+            self.place(maker(self.layout, round(y1 - y0, 3), kit=self.kit), x, y0)
+        self.strap("li", x, 0.0, ptap[1])
+        self.strap("li", x, ntap[0], HEIGHT)
+        half = 0.085 + enclosure
+        self.patches["psdm"].append((x - half, NSDM_BAND[0] + 0.38, x + half, ptap[1] + enclosure))
+        self.patches["nsdm"].append((x - half, ntap[0] - enclosure, x + half, PSDM_BAND[1] - 0.38))
 
     def via(self, x, y, top="met1", rows=1, columns=1, bottom="li", along_x=False):
         pcell = pcells.via_stack(self.layout, top=top, rows=rows, columns=columns, bottom=bottom,
@@ -172,6 +202,10 @@ class Frame:
     def band(self, layer_name, y0, y1):
         self.bands[layer_name].append((y0, y1))
 
+    def label(self, layer_name, text, x, y):
+        """Text on a label layer; on li1 or met1 it names the net under it."""
+        self._label(layer_name, text, x, y)
+
     def _label(self, layer_name, text, x, y):
         self.top.shapes(tech.layer(self.layout, layer_name)).insert(
             kdb.Text(text, kdb.Trans(tech.nm(tech.snap(x)), tech.nm(tech.snap(y)))))
@@ -191,8 +225,9 @@ class Frame:
                 self.wire("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
             self._label("met1_lbl", net, width / 2, y)
         self.wire("nwell", -WELL_OVERHANG, WELL_EDGE, width + WELL_OVERHANG, WELL_TOP)
-        self._label("nwell_lbl", "VPB", width / 2, (WELL_EDGE + HEIGHT) / 2)
-        self._label("pwell_lbl", "VNB", width / 2, WELL_EDGE / 2)
+        if self.bodies:
+            self._label("nwell_lbl", "VPB", width / 2, (WELL_EDGE + HEIGHT) / 2)
+            self._label("pwell_lbl", "VNB", width / 2, WELL_EDGE / 2)
         for layer_name, spans in (bands or self.bands).items():
             for y0, y1 in spans:
                 self.wire(layer_name, 0, y0, width, y1)
@@ -244,5 +279,38 @@ class Frame:
             nsdm.clear()
             nsdm.insert(region)
 
+        # tap patches win over the band of the other kind
+        for name, other in (("psdm", "nsdm"), ("nsdm", "psdm")):
+            patch = kdb.Region()
+            for box in self.patches[name]:
+                patch.insert(tech.box(*box))
+            if patch.is_empty():
+                continue
+            own = self.top.shapes(tech.layer(self.layout, name))
+            opposite = self.top.shapes(tech.layer(self.layout, other))
+            grown = (kdb.Region(own) + patch).merged()
+            cut = kdb.Region(opposite) - patch
+            own.clear()
+            own.insert(grown)
+            opposite.clear()
+            opposite.insert(cut)
+
     def write(self, path):
         self.layout.write(str(path))
+
+
+class Part(Frame):
+    """Devices and wires of a frame drawn into a cell of their own, so that
+    the frame can place them more than once (see Frame.insert)."""
+
+    def __init__(self, frame, name):
+        self.kit = frame.kit
+        self.layout = frame.layout
+        self.name = name
+        self.width = frame.width
+        self.top = self.layout.create_cell(name)
+        self.devices = []
+        self.pins = []
+
+    def finish(self, bands=None):
+        raise pcells.RuleError("a part is finished by the frame that holds it")

@@ -13,6 +13,7 @@ SCHEMATICS = pathlib.Path(__file__).resolve().parents[2] / "cells"
 DOGLEG = 0.10          # gate contact moved toward the source, clear of the drain strap
 MCON_PAD = 0.23        # met1 over an mcon, across the wire
 LI = 0.17
+WIDE = 0.69            # gate pitch with centred gate contacts and room for a strap
 
 
 @dataclass(frozen=True)
@@ -73,6 +74,32 @@ def inverter(frame, x, n, p, mirror=False, p_source_to_rail=True, pitch=None, dr
                     nmos=nmos, pmos=pmos)
 
 
+def nor2(frame, x, input_a, input_b, mirror=False, pitch=None):
+    """A NOR2 whose inputs are given as (nMOS, pMOS) sizes. Input A drives the
+    pMOS at VPWR, B the pMOS at the output. Unmirrored: nMOS [VGND] A [out] B
+    [VGND], pMOS [VPWR] A [stack] B [out]; mirrored, B comes first."""
+    from egret import pcells
+    (n_a, p_a), (n_b, p_b) = input_a, input_b
+    if (n_a.w, n_a.l) != (n_b.w, n_b.l) or (p_a.w, p_a.l) != (p_b.w, p_b.l) or n_a.l != p_a.l:
+        raise pcells.RuleError("a NOR2 is drawn with equal fingers on each side")
+    pitch = pitch or WIDE
+    nmos = frame.nfet(n_a.w, n_a.l, 2, x=x, pitch=pitch)
+    pmos = frame.pfet(p_a.w, p_a.l, 2, x=x, pitch=pitch, pads={}, contacts=[True, False, True])
+    rail_sd, out_sd = (2, 0) if mirror else (0, 2)
+    frame.strap("li", nmos.sd_x[0], 0.0, nmos.top)
+    frame.strap("li", nmos.sd_x[2], 0.0, nmos.top)
+    frame.strap("li", pmos.sd_x[rail_sd], pmos.bottom, HEIGHT)
+    top = pmos.top + 0.215
+    frame.strap("li", nmos.sd_x[1], nmos.strap_bottom, top)
+    p_out = pmos.sd_x[out_sd]
+    frame.strap("li", p_out, pmos.bottom if mirror else GATE_ROW - 0.165, top)
+    frame.wire("li", min(nmos.sd_x[1], p_out) - 0.085, top - 0.17, max(nmos.sd_x[1], p_out) + 0.085, top)
+    pads = nmos.pads
+    pad_a, pad_b = (pads[1], pads[0]) if mirror else (pads[0], pads[1])
+    return {"pad_a": pad_a, "pad_b": pad_b, "n_out": nmos.sd_x[1], "p_out": p_out,
+            "n_bottom": nmos.bottom, "right": max(nmos.diff[2], pmos.diff[2])}
+
+
 def _pitch(l):
     from egret import pcells
     return pcells._pitch(pcells._tech(tech.KIT)[1], l)
@@ -117,11 +144,11 @@ class Net:
         self.frame, self.name, self.y = frame, name, y
         self.xs = []
 
-    def strap(self, x, y_lo=None, y_hi=None):
+    def strap(self, x, y_lo=None, y_hi=None, along_x=True):
         """A li column at x; it is lengthened to the trunk where it falls short."""
         if y_lo is not None and not (y_lo <= self.y - 0.165 and self.y + 0.165 <= y_hi):
             li_drop(self.frame, x, min(y_lo, self.y - 0.165), max(y_hi, self.y + 0.165))
-        self.frame.via(x, self.y, top="met2", along_x=True)
+        self.frame.via(x, self.y, top="met2", along_x=along_x)
         self.xs.append(x)
         return self
 
@@ -132,6 +159,17 @@ class Net:
         mcon(frame, x, y, horizontal=False)
         drop(frame, x, y, self.y)
         frame.via(x, self.y, top="met2", bottom="met1", along_x=True)
+        self.xs.append(x)
+        return self
+
+    def landing(self, x):
+        """A via1 on the trunk at x, for a met1 wire drawn elsewhere."""
+        self.frame.via(x, self.y, top="met2", bottom="met1", along_x=True)
+        self.xs.append(x)
+        return self
+
+    def reach(self, x):
+        """Run the trunk on to x without a via there."""
         self.xs.append(x)
         return self
 
