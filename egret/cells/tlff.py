@@ -316,9 +316,8 @@ class TlffDrawing:
         frame, axis, spots = self.frame, self.axis, self.spots
         gate, latch_input, output_input = spots["gate"], spots["latch_input"], spots["output_input"]
 
-        # x: data-side node up to met2, over to the threshold side's gate drop
-        drop(frame, axis - CROSSING, LOCAL, CROSS)
-        frame.via(axis - CROSSING, CROSS, top="met2", bottom="met1", along_x=True)
+        # x: data-side node up on met2, over to the threshold side's gate drop
+        frame.wire("met2", axis - CROSSING - 0.16, LOCAL - 0.13, axis - CROSSING + 0.16, CROSS + 0.13)
         frame.via(axis + gate, CROSS, top="met2", bottom="met1", along_x=True)
         frame.wire("met2", axis - CROSSING - 0.16, CROSS - 0.07, axis + gate + 0.16, CROSS + 0.07)
 
@@ -327,10 +326,11 @@ class TlffDrawing:
         channel(frame, UPPER, axis - gate, axis + CROSSING)
 
         # q_latch over the top, qn_latch under the tie trunk
-        for x, y0, y1 in ((axis - output_input, CROSS, UPPER), (axis + latch_input, GATE_ROW, UPPER),
+        frame.wire("met2", axis - output_input - 0.16, CROSS - 0.13, axis - output_input + 0.16, UPPER + 0.13)
+        for x, y0, y1 in ((axis + latch_input, GATE_ROW, UPPER),
                           (axis + output_input, GATE_ROW, LATCH_LOW),
                           (axis - latch_input, GATE_ROW, LATCH_LOW)):
-            drop(frame, x, y0, y1)
+            drop(frame, x, y0, y1, width=0.23)
             frame.via(x, y1, top="met2", bottom="met1", along_x=True)
         frame.wire("met2", axis - output_input - 0.16, UPPER - 0.07, axis + latch_input + 0.16, UPPER + 0.07)
         frame.wire("met2", axis - latch_input - 0.16, LATCH_LOW - 0.07, axis + output_input + 0.16,
