@@ -78,6 +78,13 @@ def cell_lef(gds_path, directions):
     if abs(sites - round(sites)) > 1e-6:
         raise LefError(f"{name} is {width:.3f} um wide, no whole number of sites")
 
+    bodies = {text for name in ("nwell_lbl", "pwell_lbl") for text, _ in _labels(cell, name)}
+    declared = {pin for pin in directions if pin in BODIES}
+    if bodies != declared:
+        unlabelled, undeclared = sorted(declared - bodies), sorted(bodies - declared)
+        raise LefError(f"{name} body labels and schematic differ: no label for {unlabelled}, "
+                       f"labels {undeclared} that its schematic does not declare")
+
     met1 = _region(cell, "met1")
     pin_shapes = _region(cell, "met1_pin")
     labels = _labels(cell, "met1_lbl")

@@ -29,6 +29,7 @@ CUT_BRIDGE = HEIGHT + 0.19 - 0.84   # the well stays whole above a cut (nwell.1)
 CUT_NDIFF_TOP = CUT_BRIDGE - 0.34   # nMOS in a cut end this far below the well
 
 # tap columns inside wide cells, as in the tap cell
+TAP_REACH = 15.0          # diffusion to the nearest tap of its own kind (LU.2, LU.3)
 TAP_PTAP = (0.315, 0.965)
 TAP_NTAP = (3.125, 3.765)
 
@@ -47,12 +48,43 @@ HVTP_BAND = (WELL_EDGE, HEIGHT)
 NPC_BAND = (GATE_ROW - 0.185, GATE_ROW + 0.185)
 
 
+LABEL_LAYERS = {number for name, number in tech.LAYERS.items() if name.endswith("_lbl")}
+
+
 def track_x(index):
     return round(SITE_WIDTH / 2 + SITE_WIDTH * index, 3)
 
 
 def track_y(index):
     return round(TRACK_OFFSET + TRACK_PITCH * index, 3)
+
+
+# ==============================================================================
+# Tap reach
+# ==============================================================================
+
+def untapped(cell, reach=TAP_REACH):
+    """Diffusion of a cell that lies farther than `reach` from every tap of
+    its own kind, as (kind, box) pairs: "n" for nMOS diffusion, which needs a
+    substrate tap, and "p" for pMOS diffusion in the n-well, which needs a
+    well tap."""
+    layout = cell.layout()
+
+    def merged(name):
+        return kdb.Region(cell.begin_shapes_rec(tech.layer(layout, name))).merged()
+
+    diff, tap, well = merged("diff"), merged("tap"), merged("nwell")
+    if diff.is_empty():
+        raise pcells.RuleError(f"{cell.name} has no diffusion to tap")
+    kinds = {"n": (diff - well, tap - well), "p": (diff & well, tap & well)}
+    far = []
+    for kind, (devices, taps) in kinds.items():
+        covered = taps.sized(tech.nm(reach))
+        for polygon in (devices - covered).each():
+            box = polygon.bbox()
+            far.append((kind, (box.left * tech.DBU, box.bottom * tech.DBU,
+                               box.right * tech.DBU, box.top * tech.DBU)))
+    return sorted(far)
 
 
 # ==============================================================================
@@ -239,7 +271,7 @@ class Frame:
         for index in self.layout.layer_indexes():
             info = self.layout.get_info(index)
             shapes = self.top.shapes(index)
-            if shapes.is_empty() or info.datatype == 5:
+            if shapes.is_empty() or (info.layer, info.datatype) in LABEL_LAYERS:
                 continue
             region = kdb.Region(shapes)
             region.merge()

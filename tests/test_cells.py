@@ -4,15 +4,14 @@
 
 from collections import Counter
 
+import klayout.db as kdb
 import pytest
 
-from egret import pcells
+from egret import pcells, tech, template
 from egret.cells import blocks, tlff
-from egret.template import SITE_WIDTH
-from geometry import gates
+from geometry import gates, region
 
 MODELS = {"nfet_01v8": "nfet", "pfet_01v8_hvt": "pfet"}
-TAP_REACH_SITES = 64            # 29.44 um; 29.90 um failed Magic's LU.2 and LU.3
 
 
 def schematic_fingers(cell):
@@ -39,8 +38,42 @@ def test_tap_cell_draws_no_gate(frames):
     assert gates(frames["egret__tap_1"].top) == []
 
 
-def test_tlff_stays_within_tap_reach(frames):
-    assert frames["egret__tlff_1"].width <= TAP_REACH_SITES * SITE_WIDTH + 1e-9
+def test_tlff_diffusion_lies_within_reach_of_its_taps(frames):
+    assert template.untapped(frames["egret__tlff_1"].top) == []
+
+
+def test_tlff_carries_taps_of_both_kinds(frames):
+    cell = frames["egret__tlff_1"].top
+    tap, well = region(cell, "tap"), region(cell, "nwell")
+    assert not (tap & well).is_empty() and not (tap - well).is_empty()
+
+
+def test_tlff_has_no_body_labels(frames):
+    cell = frames["egret__tlff_1"].top
+    for name in ("nwell_lbl", "pwell_lbl"):
+        assert cell.shapes(tech.layer(cell.layout(), name)).is_empty(), name
+
+
+def test_tlff_gates_are_mirror_images(frames):
+    frame = frames["egret__tlff_1"]
+    width = tech.nm(frame.width)
+    diff, poly = region(frame.top, "diff"), region(frame.top, "poly")
+    boxes = {polygon.bbox() for polygon in (poly & diff).each()}
+    mirrored = {kdb.Box(width - box.right, box.bottom, width - box.left, box.top) for box in boxes}
+    assert len(boxes) == 88
+    assert boxes == mirrored
+
+
+def test_tlff_labels_its_inner_nets(frames):
+    cell = frames["egret__tlff_1"].top
+    layout = cell.layout()
+    labels = {shape.text_string: shape.text.trans.disp for shape in
+              cell.shapes(tech.layer(layout, "li_lbl")).each() if shape.is_text()}
+    assert set(labels) == {"data_drain", "threshold_drain", "foot", "x", "y", "set", "reset"}
+    li = region(cell, "li")
+    for name, point in labels.items():
+        probe = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not (li & probe).is_empty(), name
 
 
 def test_tlff_refuses_a_schematic_it_does_not_draw():
@@ -52,3 +85,72 @@ def test_tlff_refuses_a_schematic_it_does_not_draw():
     del size["balance"]
     with pytest.raises(pcells.RuleError, match="balance"):
         tlff.TlffDrawing(size)
+
+
+@pytest.mark.parametrize("data, threshold", [("cross_nx", "cross_ny"), ("drive_d2_p", "drive_t2_p")])
+def test_tlff_refuses_halves_that_differ(data, threshold):
+    size = dict(blocks.sizes("egret__tlff_1"))
+    other = size[threshold]
+    size[data] = blocks.Size(other.w + 0.05, other.l, other.m)
+    with pytest.raises(pcells.RuleError, match="mirror"):
+        tlff.TlffDrawing(size)
+    size[data], size[threshold] = other, blocks.Size(other.w + 0.05, other.l, other.m)
+    with pytest.raises(pcells.RuleError, match="mirror"):
+        tlff.TlffDrawing(size)
+
+
+def test_tlff_refuses_an_odd_foot():
+    size = dict(blocks.sizes("egret__tlff_1"))
+    foot = size["foot"]
+    size["foot"] = blocks.Size(foot.w, foot.l, 3)
+    with pytest.raises(pcells.RuleError, match="foot"):
+        tlff.TlffDrawing(size)
+
+
+# ==============================================================================
+# Tap reach
+# ==============================================================================
+
+def reach_layout(*diffusions, tap_x=0.0):
+    """A layout with one substrate tap at tap_x and nMOS diffusion at each x0."""
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("reach")
+    cell.shapes(tech.layer(layout, "tap")).insert(tech.box(tap_x - 0.085, 0.3, tap_x + 0.085, 0.95))
+    for x0 in diffusions:
+        cell.shapes(tech.layer(layout, "diff")).insert(tech.box(x0, 0.5, x0 + 0.5, 1.0))
+    return layout
+
+
+def test_diffusion_at_the_reach_passes():
+    layout = reach_layout(0.085 + 15.0 - 0.5)
+    assert template.untapped(layout.top_cell()) == []
+
+
+def test_diffusion_just_past_the_reach_fails():
+    layout = reach_layout(0.085 + 15.005 - 0.5)
+    far = template.untapped(layout.top_cell())
+    assert [kind for kind, _ in far] == ["n"]
+    assert far[0][1][0] == pytest.approx(15.085) and far[0][1][2] == pytest.approx(15.09)
+
+
+@pytest.mark.parametrize("order", [(3.0, 20.0), (20.0, 3.0)])
+def test_only_the_far_diffusion_is_reported(order):
+    layout = reach_layout(*order)
+    far = template.untapped(layout.top_cell())
+    assert [box[0] for _, box in far] == [pytest.approx(20.0)]
+
+
+def test_tap_of_the_other_kind_does_not_count():
+    layout = reach_layout(1.0)
+    cell = layout.top_cell()
+    cell.shapes(tech.layer(layout, "nwell")).insert(tech.box(-1.0, 0.0, 0.5, 1.5))
+    far = template.untapped(cell)
+    assert [kind for kind, _ in far] == ["n"]
+
+
+def test_cell_without_diffusion_fails():
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    with pytest.raises(pcells.RuleError, match="no diffusion"):
+        template.untapped(layout.create_cell("empty"))

@@ -72,3 +72,36 @@ def test_schematic_without_subckt_fails(tmp_path):
     (tmp_path / "c.v").write_text("module c ();\nendmodule\n")
     with pytest.raises(lef.LefError, match="subckt"):
         lef.schematic_directions(tmp_path / "c.spice", tmp_path / "c.v")
+
+
+# ==============================================================================
+# Cells with their own taps
+# ==============================================================================
+
+TLFF = {"CLK": "input", "D0": "input", "D1": "input", "D2": "input", "T0": "input", "T1": "input",
+        "T2": "input", "VGND": "supply", "VPWR": "supply", "Q": "output", "QN": "output"}
+
+
+@pytest.fixture(scope="module")
+def tlff_gds(tmp_path_factory, frames):
+    path = tmp_path_factory.mktemp("gds") / "egret__tlff_1.gds"
+    frames["egret__tlff_1"].write(path)
+    return path
+
+
+def test_tapped_cell_has_no_body_pins(tlff_gds):
+    text = lef.cell_lef(tlff_gds, TLFF)
+    pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert pins == list(TLFF)
+    assert "nwell" not in text and "pwell" not in text
+
+
+def test_tapped_cell_with_body_pins_fails(tlff_gds):
+    with pytest.raises(lef.LefError, match="no label for \\['VPB'\\]"):
+        lef.cell_lef(tlff_gds, dict(TLFF, VPB="supply"))
+
+
+def test_tapless_cell_without_body_pins_fails(inverter_gds):
+    ports = {name: kind for name, kind in INVERTER.items() if name not in ("VPB", "VNB")}
+    with pytest.raises(lef.LefError, match="does not declare"):
+        lef.cell_lef(inverter_gds, ports)

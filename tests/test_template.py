@@ -69,3 +69,54 @@ def test_pin_on_the_side_fails():
 def test_empty_frame_fails():
     with pytest.raises(pcells.RuleError):
         template.Frame("egret__probe_0", 0)
+
+
+# ==============================================================================
+# Cells with their own taps
+# ==============================================================================
+
+def body_labels(frame):
+    layout = frame.layout
+    return sorted(shape.text_string for name in ("nwell_lbl", "pwell_lbl")
+                  for shape in frame.top.shapes(tech.layer(layout, name)).each() if shape.is_text())
+
+
+def test_frame_labels_bodies_by_default():
+    frame = template.Frame("egret__probe_1", 3).finish()
+    assert body_labels(frame) == ["VNB", "VPB"]
+
+
+def test_frame_without_bodies_has_no_body_labels():
+    frame = template.Frame("egret__probe_1", 3, bodies=False).finish()
+    assert body_labels(frame) == []
+
+
+def test_tap_column_sits_in_its_own_implant():
+    frame = template.Frame("egret__probe_3", 5, bodies=False)
+    frame.tap(frame.width / 2)
+    frame.finish()
+    tap, well = region(frame.top, "tap"), region(frame.top, "nwell")
+    nsdm, psdm = region(frame.top, "nsdm"), region(frame.top, "psdm")
+    assert tap.count() == 2
+    assert ((tap - well) - psdm).is_empty() and ((tap & well) - nsdm).is_empty()
+    assert (nsdm & psdm).is_empty()
+    assert ((tap - well).sized(tech.nm(0.125)) - psdm).is_empty()
+
+
+def test_mirrored_part_lands_on_the_other_side():
+    frame = template.Frame("egret__probe_4", 9, bodies=False)
+    part = frame.part("half")
+    part.wire("met2", 0.3, 1.0, 0.8, 1.2)
+    axis = frame.width / 2
+    frame.insert(part, axis)
+    frame.insert(part, axis, mirror=True)
+    frame.finish()
+    boxes = sorted((box.left, box.right) for box in
+                   (polygon.bbox() for polygon in region(frame.top, "met2").each()))
+    assert boxes == [(tech.nm(axis - 0.8), tech.nm(axis - 0.3)), (tech.nm(axis + 0.3), tech.nm(axis + 0.8))]
+
+
+def test_part_is_not_finished_alone():
+    frame = template.Frame("egret__probe_5", 3)
+    with pytest.raises(pcells.RuleError, match="part"):
+        frame.part("half").finish()

@@ -63,7 +63,6 @@ CROSSING = 0.46              # met1 columns of the x and y crossing, off the axi
 TIE_PITCH = 0.69
 TIE_P_BOTTOM = 2.30          # raised, so the tie_low strap passes the gate row
 PIN_Y = 1.15                 # output straps meet their pins here
-TAP_REACH = 15.0             # diffusion to the nearest tap of its kind (LU.2, LU.3)
 
 
 def tlff_1(kit="sky130"):
