@@ -154,3 +154,17 @@ def test_cell_without_diffusion_fails():
     layout.dbu = tech.DBU
     with pytest.raises(pcells.RuleError, match="no diffusion"):
         template.untapped(layout.create_cell("empty"))
+
+
+def test_nor_pmos_just_too_wide_fails():
+    size = dict(blocks.sizes("egret__tlff_1"))
+    names = ("q_hold_p", "q_reset_p", "qn_hold_p", "qn_set_p")
+    for width, fits in ((1.195, True), (1.2, False)):
+        for name in names:
+            size[name] = blocks.Size(width, 0.15, 1)
+        drawing = tlff.TlffDrawing(size)
+        if fits:
+            assert drawing.draw().width > 0
+        else:
+            with pytest.raises(pcells.RuleError, match="NOR2"):
+                drawing.draw()

@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 
 from egret import tech
-from egret.template import GATE_ROW, HEIGHT
+from egret.template import GATE_ROW, HEIGHT, LI_FLOOR, PDIFF_BOTTOM
 
 SCHEMATICS = pathlib.Path(__file__).resolve().parents[2] / "cells"
 DOGLEG = 0.10          # gate contact moved toward the source, clear of the drain strap
@@ -82,6 +82,8 @@ def nor2(frame, x, input_a, input_b, mirror=False, pitch=None):
     (n_a, p_a), (n_b, p_b) = input_a, input_b
     if (n_a.w, n_a.l) != (n_b.w, n_b.l) or (p_a.w, p_a.l) != (p_b.w, p_b.l) or n_a.l != p_a.l:
         raise pcells.RuleError("a NOR2 is drawn with equal fingers on each side")
+    if PDIFF_BOTTOM + p_a.w + 0.215 > HEIGHT - LI_FLOOR + 1e-9:
+        raise pcells.RuleError(f"a NOR2 pMOS {p_a.w} um wide leaves no room for its output strap")
     pitch = pitch or WIDE
     nmos = frame.nfet(n_a.w, n_a.l, 2, x=x, pitch=pitch)
     pmos = frame.pfet(p_a.w, p_a.l, 2, x=x, pitch=pitch, pads={}, contacts=[True, False, True])
