@@ -17,6 +17,7 @@ TRACK_PITCH = 0.34
 TRACK_OFFSET = 0.17
 RAIL_WIDTH = 0.48
 LI_FLOOR = RAIL_WIDTH / 2 + 0.17       # li.3 from the rail
+CONTACT_OVERHANG = 0.02   # li over a diffusion contact reaches past the diffusion
 WELL_EDGE = 2.04
 WELL_TOP = HEIGHT + 0.19
 WELL_OVERHANG = 0.19
@@ -154,6 +155,8 @@ class Frame:
 
     def nfet(self, w, l=0.15, fingers=1, x=0.0, top=NDIFF_TOP, **options):
         """nMOS with source-drain region 0 at x and its diffusion top at `top`."""
+        if top - w - CONTACT_OVERHANG < LI_FLOOR - 1e-9:
+            raise pcells.RuleError(f"an nMOS {w} um wide brings its contacts too near the ground rail")
         options.setdefault("gate", "top")
         if options["gate"] == "top":
             options.setdefault("reach", tech.snap(GATE_ROW - top))
@@ -162,6 +165,8 @@ class Frame:
 
     def pfet(self, w, l=0.15, fingers=1, x=0.0, bottom=PDIFF_BOTTOM, **options):
         """pMOS (hvt) with source-drain region 0 at x and its diffusion bottom at `bottom`."""
+        if bottom + w + CONTACT_OVERHANG > HEIGHT - LI_FLOOR + 1e-9:
+            raise pcells.RuleError(f"a pMOS {w} um wide brings its contacts too near the power rail")
         options.setdefault("gate", "bottom")
         if options["gate"] == "bottom":
             options.setdefault("reach", tech.snap(bottom - GATE_ROW))

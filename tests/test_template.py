@@ -120,3 +120,11 @@ def test_part_is_not_finished_alone():
     frame = template.Frame("egret__probe_5", 3)
     with pytest.raises(pcells.RuleError, match="part"):
         frame.part("half").finish()
+
+
+@pytest.mark.parametrize("kind, limit", [("nfet", 1.115), ("pfet", 1.39)])
+def test_device_just_too_wide_for_the_rails_fails(kind, limit):
+    frame = template.Frame("egret__probe_6", 9)
+    getattr(frame, kind)(limit, x=1.0)
+    with pytest.raises(pcells.RuleError, match="rail"):
+        getattr(frame, kind)(round(limit + 0.005, 3), x=1.0)

@@ -7,7 +7,7 @@ import math
 from egret import pcells
 from egret.cells.blocks import (DOGLEG, GATE_ROW, WIDE, Net, channel, drop, gate_bar, inverter,
                                 li_drop, mcon, nor2, sizes)
-from egret.template import Frame, HEIGHT, NDIFF_TOP, SITE_WIDTH
+from egret.template import CONTACT_OVERHANG, Frame, HEIGHT, LI_FLOOR, NDIFF_TOP, SITE_WIDTH
 
 NAME = "egret__tlff_1"
 
@@ -90,8 +90,8 @@ class TlffDrawing:
                 raise pcells.RuleError(f"{name} is not drawn from the bank's one finger")
         if any(size[f"threshold{k}"].m % 2 for k in range(3)) or size["half"].m != 1:
             raise pcells.RuleError("a bank unit is two fingers and the half-weight device one")
-        if unit.w > 0.95:
-            raise pcells.RuleError(f"a bank finger {unit.w} um wide does not fit over its buses")
+        if NDIFF_TOP - unit.w - CONTACT_OVERHANG < LI_FLOOR - 1e-9:
+            raise pcells.RuleError(f"a bank finger {unit.w} um wide brings its contacts too near the ground rail")
         foot, precharge = size["foot"], size["precharge_threshold"]
         if foot.m % 2 or foot.m < 4:
             raise pcells.RuleError("the foot is split across the axis into halves of two fingers or more")
@@ -269,11 +269,11 @@ class TlffDrawing:
         bank = part.place(pcell, x, NDIFF_TOP - unit.w)
         sources, drains = bank.sd_x[0::2], bank.sd_x[1::2]
 
-        # foot: li and met1 buses under the fingers
+        # foot: a met1 bus under the fingers, which crosses the drain straps
+        # without contacts, so that fingers of any width keep their buses
         for sd in sources:
             li_drop(part, sd, FOOT_LI[0], bank.top)
             part.wire("mcon", sd - 0.085, FOOT_LI[0], sd + 0.085, FOOT_LI[1])
-        part.wire("li", sources[0] - 0.085, FOOT_LI[0], sources[-1] + 0.085, FOOT_LI[1])
         part.wire("met1", sources[0] - 0.145, FOOT_M1[0], sources[-1] + 0.145, FOOT_M1[1])
         part.via(sources[0], FOOT_VIA, top="met2", bottom="met1", along_x=True)
         part.wire("met2", 0.0, FOOT - 0.07, sources[0], FOOT + 0.07)
