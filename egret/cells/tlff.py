@@ -5,8 +5,9 @@
 import math
 
 from egret import pcells
-from egret.cells.blocks import (DOGLEG, GATE_ROW, WIDE, Net, channel, drop, gate_bar, inverter,
-                                li_drop, mcon, nor2, sizes)
+from egret import tech
+from egret.cells.blocks import (DOGLEG, GATE_ROW, WIDE, Net, _pitch, channel, drop, gate_bar,
+                                inverter, li_drop, mcon, nor2, sizes)
 from egret.template import CONTACT_OVERHANG, Frame, HEIGHT, LI_FLOOR, NDIFF_TOP, SITE_WIDTH
 
 NAME = "egret__tlff_1"
@@ -47,6 +48,7 @@ CROSS = 2.74                 # x across the axis; the latch node of each half
 UPPER = 3.08                 # y across the axis (met1), q_latch across the axis
 REMOTE = 3.42                # the other half's comparator node
 DRIVEN = {2: 2.40, 1: 2.74, 0: 3.08}    # bank gate of each weight
+INPUT = {0: 1.60, 1: 1.94, 2: 3.42}     # driver input of each weight
 
 # bank buses under the fingers
 FOOT_LI = (0.41, 0.58)
@@ -63,6 +65,15 @@ CROSSING = 0.46              # met1 columns of the x and y crossing, off the axi
 TIE_PITCH = 0.69
 TIE_P_BOTTOM = 2.30          # raised, so the tie_low strap passes the gate row
 PIN_Y = 1.15                 # output straps meet their pins here
+PIN_REACH = 0.23             # input pins run from the gate row down 0.37 and up this far
+
+# drivers' pMOS over the bank; their gate contacts sit above the bank's
+DRIVER_BOTTOM = 2.46
+DRIVER_REACH = 0.36
+BANK_PAD_CLEARANCE = 0.48    # bank contact to bank contact
+PAD_TO_DRIVER = 0.235        # bank contact to the first region of the pMOS after it
+DRIVER_VIA_CLEARANCE = 0.395 # last region, a drain with a via, to the next bank contact
+DRIVER_POLY_CLEARANCE = 0.075   # last region, a source, to the next bank contact
 
 
 def tlff_1(kit="sky130"):
@@ -138,6 +149,8 @@ class TlffDrawing:
             ("foot", FOOT), ("drain", DRAIN), ("clock", CLOCK), ("tie", TIE), ("local", LOCAL),
             ("remote", REMOTE), ("latch", CROSS))}
         driven = {k: Net(part, f"gd{k}", y) for k, y in DRIVEN.items()}
+        inputs = {k: Net(part, f"T{k}", y) for k, y in INPUT.items()}
+        self.inputs = inputs
 
         # axis: bridges of foot and clock, tie trunk from the tie column
         nets["foot"].reach(0.0)
@@ -216,45 +229,43 @@ class TlffDrawing:
         spots["output_pin"] = track
         x = out.right + TAP_CLEARANCE
 
-        # tap column, then the bank
+        # tap column, then the bank with the drivers' pMOS above it
         spots["taps"] = [x]
         x += TAP_CLEARANCE + 0.145
-        bank = self._bank(part, x, nets, driven)
-        x = bank + TAP_CLEARANCE
-        spots["taps"].append(x)
-        x += TAP_CLEARANCE + 0.145
+        right = self._bank(part, x, nets, driven, spots)
 
-        # gate drivers, heaviest next to the bank
+        # drivers' nMOS, each source on a pin track
         spots["inputs"] = {}
+        x = right + GAP + 0.145
         for k in (2, 1, 0):
-            n, p = size[f"drive_t{k}_n"], size[f"drive_t{k}_p"]
+            n = size[f"drive_t{k}_n"]
+            x = _track_beyond(x)
             nmos = part.nfet(n.w, n.l, 1, x=x, pads={0: -DOGLEG})
-            pmos = part.pfet(p.w, p.l, p.m, x=x, pads={}, join="poly" if p.m > 1 else None)
             part.strap("li", nmos.sd_x[0], 0.0, nmos.top)
-            part.strap("li", nmos.sd_x[1], nmos.strap_bottom, pmos.strap_top)
-            for index, sd in enumerate(pmos.sd_x):
-                if index % 2 == 0:
-                    part.strap("li", sd, pmos.bottom, HEIGHT)
-                else:
-                    if index > 1:
-                        part.strap("li", sd, pmos.bottom, pmos.strap_top)
-                    driven[k].strap(sd)
+            part.strap("li", nmos.sd_x[1], nmos.strap_bottom, DRIVEN[k] + 0.165)
+            driven[k].strap(nmos.sd_x[1])
             pad = nmos.pads[0][0]
-            spots["inputs"][k] = (pad, _track_near(pad))
-            x = max(nmos.diff[2], pmos.diff[2]) + GAP + 0.145
-        for k, (pad, track) in spots["inputs"].items():
             mcon(part, pad, GATE_ROW)
-            channel(part, GATE_ROW, pad, track, width=0.23)
+            channel(part, GATE_ROW, pad, x, width=0.23)
+            if INPUT[k] > GATE_ROW + PIN_REACH:
+                drop(part, x, GATE_ROW, INPUT[k])
+            elif INPUT[k] < GATE_ROW - 0.2:
+                # one block from the via to the contact, which would leave a notch
+                part.wire("met1", x - 0.16, INPUT[k] - 0.13, pad + 0.145, GATE_ROW + 0.115)
+            inputs[k].landing(x)
+            spots["inputs"][k] = x
+            x = nmos.diff[2] + GAP + 0.145
 
-        for net in list(nets.values()) + list(driven.values()):
+        for net in list(nets.values()) + list(driven.values()) + list(inputs.values()):
             net.finish()
         spots["extent"] = x - 0.145 - GAP + EDGE
         return spots
 
-    def _bank(self, part, x, nets, driven):
-        """The threshold bank, half-weight finger nearest the axis. Sources
-        go down to the foot buses, drains to the drain bus above them, and
-        each group has one gate contact in the gate row."""
+    def _bank(self, part, x, nets, driven, spots):
+        """The threshold bank, half-weight finger nearest the axis, with the
+        pMOS of its gate drivers above it. Sources go down to the foot bus,
+        drains to the drain bus above it, and each group has one gate
+        contact in the gate row, in a gap between the drivers."""
         size = self.size
         unit = size["threshold0"]
         weights = [size[f"threshold{k}"].m // 2 for k in range(3)]
@@ -262,7 +273,9 @@ class TlffDrawing:
         for weight in weights:
             groups.append(list(range(start, start + 2 * weight)))
             start += 2 * weight
-        contact = [(group[len(group) // 2], 0.0) for group in groups] + [(0, 0.0)]
+        pitch = _pitch(unit.l)
+        plan = self._drivers_over(x, pitch, groups)
+        contact = [(plan[k][0], 0.0) for k in range(3)] + [(0, 0.0)]
         pcell = pcells.nbank(part.layout, unit.w, unit.l, weights, half=True, half_first=True,
                              reach=round(GATE_ROW - NDIFF_TOP, 3), bar_side="far", contact=contact,
                              kit=self.kit)
@@ -289,7 +302,50 @@ class TlffDrawing:
         for k in range(3):
             driven[k].pad(bank.pads[k][0])
         nets["tie"].pad(bank.pads[3][0])
-        return bank.diff[2]
+
+        # drivers' pMOS, gate contacts above the bank's, sources to VPWR
+        right = bank.diff[2]
+        for k in range(3):
+            p = size[f"drive_t{k}_p"]
+            pmos = part.pfet(p.w, p.l, p.m, x=plan[k][1], pitch=WIDE, bottom=DRIVER_BOTTOM,
+                             reach=DRIVER_REACH, pads={0: -DOGLEG}, join="poly" if p.m > 1 else None)
+            for index, sd in enumerate(pmos.sd_x):
+                if index % 2 == 0:
+                    part.strap("li", sd, pmos.bottom, HEIGHT)
+                else:
+                    part.strap("li", sd, pmos.bottom, pmos.strap_top)
+                    driven[k].strap(sd)
+            pad = pmos.pads[0][0]
+            mcon(part, pad, pmos.pads[0][1], horizontal=False)
+            drop(part, pad, pmos.pads[0][1], INPUT[k], width=0.23 if INPUT[k] < GATE_ROW else 0.14)
+            self.inputs[k].landing(pad)
+            right = max(right, pmos.diff[2])
+        return right
+
+    def _drivers_over(self, x, pitch, groups):
+        """Where the drivers' pMOS sit over the bank, and which finger of
+        each group carries its gate contact: for weight k, (finger, x of the
+        pMOS's first source-drain region). Each bank contact keeps to a gap
+        between the pMOS, clear of their gates, contacts and vias."""
+        size = self.size
+        plan = {}
+        free = x + 0.5 * pitch + BANK_PAD_CLEARANCE    # the half finger's contact comes first
+        previous = None
+        for k in range(3):
+            fingers = [f for f in groups[k] if x + (f + 0.5) * pitch >= free - 1e-9]
+            if not fingers:
+                raise pcells.RuleError(f"the driver of weight {k} leaves no gap for its bank contact")
+            finger = fingers[0]
+            contact = x + (finger + 0.5) * pitch
+            first = contact + PAD_TO_DRIVER
+            if previous is not None:
+                first = max(first, previous + GAP + 0.29)
+            first = _snap(first)
+            plan[k] = (finger, first)
+            count = size[f"drive_t{k}_p"].m
+            previous = first + count * WIDE
+            free = previous + (DRIVER_VIA_CLEARANCE if count % 2 else DRIVER_POLY_CLEARANCE)
+        return plan
 
     # ---- axis ----------------------------------------------------------------
 
@@ -353,10 +409,10 @@ class TlffDrawing:
         left, right = tracks(spots["output_pin"])
         frame.pin("QN", left, PIN_Y - 0.30, PIN_Y + 0.30, "output")
         frame.pin("Q", right, PIN_Y - 0.30, PIN_Y + 0.30, "output")
-        for k, (pad, track) in spots["inputs"].items():
+        for k, track in spots["inputs"].items():
             left, right = tracks(track)
-            frame.pin(f"D{k}", left, GATE_ROW - 0.37, GATE_ROW + 0.23)
-            frame.pin(f"T{k}", right, GATE_ROW - 0.37, GATE_ROW + 0.23)
+            frame.pin(f"D{k}", left, GATE_ROW + PIN_REACH - 0.60, GATE_ROW + PIN_REACH)
+            frame.pin(f"T{k}", right, GATE_ROW + PIN_REACH - 0.60, GATE_ROW + PIN_REACH)
 
     def _labels(self):
         """Inner nets of the comparator, for the benches and the fault runs."""
@@ -375,5 +431,5 @@ def _track_beyond(x):
     return round(math.ceil(x / SITE_WIDTH - 1e-9) * SITE_WIDTH, 3)
 
 
-def _track_near(x):
-    return round(round(x / SITE_WIDTH) * SITE_WIDTH, 3)
+def _snap(x):
+    return tech.snap_up(x)
