@@ -71,9 +71,9 @@ PIN_REACH = 0.23             # input pins run from the gate row down 0.37 and up
 DRIVER_BOTTOM = 2.46
 DRIVER_REACH = 0.36
 BANK_PAD_CLEARANCE = 0.48    # bank contact to bank contact
-PAD_TO_DRIVER = 0.235        # bank contact to the first region of the pMOS after it
 DRIVER_VIA_CLEARANCE = 0.395 # last region, a drain with a via, to the next bank contact
-DRIVER_POLY_CLEARANCE = 0.075   # last region, a source, to the next bank contact
+POLY_PAD = 0.135             # half a poly contact pad
+POLY_SPACE = 0.21
 
 
 def tlff_1(kit="sky130"):
@@ -328,23 +328,26 @@ class TlffDrawing:
         pMOS's first source-drain region). Each bank contact keeps to a gap
         between the pMOS, clear of their gates, contacts and vias."""
         size = self.size
+        bank_poly = max(POLY_PAD, size["threshold0"].l / 2)
         plan = {}
         free = x + 0.5 * pitch + BANK_PAD_CLEARANCE    # the half finger's contact comes first
         previous = None
         for k in range(3):
+            p = size[f"drive_t{k}_p"]
             fingers = [f for f in groups[k] if x + (f + 0.5) * pitch >= free - 1e-9]
             if not fingers:
                 raise pcells.RuleError(f"the driver of weight {k} leaves no gap for its bank contact")
             finger = fingers[0]
             contact = x + (finger + 0.5) * pitch
-            first = contact + PAD_TO_DRIVER
+            first = contact + bank_poly + POLY_SPACE - (WIDE / 2 - DOGLEG - POLY_PAD)
             if previous is not None:
                 first = max(first, previous + GAP + 0.29)
-            first = _snap(first)
+            first = tech.snap_up(first)
             plan[k] = (finger, first)
-            count = size[f"drive_t{k}_p"].m
-            previous = first + count * WIDE
-            free = previous + (DRIVER_VIA_CLEARANCE if count % 2 else DRIVER_POLY_CLEARANCE)
+            previous = first + p.m * WIDE
+            last_gate = previous - WIDE / 2 + p.l / 2
+            free = max(last_gate + POLY_SPACE + bank_poly,
+                       previous + (DRIVER_VIA_CLEARANCE if p.m % 2 else 0.0))
         return plan
 
     # ---- axis ----------------------------------------------------------------
@@ -431,5 +434,3 @@ def _track_beyond(x):
     return round(math.ceil(x / SITE_WIDTH - 1e-9) * SITE_WIDTH, 3)
 
 
-def _snap(x):
-    return tech.snap_up(x)
