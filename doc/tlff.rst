@@ -209,14 +209,51 @@ which gave a smaller estimated offset than 1.20 by 0.15 um.
 5. Layout
 ---------
 
-The cell is 29.44 by 4.08 um (64 sites). This is the widest cell that stays
-within 15 um of the tap cells placed on either side of it, as Magic's latch-up
-rules (LU.2, LU.3) require, so the cell holds no taps and keeps its VPB and
-VNB pins. The threshold bank is drawn below the gate row and the data bank
-above it, in a cut of the n-well. The drawing is made by
-``egret/cells/tlff.py``, which accepts only the device list of section 4.
-Its area of 120.1 um2 compares with 28.78 um2 for ``sky130_fd_sc_hd__and4_1``
-and ``sky130_fd_sc_hd__dfxtp_1`` together, the specification's stretch goal.
+The comparator is drawn mirror-symmetric about a vertical axis at the centre
+of the cell, with the data half on the left and the threshold half on the
+right. ``egret/cells/tlff.py`` draws the threshold half once, outward from the
+axis, and places it a second time mirrored, so the banks and their drivers,
+both integration nodes, both cross-coupled pairs, the precharge devices, set,
+reset and the neighbours of their wires are drawn alike. From the axis
+outward each half holds the cross-coupled pair, the foot half with both
+precharge devices above it, the set or reset stage, one NOR of the latch, one
+output inverter, a column of substrate and well taps, the bank with the gate
+drivers' pMOS above it, and the drivers' nMOS. The tie pair sits on the axis.
+The generator reads every size from the schematic and accepts only the device
+list of section 4.
+
+Two pairs of wires change sides at the axis and are not mirror images. x and
+y cross with one net on met2 and the other on met1, and q_latch and qn_latch
+cross on met2 at two heights. The cell is wider than a tapless cell may be, so
+it carries its own taps, tied to VPWR and VGND, and has no VPB or VNB pin.
+
+The layout figures are given in the table below. Capacitances are the wiring
+that ``signoff extract`` finds on each net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - size
+     - 45.54 by 4.08 um (99 sites)
+   * - area
+     - 185.8 um2
+   * - bank finger pitch
+     - 0.53 um (l = 0.25 um)
+   * - taps
+     - one column a side, 8.47 um from the axis; every diffusion within 15 um of a tap of its kind
+   * - data_drain, threshold_drain
+     - 5.28 fF, 5.30 fF
+   * - x, y
+     - 4.06 fF, 3.99 fF
+   * - reset, set
+     - 0.75 fF, 0.76 fF
+
+The area compares with 28.78 um2 for ``sky130_fd_sc_hd__and4_1`` and
+``sky130_fd_sc_hd__dfxtp_1`` together, the specification's stretch goal. The
+labels data_drain, threshold_drain, foot, x, y, set and reset name the inner
+nets of the comparator for the benches.
 
 6. Decision offset
 ------------------

@@ -8,7 +8,7 @@ The table below lists the cells that are drawn now. The datasheet sections in `d
 
 | cell | function | width (sites) |
 |---|---|---|
-| `egret__tlff_1` | threshold-logic flip-flop | 64 |
+| `egret__tlff_1` | threshold-logic flip-flop | 99 |
 | `egret__inv_1` | inverter | 3 |
 | `egret__tap_1` | well and substrate tap | 1 |
 
@@ -46,7 +46,7 @@ The PCells in `egret/pcells.py` are built on PDKMaster 0.12.1 and c4m-pdk-sky130
 
 Every cell sits on the `egret12t` template of `egret/template.py`: rails of li1 and met1 on both edges, the n-well over the upper half, nsdm, psdm, hvtp and npc drawn as bands across the cell, and met1 signal pins on the vertical tracks. Gates are contacted in one poly-contact row at y = 1.90 um. Inside a cell, wiring runs in li1 and met1 and, in the TLFF, on met2 trunks along x.
 
-The TLFF is the one cell that leaves the plain two-row pattern. Its 34 bank fingers would not fit a row under the tap distance, so the data bank is drawn in the upper half, in a cut of the n-well, facing the threshold bank across the gate-contact row. A strip of well stays above the cut, so the well remains one piece. The cell is 64 sites (29.44 um) wide, the most that the 15 um from any diffusion to a tap allows: signoff's DRC places every row cell between two `egret__tap_1`, and a cell of 29.90 um failed Magic's LU.2 and LU.3.
+The TLFF is the one cell wider than the 64 sites that a tapless cell may take, because signoff's DRC places every row cell between two `egret__tap_1` and Magic's LU.2 and LU.3 allow 15 um from any diffusion to a tap. It therefore carries a column of substrate and well taps in each half, tied to VPWR and VGND, and has no VPB or VNB pin (`Frame(bodies=False)`). The comparator is mirror-symmetric about the cell's centre: the threshold half is drawn once as a part of the frame and placed again mirrored as the data half. The cell is 99 sites (45.54 um) wide.
 
 ## 6. Repository
 
