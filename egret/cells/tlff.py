@@ -4,8 +4,7 @@
 
 import math
 
-from egret import pcells
-from egret import tech
+from egret import pcells, tech
 from egret.cells.blocks import (DOGLEG, GATE_ROW, WIDE, Net, _pitch, channel, drop, gate_bar,
                                 inverter, li_drop, mcon, nor2, sizes)
 from egret.template import CONTACT_OVERHANG, Frame, HEIGHT, LI_FLOOR, NDIFF_TOP, SITE_WIDTH
@@ -51,7 +50,7 @@ DRIVEN = {2: 2.40, 1: 2.74, 0: 3.08}    # bank gate of each weight
 INPUT = {0: 1.60, 1: 1.94, 2: 3.42}     # driver input of each weight
 
 # bank buses under the fingers
-FOOT_LI = (0.41, 0.58)
+FOOT_MCON = (0.41, 0.58)
 FOOT_M1 = (0.38, 0.61)
 FOOT_VIA = 0.51
 DRAIN_M1 = (0.805, 1.035)
@@ -61,11 +60,11 @@ GAP = 0.30                   # diffusion to diffusion between blocks
 TAP_CLEARANCE = 0.36         # tap centre to the nearest device diffusion
 EDGE = 0.20                  # last diffusion to the cell's side
 CROSS_START = 0.92           # first source-drain region of the cross-coupled pair
-CROSSING = 0.46              # met1 columns of the x and y crossing, off the axis
+CROSSING = 0.46              # where x and y turn toward the axis
 TIE_PITCH = 0.69
 TIE_P_BOTTOM = 2.30          # raised, so the tie_low strap passes the gate row
 PIN_Y = 1.15                 # output straps meet their pins here
-PIN_REACH = 0.23             # input pins run from the gate row down 0.37 and up this far
+PIN_REACH = 0.23             # input pins end this far above the gate row
 
 # drivers' pMOS over the bank; their gate contacts sit above the bank's
 DRIVER_BOTTOM = 2.46
@@ -150,7 +149,6 @@ class TlffDrawing:
             ("remote", REMOTE), ("latch", CROSS))}
         driven = {k: Net(part, f"gd{k}", y) for k, y in DRIVEN.items()}
         inputs = {k: Net(part, f"T{k}", y) for k, y in INPUT.items()}
-        self.inputs = inputs
 
         # axis: bridges of foot and clock, tie trunk from the tie column
         nets["foot"].reach(0.0)
@@ -232,7 +230,7 @@ class TlffDrawing:
         # tap column, then the bank with the drivers' pMOS above it
         spots["taps"] = [x]
         x += TAP_CLEARANCE + 0.145
-        right = self._bank(part, x, nets, driven, spots)
+        right = self._bank(part, x, nets, driven, inputs)
 
         # drivers' nMOS, each source on a pin track
         spots["inputs"] = {}
@@ -261,7 +259,7 @@ class TlffDrawing:
         spots["extent"] = x - 0.145 - GAP + EDGE
         return spots
 
-    def _bank(self, part, x, nets, driven, spots):
+    def _bank(self, part, x, nets, driven, inputs):
         """The threshold bank, half-weight finger nearest the axis, with the
         pMOS of its gate drivers above it. Sources go down to the foot bus,
         drains to the drain bus above it, and each group has one gate
@@ -285,8 +283,8 @@ class TlffDrawing:
         # foot: a met1 bus under the fingers, which crosses the drain straps
         # without contacts, so that fingers of any width keep their buses
         for sd in sources:
-            li_drop(part, sd, FOOT_LI[0], bank.top)
-            part.wire("mcon", sd - 0.085, FOOT_LI[0], sd + 0.085, FOOT_LI[1])
+            li_drop(part, sd, FOOT_MCON[0], bank.top)
+            part.wire("mcon", sd - 0.085, FOOT_MCON[0], sd + 0.085, FOOT_MCON[1])
         part.wire("met1", sources[0] - 0.145, FOOT_M1[0], sources[-1] + 0.145, FOOT_M1[1])
         part.via(sources[0], FOOT_VIA, top="met2", bottom="met1", along_x=True)
         part.wire("met2", 0.0, FOOT - 0.07, sources[0], FOOT + 0.07)
@@ -318,7 +316,7 @@ class TlffDrawing:
             pad = pmos.pads[0][0]
             mcon(part, pad, pmos.pads[0][1], horizontal=False)
             drop(part, pad, pmos.pads[0][1], INPUT[k], width=0.23 if INPUT[k] < GATE_ROW else 0.14)
-            self.inputs[k].landing(pad)
+            inputs[k].landing(pad)
             right = max(right, pmos.diff[2])
         return right
 
@@ -368,9 +366,10 @@ class TlffDrawing:
         frame.strap("li", right, nmos.top + 0.17, max(pmos.top, TIE + 0.165))
 
     def _crossings(self):
-        """x and y, and q_latch and qn_latch, change sides at the axis. Each
-        pair crosses with one net on met2 and the other on its own height,
-        so these are the only shapes that are not mirror images."""
+        """x and y, and q_latch and qn_latch, change sides at the axis: x
+        on met2 against y on met1, q_latch and qn_latch on met2 at two
+        heights. With the tie pair, these are the only shapes that are not
+        mirror images."""
         frame, axis, spots = self.frame, self.axis, self.spots
         gate, latch_input, output_input = spots["gate"], spots["latch_input"], spots["output_input"]
 
