@@ -168,3 +168,13 @@ def test_nor_pmos_just_too_wide_fails():
         else:
             with pytest.raises(pcells.RuleError, match="NOR2"):
                 drawing.draw()
+
+
+def test_tlff_adds_a_tap_column_where_the_drivers_grow_out_of_reach(frames):
+    size = dict(blocks.sizes("egret__tlff_1"))
+    for name, count in (("drive_d1_p", 5), ("drive_t1_p", 5)):
+        size[name] = blocks.Size(size[name].w, size[name].l, count)
+    cell = tlff.TlffDrawing(size).draw().top
+    assert template.untapped(cell) == []
+    assert region(cell, "tap").count() == 8
+    assert region(frames["egret__tlff_1"].top, "tap").count() == 4

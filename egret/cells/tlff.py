@@ -7,7 +7,8 @@ import math
 from egret import pcells, tech
 from egret.cells.blocks import (DOGLEG, GATE_ROW, WIDE, Net, _pitch, channel, drop, gate_bar,
                                 inverter, li_drop, mcon, nor2, sizes)
-from egret.template import CONTACT_OVERHANG, Frame, HEIGHT, LI_FLOOR, NDIFF_TOP, SITE_WIDTH
+from egret.template import (CONTACT_OVERHANG, Frame, HEIGHT, LI_FLOOR, NDIFF_TOP, SITE_WIDTH,
+                            TAP_REACH, untapped)
 
 NAME = "egret__tlff_1"
 
@@ -58,6 +59,7 @@ DRAIN_STRAP_BOTTOM = 0.835
 
 GAP = 0.30                   # diffusion to diffusion between blocks
 TAP_CLEARANCE = 0.36         # tap centre to the nearest device diffusion
+TAP_HALF = 0.085
 EDGE = 0.20                  # last diffusion to the cell's side
 CROSS_START = 0.92           # first source-drain region of the cross-coupled pair
 CROSSING = 0.46              # where x and y turn toward the axis
@@ -111,16 +113,24 @@ class TlffDrawing:
             raise pcells.RuleError("the precharge devices share their gates with the foot")
         if size["cross_ny"].m != 2 or size["cross_py"].m != 1 or size["cross_ny"].l != size["cross_py"].l:
             raise pcells.RuleError("the cross-coupled pair is drawn as two nMOS fingers under one pMOS")
-        for n, p in (("set_n", "set_p"), ("q_n", "q_p")) + tuple(
-                (f"drive_t{k}_n", f"drive_t{k}_p") for k in range(3)):
-            if size[n].m != 1 or size[n].l != size[p].l or (size[p].m != 1 and not n.startswith("drive")):
+        for n, p in (("set_n", "set_p"), ("q_n", "q_p")):
+            if size[n].m != 1 or size[p].m != 1 or size[n].l != size[p].l:
                 raise pcells.RuleError(f"{n} and {p} are drawn as one inverter column")
+        for k in range(3):
+            if size[f"drive_t{k}_n"].m != 1:
+                raise pcells.RuleError(f"drive_t{k}_n is drawn as one finger")
 
     # ---- drawing -------------------------------------------------------------
 
     def draw(self):
+        # a second tap column goes before the drivers' nMOS only where the first cannot reach them
+        self.outer_tap = False
         scratch = Frame(NAME, 400, self.kit, bodies=False)
-        extent = self._half(scratch.part("scratch"))["extent"]
+        spots = self._half(scratch.part("scratch"))
+        if spots["extent"] - EDGE > spots["taps"][0] + TAP_HALF + TAP_REACH:
+            self.outer_tap = True
+            spots = self._half(scratch.part("scratch_tapped"))
+        extent = spots["extent"]
         sites = math.ceil(2 * extent / SITE_WIDTH - 1e-9)
         sites += 1 - sites % 2      # odd, so that a track lies on the axis
         frame = Frame(NAME, sites, self.kit, bodies=False)
@@ -135,7 +145,11 @@ class TlffDrawing:
         self._taps()
         self._pins()
         self._labels()
-        return frame.finish()
+        frame.finish()
+        far = untapped(frame.top)
+        if far:
+            raise pcells.RuleError(f"diffusion lies beyond the reach of the cell's taps: {far[:3]}")
+        return frame
 
     # ---- one half, in coordinates from the axis ------------------------------
 
@@ -235,6 +249,9 @@ class TlffDrawing:
         # drivers' nMOS, each source on a pin track
         spots["inputs"] = {}
         x = right + GAP + 0.145
+        if self.outer_tap:
+            spots["taps"].append(right + TAP_CLEARANCE)
+            x = right + 2 * TAP_CLEARANCE + 0.145
         for k in (2, 1, 0):
             n = size[f"drive_t{k}_n"]
             x = _track_beyond(x)
