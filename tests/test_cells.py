@@ -172,9 +172,10 @@ def test_nor_pmos_just_too_wide_fails():
 
 def test_tlff_adds_a_tap_column_where_the_drivers_grow_out_of_reach(frames):
     size = dict(blocks.sizes("egret__tlff_1"))
-    for name, count in (("drive_d1_p", 5), ("drive_t1_p", 5)):
+    for name, count in (("drive_d1_p", 5), ("drive_t1_p", 5), ("drive_d2_p", 8), ("drive_t2_p", 8)):
         size[name] = blocks.Size(size[name].w, size[name].l, count)
-    cell = tlff.TlffDrawing(size).draw().top
+    frame = tlff.TlffDrawing(size).draw()
+    cell = frame.top
     assert template.untapped(cell) == []
     assert region(cell, "tap").count() == 8
     assert region(frames["egret__tlff_1"].top, "tap").count() == 4
