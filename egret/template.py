@@ -17,6 +17,7 @@ TRACK_PITCH = 0.34
 TRACK_OFFSET = 0.17
 RAIL_WIDTH = 0.48
 LI_FLOOR = RAIL_WIDTH / 2 + 0.17       # li.3 from the rail
+CONTACT_OVERHANG = 0.02   # li over a diffusion contact reaches past the diffusion
 WELL_EDGE = 2.04
 WELL_TOP = HEIGHT + 0.19
 WELL_OVERHANG = 0.19
@@ -27,6 +28,11 @@ CUT_WIDTH = 1.27          # nwell.2a across the cut
 CUT_NSDM_TOP = 3.89       # where the row above begins its own bands
 CUT_BRIDGE = HEIGHT + 0.19 - 0.84   # the well stays whole above a cut (nwell.1)
 CUT_NDIFF_TOP = CUT_BRIDGE - 0.34   # nMOS in a cut end this far below the well
+
+# tap columns inside wide cells, as in the tap cell
+TAP_REACH = 15.0          # diffusion to the nearest tap of its own kind (LU.2, LU.3)
+TAP_PTAP = (0.315, 0.965)
+TAP_NTAP = (3.125, 3.765)
 
 # y of the poly contact row that every gate reaches
 GATE_ROW = 1.90
@@ -43,12 +49,43 @@ HVTP_BAND = (WELL_EDGE, HEIGHT)
 NPC_BAND = (GATE_ROW - 0.185, GATE_ROW + 0.185)
 
 
+LABEL_LAYERS = {number for name, number in tech.LAYERS.items() if name.endswith("_lbl")}
+
+
 def track_x(index):
     return round(SITE_WIDTH / 2 + SITE_WIDTH * index, 3)
 
 
 def track_y(index):
     return round(TRACK_OFFSET + TRACK_PITCH * index, 3)
+
+
+# ==============================================================================
+# Tap reach
+# ==============================================================================
+
+def untapped(cell, reach=TAP_REACH):
+    """Diffusion of a cell that lies farther than `reach` from every tap of
+    its own kind, as (kind, box) pairs: "n" for nMOS diffusion, which needs a
+    substrate tap, and "p" for pMOS diffusion in the n-well, which needs a
+    well tap."""
+    layout = cell.layout()
+
+    def merged(name):
+        return kdb.Region(cell.begin_shapes_rec(tech.layer(layout, name))).merged()
+
+    diff, tap, well = merged("diff"), merged("tap"), merged("nwell")
+    if diff.is_empty():
+        raise pcells.RuleError(f"{cell.name} has no diffusion to tap")
+    kinds = {"n": (diff - well, tap - well), "p": (diff & well, tap & well)}
+    far = []
+    for kind, (devices, taps) in kinds.items():
+        covered = taps.sized(tech.nm(reach))
+        for polygon in (devices - covered).each():
+            box = polygon.bbox()
+            far.append((kind, (box.left * tech.DBU, box.bottom * tech.DBU,
+                               box.right * tech.DBU, box.top * tech.DBU)))
+    return sorted(far)
 
 
 # ==============================================================================
@@ -91,7 +128,7 @@ class Placed:
 class Frame:
     """One row cell: placed PCells, wires and pins inside the template."""
 
-    def __init__(self, name, sites, kit=tech.KIT):
+    def __init__(self, name, sites, kit=tech.KIT, bodies=True):
         if sites < 1:
             raise pcells.RuleError("a cell is at least one site wide")
         self.kit = kit
@@ -105,6 +142,8 @@ class Frame:
         self.bands = {"nsdm": [NSDM_BAND], "psdm": [PSDM_BAND], "hvtp": [HVTP_BAND],
                       "npc": [NPC_BAND]}
         self.cutouts = []
+        self.bodies = bodies
+        self.patches = {"nsdm": [], "psdm": []}
 
     # ---- placement -----------------------------------------------------------
 
@@ -116,6 +155,8 @@ class Frame:
 
     def nfet(self, w, l=0.15, fingers=1, x=0.0, top=NDIFF_TOP, **options):
         """nMOS with source-drain region 0 at x and its diffusion top at `top`."""
+        if top - w - CONTACT_OVERHANG < LI_FLOOR - 1e-9:
+            raise pcells.RuleError(f"an nMOS {w} um wide brings its contacts too near the ground rail")
         options.setdefault("gate", "top")
         if options["gate"] == "top":
             options.setdefault("reach", tech.snap(GATE_ROW - top))
@@ -124,11 +165,37 @@ class Frame:
 
     def pfet(self, w, l=0.15, fingers=1, x=0.0, bottom=PDIFF_BOTTOM, **options):
         """pMOS (hvt) with source-drain region 0 at x and its diffusion bottom at `bottom`."""
+        if bottom + w + CONTACT_OVERHANG > HEIGHT - LI_FLOOR + 1e-9:
+            raise pcells.RuleError(f"a pMOS {w} um wide brings its contacts too near the power rail")
         options.setdefault("gate", "bottom")
         if options["gate"] == "bottom":
             options.setdefault("reach", tech.snap(bottom - GATE_ROW))
         pcell = pcells.pfet_hvt(self.layout, w, l, fingers, kit=self.kit, **options)
         return self.place(pcell, x, bottom)
+
+    def part(self, name):
+        """A sub-layout drawn in its own coordinates, for `insert`."""
+        return Part(self, name)
+
+    def insert(self, part, x, mirror=False):
+        """Place a part with its origin at x, mirrored about that line if told."""
+        rotation = kdb.Trans.M90 if mirror else kdb.Trans.R0
+        self.top.insert(kdb.CellInstArray(part.top.cell_index(),
+                                          kdb.Trans(rotation, tech.nm(tech.snap(x)), 0)))
+        self.devices.extend(part.devices)
+
+    def tap(self, x, ptap=TAP_PTAP, ntap=TAP_NTAP):
+        """A substrate and a well tap on one column at x, strapped to the
+        rails, each in an implant patch cut out of the opposite band."""
+        enclosure = 0.125
+        for kind, (y0, y1) in (("ptap", ptap), ("ntap", ntap)):
+            maker = pcells.ptap if kind == "ptap" else pcells.ntap
+            self.place(maker(self.layout, round(y1 - y0, 3), kit=self.kit), x, y0)
+        self.strap("li", x, 0.0, ptap[1])
+        self.strap("li", x, ntap[0], HEIGHT)
+        half = 0.085 + enclosure
+        self.patches["psdm"].append((x - half, NSDM_BAND[0] + 0.38, x + half, ptap[1] + enclosure))
+        self.patches["nsdm"].append((x - half, ntap[0] - enclosure, x + half, PSDM_BAND[1] - 0.38))
 
     def via(self, x, y, top="met1", rows=1, columns=1, bottom="li", along_x=False):
         pcell = pcells.via_stack(self.layout, top=top, rows=rows, columns=columns, bottom=bottom,
@@ -172,6 +239,10 @@ class Frame:
     def band(self, layer_name, y0, y1):
         self.bands[layer_name].append((y0, y1))
 
+    def label(self, layer_name, text, x, y):
+        """Text on a label layer; on li1 or met1 it names the net under it."""
+        self._label(layer_name, text, x, y)
+
     def _label(self, layer_name, text, x, y):
         self.top.shapes(tech.layer(self.layout, layer_name)).insert(
             kdb.Text(text, kdb.Trans(tech.nm(tech.snap(x)), tech.nm(tech.snap(y)))))
@@ -191,8 +262,9 @@ class Frame:
                 self.wire("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
             self._label("met1_lbl", net, width / 2, y)
         self.wire("nwell", -WELL_OVERHANG, WELL_EDGE, width + WELL_OVERHANG, WELL_TOP)
-        self._label("nwell_lbl", "VPB", width / 2, (WELL_EDGE + HEIGHT) / 2)
-        self._label("pwell_lbl", "VNB", width / 2, WELL_EDGE / 2)
+        if self.bodies:
+            self._label("nwell_lbl", "VPB", width / 2, (WELL_EDGE + HEIGHT) / 2)
+            self._label("pwell_lbl", "VNB", width / 2, WELL_EDGE / 2)
         for layer_name, spans in (bands or self.bands).items():
             for y0, y1 in spans:
                 self.wire(layer_name, 0, y0, width, y1)
@@ -204,7 +276,7 @@ class Frame:
         for index in self.layout.layer_indexes():
             info = self.layout.get_info(index)
             shapes = self.top.shapes(index)
-            if shapes.is_empty() or info.datatype == 5:
+            if shapes.is_empty() or (info.layer, info.datatype) in LABEL_LAYERS:
                 continue
             region = kdb.Region(shapes)
             region.merge()
@@ -244,5 +316,38 @@ class Frame:
             nsdm.clear()
             nsdm.insert(region)
 
+        # tap patches win over the band of the other kind
+        for name, other in (("psdm", "nsdm"), ("nsdm", "psdm")):
+            patch = kdb.Region()
+            for box in self.patches[name]:
+                patch.insert(tech.box(*box))
+            if patch.is_empty():
+                continue
+            own = self.top.shapes(tech.layer(self.layout, name))
+            opposite = self.top.shapes(tech.layer(self.layout, other))
+            grown = (kdb.Region(own) + patch).merged()
+            cut = kdb.Region(opposite) - patch
+            own.clear()
+            own.insert(grown)
+            opposite.clear()
+            opposite.insert(cut)
+
     def write(self, path):
         self.layout.write(str(path))
+
+
+class Part(Frame):
+    """Devices and wires of a frame drawn into a cell of their own, so that
+    the frame can place them more than once (see Frame.insert)."""
+
+    def __init__(self, frame, name):
+        self.kit = frame.kit
+        self.layout = frame.layout
+        self.name = name
+        self.width = frame.width
+        self.top = self.layout.create_cell(name)
+        self.devices = []
+        self.pins = []
+
+    def finish(self, bands=None):
+        raise pcells.RuleError("a part is finished by the frame that holds it")
