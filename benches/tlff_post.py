@@ -11,6 +11,7 @@ from pathlib import Path
 
 WEIGHTS        = (1, 3, 4)
 CYCLES         = 64
+WARMUP         = 1
 SETTLE_BAND    = 0.1
 RESOLVED_SHARE = 0.5
 RESOLUTION     = 0.01
@@ -105,18 +106,22 @@ def sweep_errors(time, waves):
     half = supply / 2
     rises = crossings(time, waves["clk"], half, time[0], time[-1], rising=True)
     falls = crossings(time, waves["clk"], half, time[0], time[-1], rising=False)
-    if len(rises) != CYCLES:
-        raise BenchError(f"{len(rises)} rising CLK edges, expected {CYCLES}")
+    if len(rises) != WARMUP + CYCLES:
+        raise BenchError(f"{len(rises)} rising CLK edges, expected {WARMUP + CYCLES}")
+
+    # The latch powers up in its balanced state, so the first edge only sets
+    # it and is not judged.
+    judged = rises[WARMUP:]
 
     errors = []
-    for cycle, rise in enumerate(rises):
+    for cycle, rise in enumerate(judged):
         data, threshold = cycle % 8, cycle // 8
         expected = expected_q(data, threshold)
         after = [fall for fall in falls if fall > rise]
         if not after:
             raise BenchError(f"cycle {cycle} has no falling CLK edge after its rising edge")
         sample = after[0]
-        end = rises[cycle + 1] if cycle + 1 < len(rises) else time[-1]
+        end = judged[cycle + 1] if cycle + 1 < len(judged) else time[-1]
         reasons = []
         for name, level in (("Q", expected), ("QN", 1 - expected)):
             wave = waves[name.lower()]

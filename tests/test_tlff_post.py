@@ -33,25 +33,26 @@ def ideal_waves(levels=None, dips=None, settled=None):
     of a pulse of Q away from its level 1 ns after the edge; settled maps a
     cycle to the value of Q at the following falling edge."""
     levels = levels or expected_levels()
-    dips = dips or {}
-    settled = settled or {}
-    stop = post.CYCLES * PERIOD + PERIOD / 4
+    slots = [levels[0]] * post.WARMUP + levels
+    dips = {cycle + post.WARMUP: value for cycle, value in (dips or {}).items()}
+    settled = {cycle + post.WARMUP: value for cycle, value in (settled or {}).items()}
+    stop = len(slots) * PERIOD + PERIOD / 4
     time = [index * STEP for index in range(int(round(stop / STEP)) + 1)]
     clk, q = [], []
     for at in time:
-        cycle = min(int(at // PERIOD), post.CYCLES - 1)
-        phase = at - cycle * PERIOD
+        slot = min(int(at // PERIOD), len(slots) - 1)
+        phase = at - slot * PERIOD
         clk.append(SUPPLY if PERIOD / 2 + EDGE <= phase < PERIOD else 0.0)
         if phase < PERIOD / 2 + 300e-12:
-            level = levels[cycle - 1] * SUPPLY if cycle else SUPPLY
+            level = slots[slot - 1] * SUPPLY if slot else SUPPLY / 2
         else:
-            level = levels[cycle] * SUPPLY
-        if cycle in dips and PERIOD / 2 + 1e-9 <= phase < PERIOD / 2 + 1.2e-9:
-            level = dips[cycle]
-        if cycle in settled and phase >= PERIOD / 2 + 300e-12:
-            level = settled[cycle]
-        if cycle - 1 in settled and phase < PERIOD / 2 + 300e-12:
-            level = settled[cycle - 1]
+            level = slots[slot] * SUPPLY
+        if slot in dips and PERIOD / 2 + 1e-9 <= phase < PERIOD / 2 + 1.2e-9:
+            level = dips[slot]
+        if slot in settled and phase >= PERIOD / 2 + 300e-12:
+            level = settled[slot]
+        if slot - 1 in settled and phase < PERIOD / 2 + 300e-12:
+            level = settled[slot - 1]
         q.append(level)
     qn = [SUPPLY - value for value in q]
     return time, {"clk": clk, "q": q, "qn": qn, "vpwr": [SUPPLY] * len(time)}
@@ -109,6 +110,22 @@ def test_glitch_just_over_half_swing():
     assert "crosses half the swing" in errors[0][3]
 
 
+def test_warmup_edge_is_not_judged():
+    time, waves = ideal_waves()
+    for index, at in enumerate(time):
+        if PERIOD / 2 + 100e-12 <= at < PERIOD / 2 + 200e-12:
+            waves["q"][index] = 0.0
+            waves["qn"][index] = SUPPLY
+    assert post.sweep_errors(time, waves) == []
+
+
+def test_first_judged_cycle_is_judged():
+    levels = expected_levels()
+    levels[0] = 1 - levels[0]
+    time, waves = ideal_waves(levels=levels)
+    assert 0 in [error[0] for error in post.sweep_errors(time, waves)]
+
+
 def test_wrong_value():
     levels = expected_levels()
     cycle = first_cycle(0)
@@ -119,7 +136,7 @@ def test_wrong_value():
 
 def test_missing_clock_edge_fails():
     time, waves = ideal_waves()
-    cut = int(round((post.CYCLES - 1) * PERIOD / STEP))
+    cut = int(round((post.WARMUP + post.CYCLES - 1) * PERIOD / STEP))
     with pytest.raises(post.BenchError):
         post.sweep_errors(time[:cut], {name: wave[:cut] for name, wave in waves.items()})
 
