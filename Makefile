@@ -10,6 +10,8 @@ SITE        := egret12t
 GDS         := $(CELLS:%=build/gds/%.gds)
 LEF         := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 EXTRACTED   := $(filter-out build/extracted/egret__tap_1.spice,$(CELLS:%=build/extracted/%.spice))
+KIT_CELLS   := sky130_fd_sc_hd__and4_1 sky130_fd_sc_hd__dfxtp_1
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 SOURCES     := $(wildcard egret/*.py egret/cells/*.py)
 
 .PHONY: all install cells lef extract views test unit signoff clean
@@ -42,10 +44,14 @@ lef: $(LEF)
 $(LEF) &: $(GDS) $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.v) egret/lef.py
 	$(PYTHON) -m egret.lef $(CELLS)
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
 $(EXTRACTED) &: $(GDS) $(LEF) $(CELLS:%=cells/%.spice) signoff/egret.toml
 	signoff extract signoff/egret.toml $(patsubst build/extracted/%.spice,%,$(EXTRACTED))
+
+# the kit path that the TLFF is timed against
+$(KIT_EXTRACTED) &: signoff/egret.toml
+	signoff extract signoff/egret.toml $(KIT_CELLS)
 
 # committed copies; CI never runs this
 views: lef
