@@ -39,13 +39,16 @@ The serious findings of the design review are listed in the table below.
        7, 5 and 3, 3 of the 16 cycles then differ from equation (1) of the
        lead paper, and the T = 8 part cannot tell a working cell from Q stuck
        at 0.
-     - The half-weight device is on the data side, which gives
-       Q+ = (D0 + 3 D1 + 4 D2) >= (T0 + 3 T1 + 4 T2). The TLFF schematic
-       (``cells/egret__tlff_1.spice``) and its functional model follow this
-       function.
-     - The specification bench ``tlff_replay``, built with the TLFF benches
-       and not built yet. The TLFF datasheet (``doc/tlff.rst``) states the
-       function and the reading of the requirements that leads to it.
+     - A tie goes to the data side, which gives
+       Q+ = (D0 + 3 D1 + 4 D2) >= (T0 + 3 T1 + 4 T2). In the redesigned cell
+       the banks see the complements of D and T, so the always-on half-weight
+       device sits on the threshold side and still breaks every tie toward
+       Q = 1. The TLFF schematic (``cells/egret__tlff_1.spice``) and its
+       functional model follow this function.
+     - The bench ``tlff_sweep`` (all 64 codes, every corner). The
+       specification bench ``tlff_replay`` is not built yet. The TLFF
+       datasheet (``doc/tlff.rst``) states the function and the reading of
+       the requirements that leads to it.
    * - R2
      - serious
      - A half device drawn at half the width is not worth half a unit. At a
@@ -55,8 +58,7 @@ The serious findings of the design review are listed in the table below.
        ``egret/pcells.py`` draws a unit as two fingers and the half-weight
        device as one, and every bank finger of the TLFF has the same w and l.
      - The ``nbank`` unit tests in ``tests/test_pcells.py``. The specification
-       bench ``tlff_margin`` at all three corners, built with the TLFF benches
-       and not built yet.
+       bench ``tlff_margin`` at all three corners.
    * - R3
      - serious
      - With minimum fingers and a 2 um shut-off pair, 24 of 60 mismatch samples
@@ -69,11 +71,12 @@ The serious findings of the design review are listed in the table below.
        unit (about 4.4 sigma at ss). The bank fingers, the shut-off pair and
        the latch pMOS are sized in one mismatch budget, whose hand estimate
        from the kit's matching constants is given in the TLFF datasheet. The
-       drawn cell does not meet the bound (finding P3 of Section 4).
-     - The row ``tlff_margin_mismatch`` of the bench ``tlff_margin``, not
-       built yet. The hand estimate and a schematic-level Monte Carlo run in
-       ``doc/tlff.rst``. Case 2 of Section 3 adds signed-margin rows to this
-       bench.
+       first drawn cell missed the bound (finding P3 of Section 4), and the
+       redesigned cell meets it (Section 5).
+     - The row ``tlff_margin_mismatch`` of the bench ``tlff_margin``, 30
+       samples on the extracted cell. The decision budget in
+       ``doc/tlff.rst``. Case 2 of Section 3 adds the tie and below rows to
+       this bench.
    * - R4
      - serious
      - The first CFGLAT recipe (hvt pMOS, long nMOS) misses the leakage bound
@@ -138,9 +141,11 @@ The serious findings of the design review are listed in the table below.
      - Mismatch samples are spent only on the short margin bench. The sweep,
        replay and tie rows run at the three nominal corners, and each fault
        runs only the nominal row that it must fail.
-     - The CI step times. The benches and faults are not built yet. Cases 1
-       and 2 of Section 3 add CFGLAT-driven benches and signed-margin rows to
-       this load.
+     - The CI step times. The sweep and margin benches are built, and the
+       replay and tie benches and the faults are not built yet. The signed
+       tie and below figures of case 2 of Section 3 come from the same
+       margin runs, and the CFGLAT-driven benches of case 1 are not built
+       yet.
    * - R9
      - serious
      - The tie row might not catch the fault ``half_weight_removed``. Without
@@ -148,8 +153,8 @@ The serious findings of the design review are listed in the table below.
        can come out right at all three nominal corners.
      - The fault must fail ``spec:tlff_margin``, whose figure falls to near
        zero without the device.
-     - The planted fault ``half_weight_removed`` and the bench
-       ``tlff_margin``. Both are not built yet.
+     - The planted fault ``half_weight_removed``, not built yet, and the
+       bench ``tlff_margin``, which is built.
 
 
 2. Minor findings
@@ -176,8 +181,8 @@ The minor findings of the design review are listed in the table below.
        cannot rise together while X and Y sag together
        (``cells/egret__tlff_1.spice`` and the TLFF datasheet). A glitch
        counts as an error in every TLFF bench.
-     - The benches ``tlff_replay``, ``tlff_sweep`` and ``tlff_tie``, built
-       with the TLFF benches and not built yet.
+     - The bench ``tlff_sweep`` counts a glitch as an error. The benches
+       ``tlff_replay`` and ``tlff_tie`` are not built yet.
    * - M2
      - minor
      - With CLK stopped high and the winning data released, the low
@@ -226,8 +231,9 @@ The minor findings of the design review are listed in the table below.
      - minor
      - A half-weight device with its gate tied straight to VPWR breaks the
        rule that no gate connects directly to a rail.
-     - The gate is held high by a tie-high pair inside the TLFF (an nMOS that
-       holds a node low, gating a pMOS from VPWR).
+     - The gate is held high by a tie pair inside the TLFF (a diode-connected
+       nMOS that holds tie_low, gating a pMOS from VPWR). tie_low also holds
+       off the balance finger on the data side.
      - LVS of the TLFF layout against ``cells/egret__tlff_1.spice`` in
        ``signoff``.
    * - M9
@@ -242,14 +248,14 @@ The minor findings of the design review are listed in the table below.
      - minor
      - The sweep left out threshold code 110 (T = 4 through T0 and T1).
      - The sweep covers all 8 threshold codes by all 8 data vectors.
-     - The bench ``tlff_sweep``, not built yet.
+     - The bench ``tlff_sweep``, at every corner.
    * - M11
      - minor
      - The smallest relative margin is at T = 8 (0.5 unit in 8.25, about
        6 %), not at T = 7.
      - None needed in the circuit. The plan is corrected.
-     - The bench ``tlff_margin``, which measures at T = 7 and T = 8, not
-       built yet.
+     - The bench ``tlff_margin``, which measures at T = 7 and T = 8 and at
+       every other code.
    * - M12
      - minor
      - The TLFF's banks alone are about 7.6 um wide, so the cell is likely
@@ -305,16 +311,15 @@ holds each one until its part is built.
        1.1 V and pull about 10 fC from the T2 gates, which the CFGLAT pull-ups
        cannot restore before the decision. A loss of about 6 % of the
        threshold conductance flips T = 8 against a sum of 7.
-     - Still open. Buffers on T0 to T2 were designed, but they do not fit a
-       TLFF of 64 sites (finding P1 of Section 4), so the drawn cell takes
-       T0 to T2 straight on the threshold bank's gates, behind isolation
-       devices that make the decision depend less on the gate drive. A
-       50 kohm driver on each of T0 to T2 lowered the least margin at tt from
-       0.497 to 0.259 unit after an opposite decision
-       (``benches/dev/tlff_margin.py --weak-threshold``, recorded in the TLFF
-       datasheet), so the case stands. Every TLFF bench is to drive T0 to T2 from extracted CFGLATs.
-     - The TLFF benches driven by extracted CFGLATs, built with the benches
-       and CFGLAT and not built yet (``unbuilt:bench:tlff_cfglat_drive``).
+     - The redesigned cell drives every bank gate through an inverter inside
+       the cell, so a driver on T0 to T2 loads only that inverter's gate and
+       no longer sets a weight. With each of T0 to T2 driven from a rail
+       through 50 kohm, the least locked margin of the extracted cell at tt
+       is {WEAK} unit, against {UNITS_TT} unit with ``egret__inv_1`` drivers
+       (row ``tlff_margin_weak``). Benches driven by extracted CFGLATs wait
+       for CFGLAT.
+     - The project's row ``tlff_margin_weak``. The TLFF benches driven by
+       extracted CFGLATs, not built yet (``unbuilt:bench:tlff_cfglat_drive``).
    * - 2
      - serious
      - The row ``tlff_margin_mismatch`` bounds 3 sigma of a folded figure,
@@ -323,11 +328,13 @@ holds each one until its part is built.
        deviation of 0.60 s, so the row's mean less 3 sigma is 0.5 - 2.6 s,
        and it passes at 3.8 sigma at ss instead of 4.4.
      - The arithmetic holds. The specification row is a locked copy and stays
-       as it is. The project adds its own rows that print the signed margin
-       of each decision as a separate figure and hold the mean less 3 sigma
-       of each to at least 0.26 unit.
-     - The bench ``tlff_margin``, not built yet
-       (``unbuilt:bench:tlff_margin_signed``).
+       as it is. The bench ``tlff_margin`` prints the tie and below margins
+       as separate figures, and the project's rows hold the mean less
+       3 sigma of each to at least 0.26 unit. Both rows fail on the
+       redesigned cell (Section 5, S3). The case in the failing-case column
+       was worked for the first cell.
+     - The project's rows ``tlff_margin_tie_mismatch`` and
+       ``tlff_margin_below_mismatch``, pending with their measured values.
    * - 3
      - minor
      - Setup of D0 to D2 ignores data slew, although the comparator senses the
@@ -393,7 +400,8 @@ Their figures come from the runs that each row names.
        The layout generator refuses any other device list, and a unit test
        holds the cell to 64 sites. A TLFF that needs more devices needs taps
        of its own, which its VPB and VNB pins rule out today.
-     - ``tests/test_cells.py``; signoff's drc on every run.
+     - ``tests/test_cells.py``; signoff's drc on every run. Superseded by
+       the redesign, whose cell carries its own taps (Section 5, S4).
    * - P2
      - serious
      - The plan's 2.9 sigma at ss for banks of 0.42 by 0.15 um fingers leaves
@@ -403,7 +411,7 @@ Their figures come from the runs that each row names.
        at 1.10 to 1.16, not 1.36.
      - The estimate in the TLFF datasheet uses the model's factor. The rows
        of the specification are locked and stay as they are.
-     - ``benches/dev/tlff_estimate.py``, recorded in ``doc/tlff.rst``.
+     - The decision budget of ``doc/tlff.rst`` uses the model's factor.
    * - P3
      - serious
      - In the drawn TLFF the shut-off and isolation devices, not the banks,
@@ -411,14 +419,12 @@ Their figures come from the runs that each row names.
        The estimate gives a decision sigma of 2.35 units at tt, of which the
        isolation pair is 1.97 and the shut-off pair 1.29 units, and 30
        Monte Carlo samples at tt gave a least margin of -6.28 unit at
-       3 sigma against the bound of 0.25 unit (``benches/dev/tlff_estimate.py``
-       and ``benches/dev/tlff_mismatch.py``, recorded in ``doc/tlff.rst``).
-     - Not fixed in this cell. Keeping the banks in charge needs series
-       devices much wider than 64 sites allow. The specification rows
-       ``tlff_margin_mismatch`` and the signed-margin rows of case 2 stay in
-       ``signoff/pending`` with their measured values once their bench runs.
-     - The bench ``tlff_margin``, not built yet; the schematic-level Monte
-       Carlo run in ``doc/tlff.rst``.
+       3 sigma against the bound of 0.25 unit (design aids of the first cell,
+       recorded in the history section of ``doc/tlff.rst``).
+     - Fixed by the redesign of Section 5. The StrongARM front end has no
+       device in series between a bank and its integration node, and the
+       locked row ``tlff_margin_mismatch`` passes on the extracted cell.
+     - The bench ``tlff_margin`` with 30 mismatch samples.
    * - P4
      - minor
      - When the bank drains meet the shut-off sources directly, the bank
@@ -426,11 +432,11 @@ Their figures come from the runs that each row names.
        weights stop holding: with D driven straight from ``egret__inv_1``,
        3 against 4 decided wrong at tt. Without the isolation devices, five
        one-unit decisions of the 64-code sweep failed at every corner.
-     - The isolation devices between the banks and the shut-off pair keep
-       the weights independent of the driver; the sweep then has no error at
-       tt, ss and ff.
-     - ``benches/dev/tlff_sweep.py`` at the three corners, recorded in
-       ``doc/tlff.rst``; the bench ``tlff_sweep``, not built yet.
+     - The first cell put isolation devices between the banks and the
+       shut-off pair. The redesigned cell drives every bank gate from an
+       inverter inside the cell, sized by the fingers it drives, so every
+       conducting gate droops alike.
+     - The bench ``tlff_sweep`` at the three corners on the extracted cell.
    * - P5
      - minor
      - An ngspice line with ``m=N`` is one instance and draws one mismatch
@@ -438,5 +444,75 @@ Their figures come from the runs that each row names.
        understates the spread of a bank.
      - Every mismatch run gives each finger its own line, as the layout draws
        it.
-     - ``benches/dev/tlff_mismatch.py``; the bench ``tlff_margin``, not built
-       yet.
+     - The bench ``tlff_margin`` runs on the extracted netlist, in which
+       every drawn finger is its own device. The design aid
+       ``benches/dev/tlff_budget.py`` gives each finger its own line.
+
+
+5. Review of the TLFF redesign
+------------------------------
+
+The first drawn TLFF decided wrong after extraction and over mismatch, so its
+comparator was replaced by a StrongARM front end whose bank gates are driven
+from inside the cell. The review of that change raised the findings in the
+table below. The figures of the covered-by column come from the runs that
+each row names, all on the netlist that ``signoff extract`` writes unless
+marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - serious
+     - A polarity bit that switched a half-weight device on each side would
+       let the fault ``half_weight_removed`` pass the row it must fail,
+       because T = 7 and T = 8 would keep the other device.
+     - The cell has one half-weight finger, always on, on the threshold side.
+       No polarity bit exists, and the banks always see the complements of D
+       and T.
+     - The schematic and its LVS against the layout. The planted fault
+       ``half_weight_removed`` is not built yet
+       (``unbuilt:fault:half_weight_removed``).
+   * - S2
+     - serious
+     - The margin rows did not fit the CI budget when every code was searched
+       in every mismatch sample.
+     - A nominal run searches 16 cases (every tie, every largest sum below T,
+       and T = 7 with D = 8), and a mismatch sample searches 6 (the locked
+       cases, the T = 0 tie and the T = 1 below case).
+     - The bench ``tlff_margin``. {BUDGET_LINE}
+   * - S3
+     - serious
+     - Half a unit at 4.5 sigma at ss left a sizing rule looser than the
+       rows at tt.
+     - The cell is sized to the rows at tt. The locked cases meet their row,
+       but the decisions of low thresholds carry up to 16.5 units of current
+       and their sigma is many times the 0.06 unit that the project's rows
+       need. The decision budget of the TLFF datasheet gives the sigma of
+       every code and the area that would meet it.
+     - The rows ``tlff_margin_mismatch`` ({LOCKED_MM} unit at 3 sigma, pass),
+       ``tlff_margin_tie_mismatch`` ({TIE_MM}, fail) and
+       ``tlff_margin_below_mismatch`` ({BELOW_MM}, fail), 30 samples at tt.
+   * - S4
+     - serious
+     - A cell wider than the block's tap gap cannot be placed.
+     - The TLFF is {SITES} sites wide and carries a column of substrate and
+       well taps in each half. It has no VPB or VNB pin. The block's tap grid
+       is to leave a gap at least as wide as the TLFF.
+     - ``tests/test_cells.py`` (every diffusion within 15 um of a tap of its
+       kind); signoff's drc and lvs. The le4 block is not built yet
+       (``unbuilt:block:le4``).
+   * - S5
+     - minor
+     - No data sum lies one unit below T = 0, 3 or 7, so a below figure over
+       every code had to skip or fail.
+     - The below figure takes the largest data sum below T, over every code
+       that has one.
+     - ``tests/test_tlff_post.py`` (the T = 0 case and the below cases of
+       every other code).
