@@ -36,14 +36,14 @@ Xtie_high            tie_high        tie_low         VPWR            VPWR sky130
 * The banks see the complements of D and T, so the data bank carries 8 - D
 * units and the threshold bank 8.5 - T, and Q = 1 when the threshold side
 * discharges first.
-Xdata0               data_drain      gd0             foot            VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=2
-Xdata1               data_drain      gd1             foot            VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=6
-Xdata2               data_drain      gd2             foot            VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=8
-Xbalance             data_drain      tie_low         foot            VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.25
-Xthreshold0          threshold_drain gt0             foot            VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=2
-Xthreshold1          threshold_drain gt1             foot            VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=6
-Xthreshold2          threshold_drain gt2             foot            VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=8
-Xhalf                threshold_drain tie_high        foot            VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.25
+Xdata0               data_drain      gd0             foot            VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.25 m=2
+Xdata1               data_drain      gd1             foot            VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.25 m=6
+Xdata2               data_drain      gd2             foot            VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.25 m=8
+Xbalance             data_drain      tie_low         foot            VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.25
+Xthreshold0          threshold_drain gt0             foot            VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.25 m=2
+Xthreshold1          threshold_drain gt1             foot            VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.25 m=6
+Xthreshold2          threshold_drain gt2             foot            VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.25 m=8
+Xhalf                threshold_drain tie_high        foot            VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.25
 
 Xfoot                foot            CLK             VGND            VGND sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 m=4
 
@@ -58,8 +58,8 @@ Xprecharge_y         y               CLK             VPWR            VPWR sky130
 
 Xcross_nx            x               y               data_drain      VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 m=2
 Xcross_ny            y               x               threshold_drain VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 m=2
-Xcross_px            x               y               VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-Xcross_py            y               x               VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+Xcross_px            x               y               VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=2.50 l=0.15
+Xcross_py            y               x               VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=2.50 l=0.15
 
 * ==============================================================================
 * Set, reset, latch and outputs
@@ -68,25 +68,25 @@ Xcross_py            y               x               VPWR            VPWR sky130
 * Each stage takes its pull-up from the other comparator node, so set rises
 * only when y is a threshold below x. A slow tie that pulls both nodes down
 * cannot raise set and reset together.
-Xset_n               set             y               VGND            VGND sky130_fd_pr__nfet_01v8     w=0.64 l=0.15
-Xset_p               set             y               x               VPWR sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
-Xreset_n             reset           x               VGND            VGND sky130_fd_pr__nfet_01v8     w=0.64 l=0.15
-Xreset_p             reset           x               y               VPWR sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+Xset_n               set             y               VGND            VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+Xset_p               set             y               x               VPWR sky130_fd_pr__pfet_01v8_hvt w=1.50 l=0.15
+Xreset_n             reset           x               VGND            VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+Xreset_p             reset           x               y               VPWR sky130_fd_pr__pfet_01v8_hvt w=1.50 l=0.15
 
 * NOR latch
 Xq_reset_n           q_latch         reset           VGND            VGND sky130_fd_pr__nfet_01v8     w=0.64 l=0.15
 Xq_hold_n            q_latch         qn_latch        VGND            VGND sky130_fd_pr__nfet_01v8     w=0.64 l=0.15
 Xqn_set_n            qn_latch        set             VGND            VGND sky130_fd_pr__nfet_01v8     w=0.64 l=0.15
 Xqn_hold_n           qn_latch        q_latch         VGND            VGND sky130_fd_pr__nfet_01v8     w=0.64 l=0.15
-Xq_hold_p            q_stack         qn_latch        VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
-Xq_reset_p           q_latch         reset           q_stack         VPWR sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
-Xqn_hold_p           qn_stack        q_latch         VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
-Xqn_set_p            qn_latch        set             qn_stack        VPWR sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+Xq_hold_p            q_stack         qn_latch        VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.50 l=0.15
+Xq_reset_p           q_latch         reset           q_stack         VPWR sky130_fd_pr__pfet_01v8_hvt w=1.50 l=0.15
+Xqn_hold_p           qn_stack        q_latch         VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.50 l=0.15
+Xqn_set_p            qn_latch        set             qn_stack        VPWR sky130_fd_pr__pfet_01v8_hvt w=1.50 l=0.15
 
 * output inverters
-Xq_n                 Q               qn_latch        VGND            VGND sky130_fd_pr__nfet_01v8     w=0.64 l=0.15
-Xq_p                 Q               qn_latch        VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
-Xqn_n                QN              q_latch         VGND            VGND sky130_fd_pr__nfet_01v8     w=0.64 l=0.15
-Xqn_p                QN              q_latch         VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+Xq_n                 Q               qn_latch        VGND            VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
+Xq_p                 Q               qn_latch        VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.50 l=0.15
+Xqn_n                QN              q_latch         VGND            VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
+Xqn_p                QN              q_latch         VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.50 l=0.15
 
 .ends egret__tlff_1
