@@ -219,3 +219,11 @@ def test_search_span_covers_the_nominal_margin():
     assert budget.search_span(7, 7) == 3.0
     assert budget.search_span(5, 6) == 5.0
     assert budget.search_span(7, 6) == 5.0
+
+
+def test_trim_devices_only_when_asked():
+    ports, devices, others = schematic()
+    with_trims, _ = budget.cell_text(ports, devices, others)
+    without, _ = budget.cell_text(ports, devices, others, trims=False)
+    assert "Xtrim_a" in with_trims and "Xprior_b" in with_trims
+    assert "trim" not in without and "prior" not in without

@@ -324,7 +324,7 @@ def junctions(device):
     return params
 
 
-def cell_text(ports, devices, others, expand=False, offsets=(), span=SPAN):
+def cell_text(ports, devices, others, expand=False, offsets=(), span=SPAN, trims=True):
     """The cell with junction estimates, optionally one line a finger, a
     zero gate source in front of every group in offsets, and the trim and
     prior devices of the margin search."""
@@ -351,7 +351,8 @@ def cell_text(ports, devices, others, expand=False, offsets=(), span=SPAN):
     lines += others
     for node, (name, gate, _) in sources.items():
         lines.append(f"{name} {node} {gate} dc 0")
-    lines += trim_lines(found, span)
+    if trims:
+        lines += trim_lines(found, span)
     lines.append(f".ends {CELL}")
     return "\n".join(lines) + "\n", sources
 
@@ -565,6 +566,10 @@ def ngspice(folder, name, text):
     (folder / (deck.stem + ".log")).write_text(result.stdout + result.stderr)
     if result.returncode:
         raise BudgetError(f"ngspice failed on {deck}, exit {result.returncode}")
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error")]
+    if errors:
+        raise BudgetError(f"ngspice reported on {deck}: {errors[0]}")
     return result.stdout
 
 
