@@ -227,3 +227,16 @@ def test_trim_devices_only_when_asked():
     without, _ = budget.cell_text(ports, devices, others, trims=False)
     assert "Xtrim_a" in with_trims and "Xprior_b" in with_trims
     assert "trim" not in without and "prior" not in without
+
+
+def test_stored_run_must_match_its_deck(tmp_path):
+    (tmp_path / "case.cir").write_text("deck")
+    (tmp_path / "case.log").write_text("margin a 0.5\n")
+    assert budget.stored(tmp_path, "case.cir", "deck") == "margin a 0.5\n"
+    with pytest.raises(budget.BudgetError):
+        budget.stored(tmp_path, "case.cir", "another deck")
+    with pytest.raises(budget.BudgetError):
+        budget.stored(tmp_path, "missing.cir", "deck")
+    (tmp_path / "case.log").write_text("Error: no such vector\nmargin a 0.5\n")
+    with pytest.raises(budget.BudgetError):
+        budget.stored(tmp_path, "case.cir", "deck")

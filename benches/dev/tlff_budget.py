@@ -573,7 +573,22 @@ def ngspice(folder, name, text):
     return result.stdout
 
 
-def run_decks(folder, decks, parallel):
+def stored(folder, name, text):
+    """The output of an earlier run of exactly this deck."""
+    deck = folder / name
+    log = folder / (deck.stem + ".log")
+    if not deck.is_file() or deck.read_text() != text or not log.is_file():
+        raise BudgetError(f"no stored run of {deck} with this text")
+    output = log.read_text()
+    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise BudgetError(f"ngspice reported on {deck}: {errors[0]}")
+    return output
+
+
+def run_decks(folder, decks, parallel, reuse=False):
+    if reuse:
+        return [stored(folder, name, text) for name, text in decks]
     with concurrent.futures.ThreadPoolExecutor(parallel) as pool:
         jobs = [pool.submit(ngspice, folder, name, text) for name, text in decks]
         return [job.result() for job in jobs]
@@ -655,7 +670,7 @@ def search_span(data, threshold):
     return 2 * abs(weight(data) + 0.5 - weight(threshold)) + 2
 
 
-def budget(netlist, corner, parallel, folder, step=STEP):
+def budget(netlist, corner, parallel, folder, step=STEP, reuse=False):
     ports, devices, others = read_cell(Path(netlist).read_text())
     found = groups(devices)
     constants = {model: pelgrom(model) for model in (NFET, PFET)}
@@ -675,7 +690,7 @@ def budget(netlist, corner, parallel, folder, step=STEP):
         decks.append((f"budget_{label}.cir",
                       margin_deck(f"TLFF budget {label} {corner}", corner, cell, sources, cases,
                                   span=spans[label])))
-    outputs = run_decks(folder, decks, parallel)
+    outputs = run_decks(folder, decks, parallel, reuse)
 
     results = {}
     for (data, threshold), output in zip(studied_pairs(), outputs):
@@ -727,16 +742,17 @@ def report(found, results, corner, netlist):
 
     lines += ["", "Worst decision of each threshold code, fixed and steered polarity, with the "
               f"factor on the dominant groups' gate area that meets {TARGET} unit:", "",
-              "| code | T | fixed sigma | fixed groups | factor | area (um2) | "
+              "| T0 T1 T2 | T | fixed sigma | fixed groups | factor | area (um2) | "
               "steered sigma | steered groups | factor | area (um2) |",
               "|---|---:|---:|---|---:|---:|---:|---|---:|---:|"]
     for threshold in range(8):
-        row = [f"{threshold:03b}"[::-1], str(weight(threshold))]
+        row = [" ".join(str(bit) for bit in bits(threshold)), str(weight(threshold))]
         for steering in (False, True):
             result = worst(results, threshold, steering)
             factor = max(1.0, result["area_factor"])
             area = gate_area(found, result["dominant"])
-            row += [f"{result['sigma']:.4f}", ", ".join(result["dominant"]),
+            every = set(result["dominant"]) == {name for name, _ in GROUPS}
+            row += [f"{result['sigma']:.4f}", "all" if every else ", ".join(result["dominant"]),
                     f"{factor:.2f}", f"{area:.2f} to {area * factor:.2f}"]
         lines.append("| " + " | ".join(row) + " |")
 
@@ -758,10 +774,13 @@ def main(arguments=None):
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--parallel", type=int, default=3)
     parser.add_argument("--json")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the logs of an earlier run of the same decks")
     options = parser.parse_args(arguments)
     folder = RUNS / f"budget_{options.corner}_{Path(options.netlist).stem}"
     try:
-        found, results = budget(options.netlist, options.corner, options.parallel, folder)
+        found, results = budget(options.netlist, options.corner, options.parallel, folder,
+                                reuse=options.reuse)
         text = report(found, results, options.corner, options.netlist)
     except (BudgetError, OSError, subprocess.SubprocessError) as error:
         print(f"tlff_budget: {error}", file=sys.stderr)
