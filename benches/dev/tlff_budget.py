@@ -13,16 +13,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT     = Path(__file__).resolve().parents[2]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
-GLOBAL = PDK_ROOT / "sky130A/libs.tech/combined/continuous/models_global.spice"
-FETS = PDK_ROOT / "sky130A/libs.tech/combined/continuous/models_fet.spice"
-NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8_hvt"
-CELL = "egret__tlff_1"
+MODELS   = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
+GLOBAL   = PDK_ROOT / "sky130A/libs.tech/combined/continuous/models_global.spice"
+FETS     = PDK_ROOT / "sky130A/libs.tech/combined/continuous/models_fet.spice"
+NFET     = "sky130_fd_pr__nfet_01v8"
+PFET     = "sky130_fd_pr__pfet_01v8_hvt"
+CELL     = "egret__tlff_1"
 INVERTER = ROOT / "cells/egret__inv_1.spice"
-RUNS = Path(os.environ.get("EGRET_RUNS", "/tmp/egret_runs"))
+RUNS     = Path(os.environ.get("EGRET_RUNS", "/tmp/egret_runs"))
 
 # name: (process, vdd, temperature)
 CORNERS = {
@@ -31,12 +31,12 @@ CORNERS = {
     "ff": ("ff", 1.95, -40),
 }
 
-WEIGHTS = (1, 3, 4)
-PERIOD = 4e-9
-SPAN = 3.0
-RESOLUTION = 2e-4
-STEP = 0.005
-TARGET = 0.06
+WEIGHTS        = (1, 3, 4)
+PERIOD         = 4e-9
+SPAN           = 3.0
+RESOLUTION     = 2e-4
+STEP           = 0.005
+TARGET         = 0.06
 DOMINANT_SHARE = 0.10
 
 
