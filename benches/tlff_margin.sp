@@ -84,12 +84,12 @@ rt2_weak  t2_rail   t2 {open_ohms * (1 - weak) + weak_drive * weak}
 * driver of one unit (two fingers), scaled with it. mult=1e6 divides the
 * kit's mismatch, so the trim has none of its own. The searched m is altered
 * on the model devices, so nothing is parsed again and the sample stays.
-xtrim_data       xdut.data_drain      trim_gate_data      xdut.foot 0 sky130_fd_pr__nfet_01v8     w=1.115 l=0.35 m=1e-6   mult=1e6
-xtrim_data_off   xdut.data_drain      0                   xdut.foot 0 sky130_fd_pr__nfet_01v8     w=1.115 l=0.35 m={span} mult=1e6
+xtrim_data       xdut.data_drain      trim_gate_data      xdut.foot 0 sky130_fd_pr__nfet_01v8     w=1.10 l=0.35 m=1e-6   mult=1e6
+xtrim_data_off   xdut.data_drain      0                   xdut.foot 0 sky130_fd_pr__nfet_01v8     w=1.10 l=0.35 m={span} mult=1e6
 xtrim_data_p     trim_gate_data       0                   vpwr vpwr   sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=1e-6   mult=1e6
 xtrim_data_n     trim_gate_data       0                   0    0      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=1e-6   mult=1e6
-xtrim_threshold     xdut.threshold_drain trim_gate_threshold xdut.foot 0 sky130_fd_pr__nfet_01v8     w=1.115 l=0.35 m=1e-6   mult=1e6
-xtrim_threshold_off xdut.threshold_drain 0                   xdut.foot 0 sky130_fd_pr__nfet_01v8     w=1.115 l=0.35 m={span} mult=1e6
+xtrim_threshold     xdut.threshold_drain trim_gate_threshold xdut.foot 0 sky130_fd_pr__nfet_01v8     w=1.10 l=0.35 m=1e-6   mult=1e6
+xtrim_threshold_off xdut.threshold_drain 0                   xdut.foot 0 sky130_fd_pr__nfet_01v8     w=1.10 l=0.35 m={span} mult=1e6
 xtrim_threshold_p   trim_gate_threshold  0                   vpwr vpwr   sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=1e-6   mult=1e6
 xtrim_threshold_n   trim_gate_threshold  0                   0    0      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=1e-6   mult=1e6
 

@@ -36,16 +36,16 @@ Xtie_high            tie_high        tie_low         VPWR            VPWR sky130
 * The banks see the complements of D and T, so the data bank carries 8 - D
 * units and the threshold bank 8.5 - T, and Q = 1 when the threshold side
 * discharges first.
-Xdata0               data_drain      gd0             foot            VGND sky130_fd_pr__nfet_01v8     w=1.115 l=0.35 m=2
-Xdata1               data_drain      gd1             foot            VGND sky130_fd_pr__nfet_01v8     w=1.115 l=0.35 m=6
-Xdata2               data_drain      gd2             foot            VGND sky130_fd_pr__nfet_01v8     w=1.115 l=0.35 m=8
-Xbalance             data_drain      tie_low         foot            VGND sky130_fd_pr__nfet_01v8     w=1.115 l=0.35
-Xthreshold0          threshold_drain gt0             foot            VGND sky130_fd_pr__nfet_01v8     w=1.115 l=0.35 m=2
-Xthreshold1          threshold_drain gt1             foot            VGND sky130_fd_pr__nfet_01v8     w=1.115 l=0.35 m=6
-Xthreshold2          threshold_drain gt2             foot            VGND sky130_fd_pr__nfet_01v8     w=1.115 l=0.35 m=8
-Xhalf                threshold_drain tie_high        foot            VGND sky130_fd_pr__nfet_01v8     w=1.115 l=0.35
+Xdata0               data_drain      gd0             foot            VGND sky130_fd_pr__nfet_01v8     w=1.10 l=0.35 m=2
+Xdata1               data_drain      gd1             foot            VGND sky130_fd_pr__nfet_01v8     w=1.10 l=0.35 m=6
+Xdata2               data_drain      gd2             foot            VGND sky130_fd_pr__nfet_01v8     w=1.10 l=0.35 m=8
+Xbalance             data_drain      tie_low         foot            VGND sky130_fd_pr__nfet_01v8     w=1.10 l=0.35
+Xthreshold0          threshold_drain gt0             foot            VGND sky130_fd_pr__nfet_01v8     w=1.10 l=0.35 m=2
+Xthreshold1          threshold_drain gt1             foot            VGND sky130_fd_pr__nfet_01v8     w=1.10 l=0.35 m=6
+Xthreshold2          threshold_drain gt2             foot            VGND sky130_fd_pr__nfet_01v8     w=1.10 l=0.35 m=8
+Xhalf                threshold_drain tie_high        foot            VGND sky130_fd_pr__nfet_01v8     w=1.10 l=0.35
 
-Xfoot                foot            CLK             VGND            VGND sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 m=4
+Xfoot                foot            CLK             VGND            VGND sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 m=6
 
 * ==============================================================================
 * StrongARM comparator
@@ -56,10 +56,10 @@ Xprecharge_threshold threshold_drain CLK             VPWR            VPWR sky130
 Xprecharge_x         x               CLK             VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 Xprecharge_y         y               CLK             VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 
-Xcross_nx            x               y               data_drain      VGND sky130_fd_pr__nfet_01v8     w=1.115 l=0.25 m=2
-Xcross_ny            y               x               threshold_drain VGND sky130_fd_pr__nfet_01v8     w=1.115 l=0.25 m=2
-Xcross_px            x               y               VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.35 l=0.25
-Xcross_py            y               x               VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.35 l=0.25
+Xcross_nx            x               y               data_drain      VGND sky130_fd_pr__nfet_01v8     w=1.10 l=0.20 m=2
+Xcross_ny            y               x               threshold_drain VGND sky130_fd_pr__nfet_01v8     w=1.10 l=0.20 m=2
+Xcross_px            x               y               VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.35 l=0.20
+Xcross_py            y               x               VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.35 l=0.20
 
 * ==============================================================================
 * Set, reset, latch and outputs
@@ -85,8 +85,8 @@ Xqn_set_p            qn_latch        set             qn_stack        VPWR sky130
 
 * output inverters
 Xq_n                 Q               qn_latch        VGND            VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
-Xq_p                 Q               qn_latch        VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.35 l=0.15
+Xq_p                 Q               qn_latch        VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 Xqn_n                QN              q_latch         VGND            VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
-Xqn_p                QN              q_latch         VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=1.35 l=0.15
+Xqn_p                QN              q_latch         VPWR            VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 
 .ends egret__tlff_1
