@@ -60,7 +60,7 @@ def test_tlff_gates_are_mirror_images(frames):
     diff, poly = region(frame.top, "diff"), region(frame.top, "poly")
     boxes = {polygon.bbox() for polygon in (poly & diff).each()}
     mirrored = {kdb.Box(width - box.right, box.bottom, width - box.left, box.top) for box in boxes}
-    assert len(boxes) == 88
+    assert len(boxes) == sum(size.m for size in blocks.sizes("egret__tlff_1").values())
     assert boxes == mirrored
 
 
@@ -170,12 +170,19 @@ def test_nor_pmos_just_too_wide_fails():
                 drawing.draw()
 
 
-def test_tlff_adds_a_tap_column_where_the_drivers_grow_out_of_reach(frames):
-    size = dict(blocks.sizes("egret__tlff_1"))
+def test_tlff_adds_a_tap_column_where_the_cell_grows_out_of_reach():
+    compact = dict(blocks.sizes("egret__tlff_1"))
+    for name, size in compact.items():
+        if name.startswith(("data", "threshold")) or name in ("half", "balance"):
+            compact[name] = blocks.Size(0.84, 0.25, size.m)
+    grown = dict(compact)
     for name, count in (("drive_d1_p", 5), ("drive_t1_p", 5), ("drive_d2_p", 8), ("drive_t2_p", 8)):
-        size[name] = blocks.Size(size[name].w, size[name].l, count)
-    frame = tlff.TlffDrawing(size).draw()
-    cell = frame.top
-    assert template.untapped(cell) == []
-    assert region(cell, "tap").count() == 8
-    assert region(frames["egret__tlff_1"].top, "tap").count() == 4
+        grown[name] = blocks.Size(grown[name].w, grown[name].l, count)
+    for size, taps in ((compact, 4), (grown, 8)):
+        frame = tlff.TlffDrawing(size).draw()
+        assert template.untapped(frame.top) == []
+        assert region(frame.top, "tap").count() == taps
+
+
+def test_drawn_tlff_is_tapped_throughout(frames):
+    assert template.untapped(frames["egret__tlff_1"].top) == []

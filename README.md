@@ -14,7 +14,7 @@ The table below lists the cells that are drawn now. The datasheet sections in `d
 
 Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built.
 
-The TLFF decides right at all three corners in schematic runs, with a nominal margin of half a unit, but its decision offset under mismatch is several units, far beyond that margin (`doc/tlff.rst`, section 6). Its shut-off and isolation devices set the offset, and larger ones do not fit the 64 sites that the tap distance allows. The specification's mismatch row stays open until the cell is redesigned.
+The TLFF is a StrongARM comparator whose banks are driven from inside the cell. On the netlist that `signoff extract` writes it decides all 64 codes right at the three corners, and its locked margin rows pass, over mismatch too (`doc/tlff.rst`, section 6). Two figures stay open in `signoff/pending`. The decisions at the lowest thresholds carry up to 16.5 units of current, and their sigma under mismatch is several times what the project's own tie and below rows allow. Its setup plus clock-to-Q is {LATENCY_TT} times that of the kit's and4_1 and dfxtp_1 at tt, against the bound of 0.8 (`doc/tlff.rst`, section 7).
 
 ## 2. Use
 
@@ -59,5 +59,6 @@ The repository is arranged as the table below shows.
 | `lef/` | committed LEF of each cell and of the site, made by `make views` |
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `doc/` | datasheet sections and the design review table |
-| `tests/` | unit tests of the PCells, the template, the LEF writer and the device sizes |
-| `benches/dev/` | schematic-level design aids, not part of the sign-off |
+| `tests/` | unit tests of the PCells, the template, the LEF writer, the device sizes and the benches' post-processing |
+| `benches/` | the sign-off's benches (`tlff_sweep`, `tlff_margin`) with their post-processing, and the TLFF timing bench |
+| `benches/dev/` | design aids, not part of the sign-off |
