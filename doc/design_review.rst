@@ -315,7 +315,7 @@ holds each one until its part is built.
        the cell, so a driver on T0 to T2 loads only that inverter's gate and
        no longer sets a weight. With each of T0 to T2 driven from a rail
        through 50 kohm, the least locked margin of the extracted cell at tt
-       is {WEAK} unit, against {UNITS_TT} unit with ``egret__inv_1`` drivers
+       is 0.495 unit, against 0.495 unit with ``egret__inv_1`` drivers
        (row ``tlff_margin_weak``). Benches driven by extracted CFGLATs wait
        for CFGLAT.
      - The project's row ``tlff_margin_weak``. The TLFF benches driven by
@@ -486,7 +486,7 @@ marked schematic.
      - A nominal run searches 16 cases (every tie, every largest sum below T,
        and T = 7 with D = 8), and a mismatch sample searches 6 (the locked
        cases, the T = 0 tie and the T = 1 below case).
-     - The bench ``tlff_margin``. {BUDGET_LINE}
+     - The bench ``tlff_margin``. In the run of the TLFF datasheet's section 7 (``signoff run`` of the drawn and spec checks with ``-j 4``), the spec rows took 732 s of wall time, the 30 mismatch samples included.
    * - S3
      - serious
      - Half a unit at 4.5 sigma at ss left a sizing rule looser than the
@@ -496,13 +496,13 @@ marked schematic.
        and their sigma is many times the 0.06 unit that the project's rows
        need. The decision budget of the TLFF datasheet gives the sigma of
        every code and the area that would meet it.
-     - The rows ``tlff_margin_mismatch`` ({LOCKED_MM} unit at 3 sigma, pass),
-       ``tlff_margin_tie_mismatch`` ({TIE_MM}, fail) and
-       ``tlff_margin_below_mismatch`` ({BELOW_MM}, fail), 30 samples at tt.
+     - The rows ``tlff_margin_mismatch`` (0.434 unit at 3 sigma, pass),
+       ``tlff_margin_tie_mismatch`` (-0.385, fail) and
+       ``tlff_margin_below_mismatch`` (-1.127, fail), 30 samples at tt.
    * - S4
      - serious
      - A cell wider than the block's tap gap cannot be placed.
-     - The TLFF is {SITES} sites wide and carries a column of substrate and
+     - The TLFF is 111 sites wide and carries two columns of substrate and
        well taps in each half. It has no VPB or VNB pin. The block's tap grid
        is to leave a gap at least as wide as the TLFF.
      - ``tests/test_cells.py`` (every diffusion within 15 um of a tap of its
