@@ -10,11 +10,15 @@ INVERTER = {"A": "input", "VGND": "supply", "VNB": "supply", "VPB": "supply",
             "VPWR": "supply", "Y": "output"}
 
 
+def written(tmp_path_factory, frames, cell):
+    path = tmp_path_factory.mktemp("gds") / f"{cell}.gds"
+    frames[cell].write(path)
+    return path
+
+
 @pytest.fixture(scope="module")
 def inverter_gds(tmp_path_factory, frames):
-    path = tmp_path_factory.mktemp("gds") / "egret__inv_1.gds"
-    frames["egret__inv_1"].write(path)
-    return path
+    return written(tmp_path_factory, frames, "egret__inv_1")
 
 
 def test_pins_follow_the_schematic_order(inverter_gds):
@@ -84,9 +88,7 @@ TLFF = {"CLK": "input", "D0": "input", "D1": "input", "D2": "input", "T0": "inpu
 
 @pytest.fixture(scope="module")
 def tlff_gds(tmp_path_factory, frames):
-    path = tmp_path_factory.mktemp("gds") / "egret__tlff_1.gds"
-    frames["egret__tlff_1"].write(path)
-    return path
+    return written(tmp_path_factory, frames, "egret__tlff_1")
 
 
 def test_tapped_cell_has_no_body_pins(tlff_gds):
