@@ -3,10 +3,8 @@
 # ------------------------------------------------------------------------------
 
 from egret import pcells
-from egret.template import (Frame, HEIGHT, HVTP_BAND, NPC_BAND, WELL_TOP)
-
-PTAP = (0.315, 0.965)
-NTAP = (3.125, 3.765)
+from egret.template import (Frame, HEIGHT, HVTP_BAND, NPC_BAND, TAP_NTAP as NTAP,
+                            TAP_PTAP as PTAP, WELL_TOP)
 
 
 def tap_1(kit="sky130"):
