@@ -22,16 +22,17 @@ and QN is its complement. The threshold codes give T in {0, 1, 3, 4, 5, 7, 8},
 with T = 4 reached by T2 alone or by T0 with T1. T = 8 gives the AND of the
 three data bits, T = 1 their OR and T = 0 a constant 1.
 
-The always-on half-weight device sits in the data bank. Equation (1) of the
-paper outputs 1 when the weighted sum reaches T, and its 8-input AND sets every
-threshold bit (T = 8), so a tie between the banks must go to the data side. The
-half-weight device breaks every tie that way, and every decision has a nominal
+Equation (1) of the paper outputs 1 when the weighted sum reaches T, and its
+8-input AND sets every threshold bit (T = 8), so a tie between the banks must
+go to Q = 1. The banks see the complements of their inputs, so the data bank
+conducts 8 - D units and the threshold bank 8 - T units, and the always-on
+half-weight finger sits on the threshold side. The comparison of 8 - D with
+8.5 - T gives exactly the function above, and every decision has a nominal
 margin of half a unit.
 
-The cell samples on the rising edge of CLK. D0 to D2 and T0 to T2 are
-unbuffered gate inputs of the two banks, so their drivers must hold them
-through the rising edge of CLK. A weak driver on T0 to T2 costs margin (see
-section 7.3). The clock must be stopped low. With CLK held high the low
+The cell samples on the rising edge of CLK. D0 to D2 and T0 to T2 drive
+inverters inside the cell, so their drivers see a small gate load and never
+set a weight. The clock must be stopped low. With CLK held high the low
 comparator node is held only while its bank conducts, so CLK held high is not
 a sleep state.
 
@@ -48,10 +49,10 @@ The table below lists the ports.
      - Function
    * - D0, D1, D2
      - input
-     - data bits of weight 1, 3 and 4, gates of the data bank
+     - data bits of weight 1, 3 and 4
    * - T0, T1, T2
      - input
-     - threshold bits of weight 1, 3 and 4, gates of the threshold bank
+     - threshold bits of weight 1, 3 and 4
    * - CLK
      - input
      - clock, sampled on the rising edge
@@ -60,48 +61,62 @@ The table below lists the ports.
      - state and its complement, both buffered
    * - VPWR, VGND
      - supply
-     - power and ground
-   * - VPB, VNB
-     - supply
-     - n-well and substrate bias
+     - power and ground, also the well and substrate ties
+
+The cell carries its own taps, so it has no VPB or VNB pin.
 
 3. Circuit
 ----------
 
-While CLK is low, pMOS devices precharge the comparator nodes X and Y and the
-shut-off sources A and B to VPWR, and the latch holds. Two isolation devices
-gated by CLK separate A from the data bank drain and B from the threshold bank
-drain. On the rising edge the foot device connects the common source of both
-banks to VGND and the isolation devices connect each bank to its side. The
-shut-off pair (drain X, gate Y, source A, and drain Y, gate X, source B) passes
-the bank currents to X and Y, and the cross-coupled pMOS and nMOS pairs
-regenerate. When the data bank wins, X falls, Y is restored and Q goes to 1.
-The shut-off device of the losing side turns off, so no current flows once
-the decision is made and later input changes do not reach X and Y.
+3.1 Comparator
+~~~~~~~~~~~~~~
 
-The data bank holds 2, 6 and 8 fingers gated by D0, D1 and D2 and one
-half-weight finger. The threshold bank holds 2, 6 and 8 fingers gated by T0,
-T1 and T2 and one balance finger that is held off. Every bank finger has the
-same width and length, so the weights hold at every corner and bias. The
-balance finger gives the threshold drain the same loading as the data drain.
+The front end is a single-stage StrongARM comparator. While CLK is low, pMOS
+devices precharge the bank drains (data_drain, threshold_drain) and the
+comparator nodes x and y to VPWR, and the foot device is off. The bank drains
+are the integration nodes, with no device in series between a bank and its
+node. On the rising edge the foot device pulls the common bank source to
+VGND, and each bank discharges its drain at a rate set by its conductance.
+The cross-coupled nMOS pair has its sources on the two drains and its drains
+on x and y, and the cross-coupled pMOS pair sits above it. Once the drains
+fall by a threshold the pairs regenerate, and the side with the larger bank
+current pulls its comparator node low. When the threshold bank wins, y falls
+and Q goes to 1. The offsets of the pairs are divided by the gain of the
+integration on the drains, which is what keeps the banks, and not the pairs,
+in charge of the decision at the high thresholds.
 
-The half-weight finger is held on by a tie inside the cell. A diode-connected
-nMOS holds a node low, and a pMOS gated by that node drives the finger's gate.
+3.2 Bank gate drivers
+~~~~~~~~~~~~~~~~~~~~~
 
-The bank gates are the input pins. Without the isolation devices, the common
-source charges towards VPWR through the bank while CLK is low and falls at
-every rising edge, which pulls each bank gate down by an amount set by its
-outside driver, and the weights stop holding. In runs of
-``benches/dev/tlff_sweep.py`` on this netlist without the isolation devices,
-five decisions one unit apart failed at every corner. With them, the bank
-drains and the common source stay low while CLK is low, and every decision is
-right at every corner with ``egret__inv_1`` drivers (section 7.1).
+Every bank gate is driven by an inverter inside the cell. The common bank
+source charges toward VPWR while CLK is low and falls at each rising edge,
+which pulls every conducting gate down through its gate capacitance. Each
+driver's pull-up is sized in proportion to the fingers that it drives, so
+every conducting gate droops alike and the weights hold at the edge. The
+half-weight finger is held on by a tie: a diode-connected nMOS holds tie_low,
+which gates a pMOS that holds tie_high, half the size of a unit's pull-up.
+tie_low also holds off the balance finger, the mirror image of the
+half-weight finger on the data side.
 
-The latch is driven by a set stage and a reset stage. The set stage is pulled
-down by an nMOS gated by X and pulled up by a pMOS gated by X whose source is
-Y, so set rises only when X has fallen a threshold below Y. A slow decision
-that pulls X and Y down together cannot raise set and reset at once. Two NOR
-gates form the latch, and two inverters drive Q and QN.
+3.3 Latch and outputs
+~~~~~~~~~~~~~~~~~~~~~
+
+The set stage is pulled down by an nMOS gated by y and pulled up by a pMOS
+gated by y whose source is x, so set rises only when y has fallen a threshold
+below x. The reset stage is its mirror image. A slow decision that pulls x
+and y down together cannot raise set and reset at once. Two NOR gates form
+the latch, and two inverters drive Q and QN.
+
+3.4 Polarity
+~~~~~~~~~~~~
+
+With inverted bank gates, the current that a decision carries is small at the
+high thresholds and large at the low ones. The T = 8 tie compares the
+half-weight finger with an empty data bank (0.5 unit in all), while the T = 0
+tie compares 8 units with 8.5 (16.5 units in all). The decision sigma grows
+with that current, because the offsets of the cross-coupled pair are divided
+by the integration gain, which falls as the common-mode current rises.
+Section 6.4 gives the budget behind the choice of a fixed polarity.
 
 4. Devices
 ----------
@@ -118,6 +133,46 @@ Widths and lengths are those of one finger, in micrometres. Every nMOS is
      - W
      - L
      - Fingers
+   * - data0, data1, data2, balance
+     - nMOS
+     - 1.10
+     - 0.35
+     - 2, 6, 8, 1
+   * - threshold0, threshold1, threshold2, half
+     - nMOS
+     - 1.10
+     - 0.35
+     - 2, 6, 8, 1
+   * - foot
+     - nMOS
+     - 1.00
+     - 0.15
+     - 6
+   * - cross_nx, cross_ny
+     - nMOS
+     - 1.10
+     - 0.20
+     - 2 each
+   * - cross_px, cross_py
+     - pMOS
+     - 1.35
+     - 0.20
+     - 1 each
+   * - precharge_data, precharge_threshold, precharge_x, precharge_y
+     - pMOS
+     - 0.84
+     - 0.15
+     - 1 each
+   * - drive_d0_n to drive_t2_n
+     - nMOS
+     - 0.42
+     - 0.15
+     - 1 each
+   * - drive_d0_p, drive_d1_p, drive_d2_p (and the T drivers alike)
+     - pMOS
+     - 0.84
+     - 0.15
+     - 1, 3, 4
    * - tie_low
      - nMOS
      - 0.42
@@ -125,57 +180,17 @@ Widths and lengths are those of one finger, in micrometres. Every nMOS is
      - 1
    * - tie_high
      - pMOS
-     - 1.00
+     - 0.42
      - 0.15
      - 1
-   * - precharge_x, precharge_y
-     - pMOS
-     - 1.40
-     - 0.15
-     - 1 each
-   * - precharge_a, precharge_b
-     - pMOS
-     - 1.00
-     - 0.15
-     - 1 each
-   * - latch_x, latch_y
-     - pMOS
-     - 1.40
-     - 0.15
-     - 1 each
-   * - shutoff_x, shutoff_y
-     - nMOS
-     - 1.20
-     - 0.20
-     - 2 each
-   * - isolate_data, isolate_threshold
-     - nMOS
-     - 1.00
-     - 0.15
-     - 2 each
-   * - data0, data1, data2, half
-     - nMOS
-     - 0.42
-     - 0.25
-     - 2, 6, 8, 1
-   * - threshold0, threshold1, threshold2, balance
-     - nMOS
-     - 0.42
-     - 0.25
-     - 2, 6, 8, 1
-   * - foot
-     - nMOS
-     - 1.00
-     - 0.15
-     - 4
    * - set_n, reset_n
      - nMOS
-     - 0.64
+     - 0.42
      - 0.15
      - 1 each
    * - set_p, reset_p
      - pMOS
-     - 1.00
+     - 1.35
      - 0.15
      - 1 each
    * - q_reset_n, q_hold_n, qn_set_n, qn_hold_n
@@ -185,26 +200,26 @@ Widths and lengths are those of one finger, in micrometres. Every nMOS is
      - 1 each
    * - q_hold_p, q_reset_p, qn_hold_p, qn_set_p
      - pMOS
-     - 1.00
+     - 1.19
      - 0.15
      - 1 each
    * - q_n, qn_n
      - nMOS
-     - 0.64
+     - 0.84
      - 0.15
      - 1 each
    * - q_p, qn_p
      - pMOS
-     - 1.00
+     - 0.84
      - 0.15
      - 1 each
 
-The bank fingers are the narrowest that the layout allows. The decision
-offset is set by the shut-off and isolation devices (section 6.2), and a
-narrower finger makes one unit a larger share of the current that those
-devices carry. The shut-off, isolation, foot, latch and precharge devices are
-at the largest sizes that fit. The shut-off pair is drawn at L = 0.20 um,
-which gave a smaller estimated offset than 1.20 by 0.15 um.
+The bank fingers set the weights, and their size follows from mismatch. At
+1.10 by 0.35 um a finger's threshold sigma is 8.6 mV, and the
+cross-coupled nMOS, which the decision budget of section 6.4 finds to
+dominate, are drawn at 1.10 by 0.20 um. The cross-coupled pMOS share that
+length, because the layout draws each pair as one column. The pMOS row holds
+a finger of at most 1.35 um, and the NOR pMOS at most 1.19 um.
 
 5. Layout
 ---------
@@ -215,435 +230,462 @@ right. ``egret/cells/tlff.py`` draws the threshold half once, outward from the
 axis, and places it a second time mirrored, so the banks and their drivers,
 both integration nodes, both cross-coupled pairs, the precharge devices, set,
 reset and the neighbours of their wires are drawn alike. From the axis
-outward each half holds the cross-coupled pair, the foot half with both
+outward each half holds the cross-coupled pair, the foot half with two
 precharge devices above it, the set or reset stage, one NOR of the latch, one
 output inverter, a column of substrate and well taps, the bank with the gate
-drivers' pMOS above it, and the drivers' nMOS. The tie pair sits on the axis.
-The generator reads every size from the schematic and accepts only the device
-list of section 4.
+drivers' pMOS above it, a second tap column and the drivers' nMOS. The tie
+pair sits on the axis. The generator reads every size from the schematic and
+accepts only the device list of section 4.
 
-Two pairs of wires change sides at the axis and are not mirror images. x and
-y cross with one net on met2 and the other on met1, and q_latch and qn_latch
-cross on met2 at two heights. The cell is wider than a tapless cell may be, so
-it carries its own taps, tied to VPWR and VGND, and has no VPB or VNB pin.
+Three places are not mirror images. The tie pair is a single pair on the
+axis, with tie_low leaving to the left and tie_high to the right at the same
+height. x and y change sides at the axis, x on met2 and y on met1, within
+1.3 um of the axis. q_latch and qn_latch cross on met2 at two heights.
 
-The layout figures are given in the table below. Capacitances are the wiring
-that ``signoff extract`` finds on each net.
+The cell is wider than the 64 sites that a tapless cell may take, so it
+carries four tap columns, each a ptap and an ntap, tied to VGND and VPWR, and
+has no VPB or VNB pin. A unit test holds every diffusion within 15 um of a tap
+of its own kind in the cell. The labels data_drain, threshold_drain, foot, x,
+y, set and reset name the inner nets of the comparator for the benches.
+
+The layout figures are given in the table below.
 
 .. list-table::
    :header-rows: 1
 
-   * - item
-     - value
+   * - Item
+     - Value
    * - size
-     - 45.54 by 4.08 um (99 sites)
+     - 51.06 by 4.08 um (111 sites)
    * - area
-     - 185.8 um2
+     - 208.3 um2
    * - bank finger pitch
-     - 0.53 um (l = 0.25 um)
-   * - taps
-     - one column a side, 8.47 um from the axis; every diffusion within 15 um of a tap of its kind
-   * - data_drain, threshold_drain
-     - 5.28 fF, 5.30 fF
-   * - x, y
-     - 4.06 fF, 3.99 fF
-   * - reset, set
-     - 0.75 fF, 0.76 fF
+     - 0.63 um (l = 0.35 um)
+   * - tap columns
+     - 4.87, 16.59, 34.48 and 46.20 um from the left edge
+   * - transistors
+     - 90 fingers
 
 The area compares with 28.78 um2 for ``sky130_fd_sc_hd__and4_1`` and
-``sky130_fd_sc_hd__dfxtp_1`` together, the specification's stretch goal. The
-labels data_drain, threshold_drain, foot, x, y, set and reset name the inner
-nets of the comparator for the benches.
+``sky130_fd_sc_hd__dfxtp_1`` together, the specification's stretch goal,
+which signoff measures on the layout's bounding box (rails and well
+included).
 
-6. Decision offset
-------------------
+6. Extracted node capacitance
+-----------------------------
 
-6.1 Mismatch model
-~~~~~~~~~~~~~~~~~~
-
-The kit's ``_mm`` corners set ``MC_MM_SWITCH`` to 1, which adds a Gaussian
-threshold shift to every instance, divided by the square root of its gate area
-(``l*w*mult``). The matching constants in
-``libs.tech/combined/continuous/models_global.spice`` are 3.356 mV um for
-nfet_01v8 and 5.500 mV um for pfet_01v8_hvt. The nfet_01v8 model multiplies its
-whole threshold shift, mismatch included, by a geometry factor
-
-.. code-block:: text
-
-   (0.008*8/l + 0.992) * (0.035*7/w + 0.965) * (0.001*56/(w*l) + 0.999)
-
-and the pfet_01v8_hvt shift is not scaled. The sigma of one finger of each size
-that matters to the decision is given in the table below.
+The table below gives the wiring capacitance of each node pair of the
+comparator on the netlist that ``signoff extract`` writes, from
+``python -m egret.nodecap build/extracted/egret__tlff_1.spice`` after
+``make extract``. Each figure is the sum of every extracted capacitor with one
+end on the net. Device capacitance is left to the models, and the devices on
+the two nets of each pair are equal (the script lists them too). "Between" is
+the capacitance that joins the two nets.
 
 .. list-table::
    :header-rows: 1
 
-   * - Device
-     - W x L (um)
-     - Geometry factor
-     - Sigma of Vt (mV)
-   * - nfet_01v8, bank finger
-     - 0.42 x 0.25
-     - 2.96
-     - 30.7
-   * - nfet_01v8, shut-off
-     - 1.20 x 0.20
-     - 1.89
-     - 12.9
-   * - nfet_01v8, isolation
-     - 1.00 x 0.15
-     - 2.36
-     - 20.4
-   * - pfet_01v8_hvt, latch and X, Y precharge
-     - 1.40 x 0.15
-     - 1
-     - 12.0
+   * - Pair
+     - First (fF)
+     - Second (fF)
+     - Difference (fF)
+     - Between (fF)
+   * - data_drain, threshold_drain
+     - 6.196
+     - 6.225
+     - -0.029
+     - 0.011
+   * - x, y
+     - 4.415
+     - 4.338
+     - +0.077
+     - 0.754
+   * - set, reset
+     - 0.783
+     - 0.780
+     - +0.003
+     - 0.000
+   * - gd0, gt0
+     - 3.714
+     - 3.715
+     - -0.001
+     - 0.000
+   * - gd1, gt1
+     - 4.444
+     - 4.443
+     - +0.000
+     - 0.000
+   * - gd2, gt2
+     - 4.026
+     - 4.026
+     - +0.000
+     - 0.000
+   * - tie_low, tie_high
+     - 2.642
+     - 2.478
+     - +0.164
+     - 0.087
 
-A line written with ``m=N`` is one subcircuit instance in ngspice, so its N
-fingers share one mismatch sample. The Monte Carlo run below writes every
-finger as its own line, as the layout draws it.
+The first drawn cell differed by 0.74 fF on the integration nodes and by
+1.80 fF on set and reset. The remaining difference on x and y comes from the
+crossing at the axis. The tie nets differ because the single tie pair drives
+different loads on the two sides.
 
-6.2 Estimate
+7. Decision
+-----------
+
+Every figure of this section comes from the netlist that ``signoff extract``
+writes, with every input and CLK driven through an ``egret__inv_1`` and
+10 fF on Q and QN, in the run ``signoff run signoff/egret.toml --only
+drc,abutment,lvs,pex,lef,original,rebuilt,spec -j 4`` after ``make all`` at
+the commit that carries this section. The benches are ``benches/tlff_sweep.sp``
+and ``benches/tlff_margin.sp``, and ``benches/tlff_post.py`` turns what they
+write into figures.
+
+7.1 Function
 ~~~~~~~~~~~~
 
-The sigma of the decision is found from the sensitivity of the margin to a gate
-offset on each group of devices, times the sigma of that group's threshold. The
-sensitivity comes from the trim search of section 7.2, with a 5 mV offset
-source in series with the gates of a group, applied in both directions, at the
-T = 8 tie. A group of n independent fingers contributes its sensitivity times
-the finger sigma over the square root of n. The circuit is symmetric outside
-the banks, so one device of each pair is measured and its variance is doubled.
+``tlff_sweep`` applies all 8 threshold codes by all 8 data vectors, one a
+4 ns cycle, with the inputs changing while CLK is low. A cycle is an error
+when Q or QN is wrong, has not settled within 10 % of a rail by the next
+falling clock edge, or crosses half the swing and returns. The first edge of
+the run only sets the latch, which the operating point leaves balanced between
+its states, and is not judged. No cycle was an error at tt_025C_1v80,
+ss_100C_1v60 or ff_n40C_1v95.
 
-The table below gives the contributions for the drawn cell, in units, from
-``benches/dev/tlff_estimate.py`` at tt and ss.
+7.2 Margin
+~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-
-   * - Group
-     - Sensitivity at tt (unit/V)
-     - Sigma at tt (unit)
-     - Sensitivity at ss (unit/V)
-     - Sigma at ss (unit)
-   * - data bank, 17 fingers
-     - 4.10
-     - 0.031
-     - 5.63
-     - 0.042
-   * - threshold bank, 16 fingers
-     - 3.81
-     - 0.029
-     - 5.27
-     - 0.040
-   * - shut-off pair, 2 fingers a side
-     - 99.3
-     - 1.286
-     - 99.8
-     - 1.293
-   * - isolation pair, 2 fingers a side
-     - 96.5
-     - 1.970
-     - 81.1
-     - 1.655
-   * - latch pMOS pair
-     - 3.05
-     - 0.052
-     - 2.17
-     - 0.037
-   * - X and Y precharge
-     - 2.75
-     - 0.047
-     - 3.81
-     - 0.065
-   * - A and B precharge
-     - 0.35
-     - 0.007
-     - 0.29
-     - 0.006
-   * - set and reset nMOS
-     - 0.41
-     - 0.019
-     - 0.53
-     - 0.025
-   * - set and reset pMOS
-     - 0.94
-     - 0.019
-     - 0.76
-     - 0.015
-   * - whole decision
-     -
-     - 2.354
-     -
-     - 2.103
-
-Half a unit is 0.21 sigma at tt and 0.24 sigma at ss, so the cell does not
-meet the specification's bound of 0.25 unit at 3 sigma over mismatch. The
-nominal margin less 3 sigma is 0.5 - 3 x 2.35 = -6.56 unit at tt. The bound
-needs a decision sigma of 0.083 unit or less, 28 times smaller than the
-estimate. The estimate at ss is 0.89 times that at tt, because the isolation
-pair weighs less there.
-
-The isolation and shut-off pairs set the offset. A and B start each edge at
-VPWR. As CLK rises, the isolation devices turn on and A and B fall within
-about 50 ps to a few hundred millivolts by charge sharing with the bank
-drains, which turns the shut-off pair on hard. X and Y then discharge while
-A and B sit within tens of millivolts of the common source, and the banks,
-deep in triode, shift A against B by only a few millivolts for each unit. A
-threshold offset in an isolation device moves its turn-on during the clock
-ramp, and one in a shut-off device moves its current directly, so each is
-worth about 100 units per volt. Five sets of sizes within the layout limits
-were tried in this estimate at tt, and the table below gives the
-whole-decision sigma of each.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bank finger
-     - Shut-off
-     - Latch, X and Y precharge
-     - A and B precharge
-     - Decision sigma at tt (unit)
-   * - 0.42 x 0.25
-     - 1.00 x 0.15
-     - 1.00
-     - 0.42
-     - above 1.73 (search span reached)
-   * - 0.42 x 0.25
-     - 1.20 x 0.15
-     - 1.40
-     - 0.42
-     - 2.77
-   * - 0.42 x 0.25
-     - 1.20 x 0.20
-     - 1.40
-     - 0.42
-     - 2.46
-   * - 0.62 x 0.25
-     - 1.20 x 0.20
-     - 1.40
-     - 0.42
-     - 3.69
-   * - 0.42 x 0.25 (drawn)
-     - 1.20 x 0.20
-     - 1.40
-     - 1.00
-     - 2.35
-
-The first row was run with a 20 mV offset step and a 1.2-unit search, which
-the shut-off and isolation offsets overran, so it is a lower bound. The wider
-bank finger is worse in units because a unit is then a smaller share of the
-current that the shut-off and isolation devices carry.
-
-6.3 Monte Carlo check
-~~~~~~~~~~~~~~~~~~~~~
-
-``benches/dev/tlff_mismatch.py --span 16`` runs the margin search of section
-7.2 on 30 mismatch samples at tt (tt_mm, seeds 1 to 30), with every finger on
-its own line and 16 trim fingers on each bank drain, so the search reaches
-8 units either way. The table below summarises it. "Least" is the smallest of
-the four margins of a sample.
+``tlff_margin`` adds trim fingers of the bank size, driven like a bank unit,
+to the integration node of the side that must lose, and bisects their
+conductance until the decision flips. The edge that is searched follows a
+cycle that decided the other way. The margin is in units of the bank (two
+fingers), to 0.01 unit, and a decision that is wrong without trim is
+searched on the other side and reported negative. The table below gives the
+least margin of each group of cases at each corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - T = 8 tie
-     - T = 8, sum 7
-     - T = 7 tie
-     - T = 7, sum 8
-     - Least
-   * - samples inside the search
-     - 28
-     - 27
-     - 29
-     - 29
-     - 28
-   * - mean (unit)
-     - -0.306
-     - 1.173
-     - -0.338
-     - 0.767
-     - -1.429
-   * - sigma (unit)
-     - 2.531
-     - 1.930
-     - 2.253
-     - 2.422
-     - 1.617
-   * - mean less 3 sigma (unit)
-     - -7.900
-     - -4.616
-     - -7.096
-     - -6.500
-     - -6.281
-   * - samples decided wrong
-     - 18
-     - 8
-     - 16
-     - 10
-     - 26
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - locked cases, T = 7 and T = 8 (``units``)
+     - 0.495
+     - 0.483
+     - 0.501
+   * - every tie (``tie_units``)
+     - 0.495
+     - 0.483
+     - 0.501
+   * - largest sum below every T (``below_units``)
+     - 0.466
+     - 0.472
+     - 0.460
 
-The statistics are over the samples whose search ended inside 8 units. Seeds
-10 and 12 could not be flipped by 8 units of trim in the T = 8 cases, seed 10
-also in the T = 7 cases, and seed 16 in the T = 8, sum 7 case. These samples
-are left out, so the spread above is an underestimate.
+The least below margin is the sum of 3 against T = 4 from T2 at every corner,
+so every decision a unit apart keeps at least 0.46 unit. The half-weight
+finger is one finger of the bank's own size, which holds its worth across the
+corners.
 
-The spread of a single decision, 1.9 to 2.5 units, agrees with the estimate of
-2.35 units at tt. 26 of the 30 samples decide at least one of the four cases
-wrong. The least margin reads -6.28 unit at 3 sigma against the bound of 0.25
-unit, so the cell fails the mismatch row by 6.5 units, and the row stays
-pending.
-
-7. Schematic simulation
------------------------
-
-7.1 Function
+7.3 Mismatch
 ~~~~~~~~~~~~
 
-``benches/dev/tlff_sweep.py`` applies all 8 threshold codes by all 8 data
-vectors, one a clock cycle, at a clock period of 4 ns. Every input, the clock
-included, is driven through an ``egret__inv_1``, and Q and QN are loaded with
-10 fF. A cycle counts as an error when Q or QN is wrong or not within 10 % of
-its rail at the next falling clock edge, or crosses half the supply and
-returns. The 10 cycles in which the data sum equals T are the tie cases, and
-are also counted on their own. Clock-to-Q is the largest delay from CLK at half
-the supply to Q at half the supply over the cycles in which Q changes. The
-table below gives the results.
+Each of 30 samples at tt (the kit's mismatch models, fixed seeds) searches the
+four locked cases, the T = 0 tie and the sum of 0 against T = 1, which carry
+the most current. Every finger of the extracted netlist is its own device and
+draws its own mismatch. The table below gives each case over the samples.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Errors
-     - Tie errors
-     - Clock-to-Q, Q rising (ps)
-     - Clock-to-Q, Q falling (ps)
-     - Lowest level of the losing node
-   * - tt_025C_1v80
+   * - Case
+     - Current (units)
+     - Mean (unit)
+     - Sigma (unit)
+     - Mean less 3 sigma (unit)
+     - Samples decided wrong
+   * - T = 8 tie
+     - 0.5
+     - 0.491
+     - 0.013
+     - 0.453
      - 0
-     - 0 of 10
-     - 553
-     - 541
-     - 0.46 VDD
-   * - ss_100C_1v60
+   * - T = 8, sum 7
+     - 1.5
+     - 0.510
+     - 0.023
+     - 0.442
      - 0
-     - 0 of 10
-     - 905
-     - 875
-     - 0.48 VDD
-   * - ff_n40C_1v95
+   * - T = 7 tie
+     - 2.5
+     - 0.521
+     - 0.044
+     - 0.388
      - 0
-     - 0 of 10
-     - 395
-     - 380
-     - 0.45 VDD
+   * - T = 7, sum 8
+     - 1.5
+     - 1.565
+     - 0.045
+     - 1.430
+     - 0
+   * - T = 0 tie
+     - 16.5
+     - 0.791
+     - 0.696
+     - -1.296
+     - 4
+   * - T = 1, sum 0
+     - 15.5
+     - 0.324
+     - 0.594
+     - -1.457
+     - 7
 
-In no cycle were set and reset both above half the supply.
+The locked row takes the least of the four locked cases in each sample. Its
+mean is 0.483 unit and its sigma 0.016 unit, so the mean less 3 sigma is
+0.434 unit against the bound of 0.25. The project's tie and below rows take
+the least tie and the least below case of each sample. They read -0.385 and
+-1.127 unit against 0.26, and stay open. Note that 4 of the 30 samples decide
+the T = 0 tie wrong and 7 decide the sum of 0 against T = 1 wrong, so in this
+cell the low thresholds are not dependable over mismatch. Only T = 7 and
+T = 8 are (section 7.4).
 
-7.2 Margin
-~~~~~~~~~~
+7.4 Decision budget and polarity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/dev/tlff_margin.py`` adds trim fingers of the bank size to the bank
-drain of the losing side of a decision and bisects their number until the
-decision flips. The on part of the trim has its own inverter, one
-``egret__inv_1`` a unit, and an off part keeps the node loading constant, so
-one trim unit is worth one bank unit. The evaluated edge follows a cycle that
-decided the other way, and a second run evaluates the first edge after a stop
-with CLK low. The table below gives the margin in units. The search stops at
-1.2 units.
+The decision sigma is estimated group by group. A gate offset of 5 mV is put
+on every finger of one device group in turn, in both directions, and the trim
+search gives the margin's sensitivity in unit/V. A group's share is that
+sensitivity, split equally over its conducting fingers, times the threshold
+sigma of one finger from the kit's matching constants (with the geometry
+factor of nfet_01v8), so a group of n fingers gives its sensitivity times the
+finger sigma over the square root of n. The shares add in quadrature. The
+design aid is ``benches/dev/tlff_budget.py``, and the figures below come from
+``benches/dev/tlff_budget.py --netlist build/extracted/egret__tlff_1.spice --corner tt``
+on the cell of section 4 (15 cases, 70 minutes on three ngspice processes
+beside other runs).
+
+The budget agrees with the 30 samples of section 7.3: it gives 0.012, 0.028,
+0.047, 0.698 and 0.615 unit for the T = 8 tie, T = 8 with sum 7, the T = 7
+tie, the T = 0 tie and T = 1 with sum 0, where the samples gave 0.013, 0.023,
+0.044, 0.696 and 0.594. The cross-coupled nMOS pair dominates every decision
+that carries more than about 2.5 units, and its sensitivity grows with the
+current of the decision (48 unit/V at the T = 0 tie, 15 at the T = 4 ties and
+0.6 at the T = 8 tie), as section 3.4 explains. The banks come second.
+
+The table below gives the sigma of the tie and of the largest sum below T of
+every threshold code at tt, in units, with the current of each decision in
+units. The area factor is the growth of the dominant groups' gate area
+(18.97 um2 of comparator gate in all) that would bring the code's worst
+sigma to 0.06 unit, the figure that the project's mismatch rows need. For
+T = 3 and T = 7 the worst case is the sum two units below T, whose nominal
+margin is 1.5 units. "Steered" is the polarity scheme of the plan, in which
+T2 = 0 swaps the banks' inputs to true polarity, estimated from the same
+sensitivities at the bank pattern that it gives.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Edge
-     - T = 8 tie
-     - T = 8, sum 7
-     - T = 7 tie
-     - T = 7, sum 8
-   * - tt_025C_1v80
-     - after a decision
-     - 0.497
-     - 0.499
-     - 0.497
-     - above 1.2
-   * - tt_025C_1v80
-     - first after a stop
-     - 0.495
-     - 0.505
-     - 0.495
-     - above 1.2
-   * - ss_100C_1v60
-     - after a decision
-     - 0.497
-     - 0.499
-     - 0.496
-     - above 1.2
-   * - ss_100C_1v60
-     - first after a stop
-     - 0.499
-     - 0.505
-     - 0.498
-     - above 1.2
-   * - ff_n40C_1v95
-     - after a decision
-     - 0.499
-     - 0.498
-     - 0.499
-     - above 1.2
-   * - ff_n40C_1v95
-     - first after a stop
-     - 0.499
-     - 0.501
-     - 0.497
-     - above 1.2
+   * - T (code T0 T1 T2)
+     - Tie sigma (current)
+     - Below sigma (sum, current)
+     - Fixed, worst sigma
+     - Area factor
+     - Steered, worst sigma
+     - Area factor
+   * - 0 (000)
+     - 0.698 (16.5)
+     - none
+     - 0.698
+     - 135
+     - 0.012
+     - 1.0
+   * - 1 (100)
+     - 0.553 (14.5)
+     - 0.615 (0, 15.5)
+     - 0.615
+     - 105
+     - 0.047
+     - 1.0
+   * - 3 (010)
+     - 0.324 (10.5)
+     - 0.462 (1, 12.5)
+     - 0.462
+     - 59
+     - 0.153
+     - 6.5
+   * - 4 (110)
+     - 0.231 (8.5)
+     - 0.273 (3, 9.5)
+     - 0.273
+     - 21
+     - 0.231
+     - 15
+   * - 4 (001)
+     - 0.227 (8.5)
+     - 0.270 (3, 9.5)
+     - 0.270
+     - 20
+     - 0.270
+     - 20
+   * - 5 (101)
+     - 0.153 (6.5)
+     - 0.188 (4, 7.5)
+     - 0.188
+     - 9.8
+     - 0.188
+     - 9.8
+   * - 7 (011)
+     - 0.047 (2.5)
+     - 0.114 (5, 4.5)
+     - 0.114
+     - 4.4
+     - 0.114
+     - 4.4
+   * - 8 (111)
+     - 0.012 (0.5)
+     - 0.028 (7, 1.5)
+     - 0.028
+     - 1.0
+     - 0.028
+     - 1.0
 
-With 16 trim fingers on each drain (``tlff_margin.py tt --span 16``) the
-least margin at tt read 0.497 unit after a decision and 0.497 unit after a
-stop, so the larger trim of the Monte Carlo run does not shift the nominal
-decision.
+The locked rows bind only T = 7 and T = 8, which the fixed complement
+polarity serves best, because there the decisions carry 0.5 to 2.5 units.
+Both schemes leave T = 4 and T = 5 far from 0.06 unit, because those
+decisions carry 7.5 to 9.5 units in either polarity (the plan's bound of
+8.5 units holds for the ties only). Steering would help T = 0 and T = 1, but
+it needs six inverting 2-to-1 multiplexers in place of the six inverters
+(about 21 um2 of driver gate area against 2.5 um2), one more stage in
+front of every bank, and it still misses the project's rows at T = 3, 4 and 5.
+The cell therefore keeps the fixed complement polarity, the locked rows pass
+with room to spare, and the project's tie and below rows stay open with the
+measured values of section 7.3. Meeting them at every code would take a
+comparator whose decision carries less current at the low thresholds, not a
+larger copy of this one.
 
-7.3 Weak threshold driver
+7.5 Weak threshold driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the fabric, T0 to T2 come from configuration latches, whose outputs can be
-weak. ``tlff_margin.py tt --weak-threshold`` and ``tlff_sweep.py tt
---weak-threshold`` drive each of T0 to T2 from a rail through 50 kohm instead
-of an ``egret__inv_1``, with the data inputs driven as before. The table below
-gives the margin at tt.
+weak. With each of T0 to T2 driven from a rail through 50 kohm instead of an
+``egret__inv_1``, the least locked margin at tt is 0.495 unit, the same as
+with the inverters (row ``tlff_margin_weak``). The inverters inside the cell
+hide the driver from the banks.
+
+8. Timing against the kit path
+------------------------------
+
+The specification bounds the TLFF's setup plus clock-to-Q at 0.8 times that
+of ``sky130_fd_sc_hd__and4_1`` driving ``sky130_fd_sc_hd__dfxtp_1``. The
+figures below come from ``benches/tlff_timing.py --corner tt`` and
+``--corner ss`` on the netlists that ``make extract`` writes, the kit cells
+included. Every input and the clock are driven through an extracted
+``egret__inv_1``, Q and QN carry 10 fF, and clock-to-Q is taken at half the
+swing. Setup is the least data-to-clock offset at which clock-to-Q rises no
+more than 10 % above its value with early data, found by bisection to about
+1 ps on both paths. The TLFF is searched on D2 and D0, rising and falling, at
+T = 8 and T = 1, and the kit path on the and4_1 input of the largest delay
+(D). The specification's own bench ``tlff_kit`` is not built yet, so these
+figures are a design aid and the latency row stays open.
+
+The table below gives the worst setup and the worst clock-to-Q of each path,
+in picoseconds.
 
 .. list-table::
    :header-rows: 1
 
-   * - Edge
-     - T = 8 tie
-     - T = 8, sum 7
-     - T = 7 tie
-     - T = 7, sum 8
-   * - after a decision
-     - 0.795
-     - 0.259
-     - 0.722
-     - above 1.2
-   * - first after a stop
-     - 0.430
-     - 0.586
-     - 0.428
-     - above 1.2
+   * - Figure
+     - TLFF, tt
+     - Kit path, tt
+     - TLFF, ss
+     - Kit path, ss
+   * - worst setup
+     - 299.2 (D2 falling, T = 1)
+     - 290.9 (D falling)
+     - 420.4 (D2 falling, T = 1)
+     - 504.5 (D falling)
+   * - worst clock-to-Q
+     - 814.5 (D2 falling, T = 1)
+     - 361.8 (Q rising)
+     - 1305.5 (D2 falling, T = 1)
+     - 585.6 (Q rising)
+   * - sum
+     - 1113.8
+     - 652.7
+     - 1725.9
+     - 1090.1
+   * - ratio TLFF over kit path
+     - 1.71
+     -
+     - 1.58
+     -
 
-After an opposite decision the threshold bank loses about 0.25 unit, and the
-least margin falls from 0.497 to 0.259 unit, below the 0.4 unit that the
-specification asks of the margin row. After a stop it gains about 0.07 unit.
-The sweep at tt with the same drivers had no errors (0 of 64, ties 0 of 10,
-clock-to-Q 552 and 537 ps). A driver of 50 kohm is not enough for this cell,
-and the strength that T0 to T2 need from their drivers is not yet set.
+The kit path's figures were checked against the kit's Liberty at tt, at the
+measured clock slew of 36.1 ps and 10 fF: dfxtp_1's clock-to-Q reads 1.05
+times the table for Q rising and 1.09 times for Q falling.
 
-7.4 Limits of these runs
-~~~~~~~~~~~~~~~~~~~~~~~~
+The TLFF is far from the bound. Its slowest decisions are those of the low
+thresholds, where 0.5 unit decides between banks that carry 8 units and
+7.5 units. The bank drains fall quickly, but the pairs then regenerate from a
+difference of 0.5 unit in 15.5, and the reset stage, both NOR gates and the
+output inverter follow in series. At T = 8 the decision carries 0.5 unit in
+all, and clock-to-Q is 628 to 695 ps.
+Cutting the latency needs a change of circuit rather than of sizes, such as
+the steered polarity of section 7.4, which caps the current of a decision, or
+a faster latch such as that of "Improved Sense-Amplifier-Based Flip-Flop:
+Design and Measurements" (Section II).
 
-These runs use the schematic with an estimate of the junction capacitance of
-every device (an unshared contacted end of 0.26 um), not the extracted layout.
-The clock of the margin and Monte Carlo runs is an ideal source with 50 ps
-edges, and the offset of the isolation pair depends on that edge. The
-specification's benches will run on the netlist that ``signoff extract``
-writes, and their figures replace the ones above.
+9. History of the redesign
+--------------------------
+
+The first drawn TLFF put an isolation pair and a shut-off pair between the
+banks and the comparator nodes. Its bank gates were the input pins, and it was 64 sites wide so that it could stay
+tapless. Its figures are kept in the table below as the record of why the
+comparator was replaced. The schematic figures come from the design aids of
+that cell, since removed with it, with estimated junction capacitance and no
+wiring, and the extracted ones from its netlist written by ``signoff extract``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First cell
+     - Netlist
+   * - codes decided wrong at tt, ss, ff (of 64)
+     - 0, 0, 0
+     - schematic
+   * - codes decided wrong at tt, ss, ff (of 64)
+     - 6, 6, 7
+     - extracted
+   * - nominal margin at T = 7 and T = 8
+     - 0.495 to 0.505 unit
+     - schematic
+   * - estimated decision sigma at tt
+     - 2.35 unit
+     - schematic
+   * - least margin over 30 mismatch samples, mean less 3 sigma
+     - -6.28 unit
+     - schematic
+   * - least margin with T0 to T2 driven through 50 kohm, tt
+     - 0.259 unit
+     - schematic
+   * - clock-to-Q at tt, Q rising
+     - 553 ps
+     - schematic
+   * - wiring on data_drain and threshold_drain
+     - 4.58 and 3.84 fF
+     - extracted
+   * - wiring on set and reset
+     - 0.71 and 2.51 fF
+     - extracted
+
+In that cell the banks sat deep in triode below the isolation and shut-off
+pairs, so the threshold offsets of those pairs set the decision at about 100
+units a volt. Every wrong code after extraction went to the data side, where
+the wiring of the two sides differed by fractions of a femtofarad. The
+redesign removed every device between a bank and its integration node, drove
+the bank gates from inside the cell and drew the comparator as two mirror
+images.
