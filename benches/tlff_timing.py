@@ -8,7 +8,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 
@@ -242,18 +241,10 @@ def deck(title, corner, path, inverter_text, copies):
 def simulate(text, folder, name):
     """One batch run on one thread. A measure may fail only where the caller
     allows it, and every other error line fails the run."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    (folder / f"{name}.sp").write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {folder / name}.sp")
-    return output
+    try:
+        return spice.launch(text, folder, name)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 MEASURE_FAILED = re.compile(r"^error: measure\s+(\S+)", re.I)

@@ -40,10 +40,9 @@ def models(process):
     return f".lib {path} {process}"
 
 
-def run(deck, folder, name="run"):
-    """Run one deck in batch mode on one thread; return its standard output.
-
-    A non-zero exit, an error line or a missing output fails the run."""
+def launch(deck, folder, name="run"):
+    """Run one deck in batch mode on one thread and return its output; only a
+    non-zero exit fails here, so the caller judges the lines."""
     if OPTIONS not in deck:
         raise SimulationError(f"every deck carries '{OPTIONS}'")
     folder = pathlib.Path(folder)
@@ -58,6 +57,15 @@ def run(deck, folder, name="run"):
     (folder / f"{name}.out").write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {path}: {_tail(output)}")
+    return output
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in batch mode on one thread; return its standard output.
+
+    A non-zero exit, an error line or a missing output fails the run."""
+    output = launch(deck, folder, name)
+    path = pathlib.Path(folder) / f"{name}.sp"
     for line in output.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered or "could not find a valid modelname" in lowered:
