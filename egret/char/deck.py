@@ -1,0 +1,136 @@
+# ------------------------------------------------------------------------------
+# deck.py          ngspice decks around an extracted cell
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+from dataclasses import dataclass
+
+from egret.char.ngspice import CharError
+from egret.spice import OPTIONS
+
+# ==============================================================================
+# Corners
+# ==============================================================================
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rescap: str
+
+
+CORNERS = {corner.name: corner for corner in (
+    Corner("tt_025C_1v80", "tt", 1.80, 25, "typical"),
+    Corner("ss_100C_1v60", "ss", 1.60, 100, "high"),
+    Corner("ff_n40C_1v95", "ff", 1.95, -40, "low"),
+)}
+
+TRANSIENT = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": 0.0, "VNB": 0.0}
+
+
+def models(corner):
+    """The kit's combined models, included file by file for the corner's
+    transistors, resistors and capacitors."""
+    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+    parameters = {"typical": "nom", "high": "high", "low": "low"}[corner.rescap]
+    files = [f"continuous/parameters_fet_{corner.process}.spice",
+             f"continuous/parameters_res_{parameters}.spice",
+             f"continuous/parameters_cap_{parameters}.spice",
+             "continuous/models_global.spice", "continuous/models_fet.spice",
+             "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+             f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",
+             f"rescap/res_{corner.rescap}__cap_{corner.rescap}.spice",
+             f"rescap/res_{corner.rescap}__cap_{corner.rescap}__lin.spice"]
+    for name in files:
+        if not (root / name).exists():
+            raise CharError(f"no kit model file {root / name}")
+    switches = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    return "\n".join(switches + [f".include {root / name}" for name in files])
+
+
+# ==============================================================================
+# Cells
+# ==============================================================================
+
+
+def ports(netlist, cell):
+    """Port order of the cell's .subckt line, continuation lines included."""
+    text = pathlib.Path(netlist).read_text().splitlines()
+    for index, line in enumerate(text):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            names = fields[2:]
+            for more in text[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                names += more[1:].split()
+            return [name for name in names if "=" not in name]
+    raise CharError(f"{netlist} has no subcircuit {cell}")
+
+
+def ramp(start, level_from, level_to, full):
+    """PWL points of one straight edge that starts at 'start' and lasts 'full'."""
+    return [start, level_from, start + full, level_to]
+
+
+def pwl(points, end=1.0):
+    """A PWL list held at its last level to 'end'."""
+    points = list(points)
+    if len(points) % 2 or any(later <= earlier for earlier, later in zip(points[0::2], points[2::2])):
+        raise CharError(f"PWL times must rise: {points}")
+    return points + [max(end, points[-2] + 1e-9), points[-1]]
+
+
+class Bench:
+    """A deck with copies of one cell, each with its own input sources and loads."""
+
+    def __init__(self, cell, netlist, corner, inputs, outputs, copies=1):
+        self.cell = cell
+        self.corner = corner
+        self.inputs = list(inputs)
+        self.outputs = list(outputs)
+        self.ports = ports(netlist, cell)
+        self.netlist = pathlib.Path(netlist).resolve()
+        self.copies = copies
+        unknown = set(self.inputs + self.outputs) - set(self.ports)
+        if unknown:
+            raise CharError(f"{cell} has no port {sorted(unknown)}")
+        self.supplies = [port for port in self.ports if port in SUPPLIES]
+        signals = set(self.ports) - set(self.supplies)
+        if signals != set(self.inputs + self.outputs):
+            raise CharError(f"{cell}: ports {sorted(signals)} are not all described")
+
+    def node(self, copy, port):
+        if port in SUPPLIES:
+            return port.lower()
+        return f"{port.lower()}_{copy}" if self.copies > 1 else port.lower()
+
+    def source(self, copy, port):
+        return f"v{self.node(copy, port)}"
+
+    def load(self, copy, port):
+        return f"c{self.node(copy, port)}"
+
+    def text(self, extra=""):
+        vdd = self.corner.vdd
+        lines = [f"* egret.char {self.cell} at {self.corner.name}", models(self.corner),
+                 f".include {self.netlist}", OPTIONS, TRANSIENT, f".temp {self.corner.temp}", ""]
+        for port in self.supplies:
+            level = vdd if SUPPLIES[port] == "vdd" else 0.0
+            lines.append(f"v{port.lower()} {port.lower()} 0 {level}")
+        for copy in range(self.copies):
+            nodes = " ".join(self.node(copy, port) for port in self.ports)
+            lines.append(f"x{copy} {nodes} {self.cell}")
+            for port in self.inputs:
+                lines.append(f"{self.source(copy, port)} {self.node(copy, port)} 0 pwl(0 0 1 0)")
+            for port in self.outputs:
+                lines.append(f"{self.load(copy, port)} {self.node(copy, port)} 0 1f")
+        lines += [extra, ".end", ""]
+        return "\n".join(lines)

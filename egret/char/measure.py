@@ -1,0 +1,125 @@
+# ------------------------------------------------------------------------------
+# measure.py       edges, energy, capacitance and leakage of one cell
+# ------------------------------------------------------------------------------
+
+from egret.char.deck import ramp, pwl
+from egret.char.ngspice import CharError
+
+SETTLED = 0.02
+STEP = 1e-12
+
+
+def full_ramp(slew):
+    """0-100 % time of the straight edge whose 20-80 % time is slew."""
+    return slew / 0.6
+
+
+def tmax(full):
+    return max(min(5e-12, full / 10), 0.5e-12)
+
+
+def supply_energy(wave, bench, start, end):
+    """Energy drawn from the supplies between two times (J)."""
+    total = 0.0
+    for port in bench.supplies:
+        level = bench.corner.vdd if port in ("VPWR", "VPB") else 0.0
+        if level:
+            total += -level * wave.charge(f"i(v{port.lower()})", start, end)
+    return total
+
+
+def settled(wave, node, level, moment, vdd):
+    return abs(wave.at(node, moment) - level) <= SETTLED * vdd
+
+
+def state_text(state):
+    return " ".join(f"{pin}={value}" for pin, value in state.items())
+
+
+# ==============================================================================
+# Leakage
+# ==============================================================================
+
+
+def leakage(session, bench, states, nodesets=None):
+    """Power drawn from every source at the operating point of each state (W).
+
+    A state maps each input to 0 or 1; nodesets, when given, returns for a
+    state a mapping of inner nodes to voltages that picks the held state."""
+    vdd = bench.corner.vdd
+    results = []
+    for state in states:
+        for port in bench.inputs:
+            level = vdd * state[port]
+            session.alter(f"@{bench.source(0, port)}[pwl]", [0, level, 1, level])
+        if nodesets:
+            for node, level in nodesets(state).items():
+                session.alter(f"@{node}[dc]", level)
+        session.op()
+        sources = [(f"v{port.lower()}", vdd if port in ("VPWR", "VPB") else 0.0) for port in bench.supplies]
+        sources += [(bench.source(0, port), vdd * state[port]) for port in bench.inputs]
+        currents = session.values([f"i({name})" for name, _ in sources])
+        power = -sum(level * current for (_, level), current in zip(sources, currents))
+        results.append(power)
+    return results
+
+
+# ==============================================================================
+# Combinational arcs
+# ==============================================================================
+
+
+def settle_time(load, vdd):
+    """Time allowed for an output to settle after an edge (s), from its load (F)."""
+    return 0.5e-9 + 60e-9 * (load / 1e-12) * (1.8 / vdd)
+
+
+def combinational(session, bench, pin, output, inverting, side, slews, loads, leak):
+    """Delay, slew and energy tables of one arc, and the pin's capacitance.
+
+    The input rises then falls in one transient for every grid point. leak is
+    the mean leakage power (W), taken out of each edge's energy."""
+    vdd = bench.corner.vdd
+    tables = {name: [[0.0] * len(loads) for _ in slews]
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                           "rise_power", "fall_power")}
+    capacitance = {}
+    for port, level in side.items():
+        session.alter(f"@{bench.source(0, port)}[pwl]", [0, vdd * level, 1, vdd * level])
+    middle = (len(slews) // 2, len(loads) // 2)
+    for row, slew in enumerate(slews):
+        for column, load in enumerate(loads):
+            full = full_ramp(slew * 1e-9)
+            wait = settle_time(load * 1e-12, vdd) + 2 * full
+            first = 0.1e-9
+            second = first + full + wait
+            end = second + full + wait
+            session.alter(f"@{bench.source(0, pin)}[pwl]",
+                          pwl(ramp(first, 0, vdd, full) + ramp(second, vdd, 0, full), end))
+            for port in bench.outputs:
+                session.alter(bench.load(0, port), load * 1e-12)
+            session.tran(STEP, end, 0, tmax(full))
+            vectors = [f"v({pin.lower()})", f"v({output.lower()})", f"i({bench.source(0, pin)})"]
+            vectors += [f"i(v{port.lower()})" for port in bench.supplies]
+            wave = session.wave(vectors)
+            for start, rising_in in ((first, True), (second, False)):
+                rising_out = rising_in != inverting
+                stop = start + full + wait
+                middle_in = start + full / 2
+                moment = wave.cross(f"v({output.lower()})", vdd / 2, rising_out, start)
+                slope = wave.slew(f"v({output.lower()})", vdd, rising_out, start)
+                final = vdd if rising_out else 0.0
+                if moment is None or slope is None or not settled(wave, f"v({output.lower()})", final, stop, vdd):
+                    raise CharError(f"{bench.cell} {output} did not settle after {pin} "
+                                    f"{'rose' if rising_in else 'fell'} at slew {slew} ns, load {load} pF")
+                sense = "rise" if rising_out else "fall"
+                tables[f"cell_{sense}"][row][column] = (moment - middle_in) * 1e9
+                tables[f"{sense}_transition"][row][column] = slope * 1e9
+                energy = supply_energy(wave, bench, start, stop) - leak * (stop - start)
+                if rising_out:
+                    energy -= load * 1e-12 * vdd * vdd
+                tables[f"{sense}_power"][row][column] = energy * 1e12
+                if (row, column) == middle:
+                    charge = wave.charge(f"i({bench.source(0, pin)})", start, stop)
+                    capacitance["rise" if rising_in else "fall"] = abs(charge) / vdd * 1e12
+    return tables, capacitance
