@@ -13,10 +13,16 @@ EXTRACTED   := $(filter-out build/extracted/egret__tap_1.spice,$(CELLS:%=build/e
 KIT_CELLS   := sky130_fd_sc_hd__and4_1 sky130_fd_sc_hd__dfxtp_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 SOURCES     := $(wildcard egret/*.py egret/cells/*.py)
+CORNERS     := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+TYPICAL     := tt_025C_1v80
+CHAR_CELLS  := $(filter-out egret__tap_1,$(CELLS))
+CHAR        := $(foreach corner,$(CORNERS),$(CHAR_CELLS:%=build/char/$(corner)/%.json))
+LIB         := $(CORNERS:%=build/lib/egret__%.lib)
+VERILOG     := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all install cells lef extract views test unit signoff clean
+.PHONY: all install cells lef extract lib verilog views test unit signoff clean
 
-all: cells lef extract
+all: cells lef extract lib verilog
 
 # ==============================================================================
 # Environment
@@ -53,10 +59,30 @@ $(EXTRACTED) &: $(GDS) $(LEF) $(CELLS:%=cells/%.spice) signoff/egret.toml
 $(KIT_EXTRACTED) &: signoff/egret.toml
 	signoff extract signoff/egret.toml $(KIT_CELLS)
 
+# ==============================================================================
+# Characterisation
+# ==============================================================================
+
+lib: $(LIB)
+
+$(CHAR) &: $(EXTRACTED) $(filter-out egret/char/liberty.py,$(wildcard egret/char/*.py))
+	$(PYTHON) -m egret.char $(CHAR_CELLS)
+
+# the tap has no JSON and is listed from its LEF and schematic
+$(LIB) &: $(CHAR) $(LEF) $(CELLS:%=cells/%.spice) egret/char/liberty.py egret/char/function.py
+	$(PYTHON) -m egret.char.liberty $(CORNERS) --cells $(CELLS)
+
+verilog: $(VERILOG)
+
+$(VERILOG) &: build/lib/egret__$(TYPICAL).lib $(CELLS:%=cells/%.v) egret/verilog.py egret/char/liberty.py
+	$(PYTHON) -m egret.verilog --cells $(CELLS) --lib build/lib/egret__$(TYPICAL).lib
+
 # committed copies; CI never runs this
-views: lef
-	mkdir -p lef
+views: lef lib verilog
+	mkdir -p lef lib verilog
 	cp $(LEF) lef/
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
 
 # ==============================================================================
 # Tests
