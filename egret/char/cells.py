@@ -44,3 +44,104 @@ def inverter(cell, corner, folder):
 
 
 CELLS = {"egret__inv_1": inverter}
+
+
+# ==============================================================================
+# TLFF
+# ==============================================================================
+
+CLOCK_SLEWS = [SLEWS[0], SLEWS[2], SLEWS[4]]
+LATCHED = ("q_latch", "qn_latch", "x", "y")
+
+
+def tlff_held(value, clock=0):
+    """Inner levels of a stored value: the NOR latch always, and while the
+    clock is high the comparator and the set and reset nodes too."""
+    levels = {"q_latch": value, "qn_latch": 1 - value, "x": 1, "y": 1, "set": 0, "reset": 0}
+    if clock:
+        levels.update(x=value, y=1 - value, set=value, reset=1 - value)
+    return levels
+
+
+def tlff(cell, corner, folder):
+    from egret.char import sequential
+    from egret.char.function import evaluate, tlff_next_state
+
+    expression = tlff_next_state()
+    flop = sequential.Flop(cell, EXTRACTED / f"{cell}.spice", corner, "CLK",
+                           ["D0", "D1", "D2", "T0", "T1", "T2"], ["Q", "QN"],
+                           lambda state: evaluate(expression, state), tlff_held)
+    result = {}
+
+    # held states: either stored value with the clock low, the stored one with it high
+    low = [dict(inputs, CLK=0, Q=stored) for inputs in flop.states() for stored in (0, 1)]
+    high = [dict(inputs, CLK=1, Q=flop.next(inputs)) for inputs in flop.states()]
+
+    # .nodeset alone can leave the NOR latch at its metastable point (ff), so
+    # the latch, and with the clock high the comparator, is held at its rails
+    bench = Bench(cell, flop.netlist, corner, ["CLK"] + flop.inputs, flop.outputs, clamps=LATCHED)
+    with Session(bench.text(), folder, f"{cell}_held") as session:
+        powers = leakage(session, bench, low + high,
+                         lambda state: {net: level for net, level in tlff_held(state["Q"], state["CLK"]).items()
+                                        if net in LATCHED},
+                         lambda state: {"Q": state["Q"], "QN": 1 - state["Q"]})
+    states = low + high
+    mean = sum(powers) / len(powers)
+    order = ["CLK"] + flop.inputs + ["Q"]
+    result["leakage"] = [{"when": "&".join(pin if state[pin] else f"!{pin}" for pin in order),
+                          "value": power * 1e9} for state, power in zip(states, powers)]
+    result["cell_leakage"] = mean * 1e9
+
+    with Session(flop.bench().text(sequential.nodesets(flop, 1)), folder, cell) as session:
+        # side states
+        found = sequential.survey(session, flop, SLEWS[2] * 1e-9, LOADS[2] * 1e-12)
+        candidates = []
+        for stored in (0, 1):
+            for port in flop.outputs:
+                for index in (0, 1):
+                    key = sequential.slowest(flop, found, port, stored, index)
+                    if key not in candidates:
+                        candidates.append(key)
+
+        tables, chosen, clock_power, clock_capacitance = sequential.clocked(
+            session, flop, SLEWS, LOADS, candidates, mean)
+        power, capacitance = sequential.input_power(session, flop, SLEWS, {pin: 0 for pin in flop.inputs}, mean)
+
+        # constraints, on copies of the cell in one transient
+        timing = []
+        copies = flop.bench(sequential.COPIES)
+        with Session(copies.text(sequential.nodesets(flop, copies.copies)), folder, f"{cell}_copies") as search:
+            for pin in flop.inputs:
+                slews = CLOCK_SLEWS if pin.startswith("D") else [SLEWS[2]]
+                for kind in ("setup", "hold"):
+                    arc = {"pin": pin, "related_pin": "CLK", "timing_type": f"{kind}_rising",
+                           "index_clock_slew": slews, "states": {}}
+                    for rising in (True, False):
+                        values = []
+                        for slew in slews:
+                            value, state = sequential.constraint(session, search, copies, flop, pin, kind, rising,
+                                                                 slew * 1e-9, LOADS[1] * 1e-12, found)
+                            values.append(value * 1e9)
+                        table = "rise_constraint" if rising else "fall_constraint"
+                        arc[table] = values
+                        arc["states"][table] = state
+                    timing.append(arc)
+
+
+    for port in flop.outputs:
+        arc = {"pin": port, "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+               "index_slew": SLEWS, "index_load": LOADS, "states": chosen[port]}
+        arc.update(tables[port])
+        timing.insert(flop.outputs.index(port), arc)
+    pins = [{"name": "CLK", "direction": "input", "clock": True, "capacitance": clock_capacitance,
+             "power": dict(clock_power, index_slew=SLEWS)}]
+    pins += [{"name": pin, "direction": "input", "capacitance": capacitance[pin],
+              "power": dict(power[pin], index_slew=SLEWS)} for pin in flop.inputs]
+    pins += [{"name": port, "direction": "output", "function": function, "max_capacitance": LOADS[-1]}
+             for port, function in zip(flop.outputs, ("IQ", "IQN"))]
+    result.update({"pins": pins, "ff": {"clocked_on": "CLK", "next_state": expression, "state": ["IQ", "IQN"]},
+                   "timing": timing})
+    return result
+
+
+CELLS["egret__tlff_1"] = tlff

@@ -75,23 +75,47 @@ def ports(netlist, cell):
     raise CharError(f"{netlist} has no subcircuit {cell}")
 
 
+def body(netlist, cell):
+    """Element lines of a flat subcircuit, its nets left as they are named."""
+    lines, inside = [], False
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if fields[:1] and fields[0].lower() == ".subckt" and fields[1:2] == [cell]:
+            inside = True
+        elif fields[:1] and fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields and fields[0][0] != "*":
+            if fields[0][0].lower() == "x" and len(fields) > 5 and fields[5].startswith("sky130_fd_pr__"):
+                lines.append(line)
+            elif fields[0][0].lower() in "cr+" or fields[0][0].lower() == "x":
+                lines.append(line)
+            else:
+                raise CharError(f"{netlist}: unexpected line in {cell}: '{line}'")
+    if not lines:
+        raise CharError(f"{netlist} has no body for {cell}")
+    return lines
+
+
 def ramp(start, level_from, level_to, full):
     """PWL points of one straight edge that starts at 'start' and lasts 'full'."""
     return [start, level_from, start + full, level_to]
 
 
 def pwl(points, end=1.0):
-    """A PWL list held at its last level to 'end'."""
-    points = list(points)
+    """A PWL list held at its last level to past 'end'; a breakpoint at the
+    very end of a transient stops ngspice with a timestep too small."""
+    # times on a 10 fs grid, so that corners of different sources that nearly
+    # meet become one breakpoint instead of a timestep too small
+    points = [round(value, 14) if index % 2 == 0 else value for index, value in enumerate(points)]
     if len(points) % 2 or any(later <= earlier for earlier, later in zip(points[0::2], points[2::2])):
         raise CharError(f"PWL times must rise: {points}")
-    return points + [max(end, points[-2] + 1e-9), points[-1]]
+    return points + [max(end, points[-2]) + 1e-9, points[-1]]
 
 
 class Bench:
     """A deck with copies of one cell, each with its own input sources and loads."""
 
-    def __init__(self, cell, netlist, corner, inputs, outputs, copies=1):
+    def __init__(self, cell, netlist, corner, inputs, outputs, copies=1, clamps=()):
         self.cell = cell
         self.corner = corner
         self.inputs = list(inputs)
@@ -99,6 +123,9 @@ class Bench:
         self.ports = ports(netlist, cell)
         self.netlist = pathlib.Path(netlist).resolve()
         self.copies = copies
+        self.clamps = list(clamps)
+        if self.clamps and copies != 1:
+            raise CharError("inner nets are clamped on a single, flattened copy only")
         unknown = set(self.inputs + self.outputs) - set(self.ports)
         if unknown:
             raise CharError(f"{cell} has no port {sorted(unknown)}")
@@ -121,13 +148,20 @@ class Bench:
     def text(self, extra=""):
         vdd = self.corner.vdd
         lines = [f"* egret.char {self.cell} at {self.corner.name}", models(self.corner),
-                 f".include {self.netlist}", OPTIONS, TRANSIENT, f".temp {self.corner.temp}", ""]
+                 OPTIONS, TRANSIENT, f".temp {self.corner.temp}", ""]
+        if self.clamps:
+            # flattened, so that sources can reach the inner nets
+            lines += body(self.netlist, self.cell)
+            lines += [f"vclamp_{net} {net} 0 0" for net in self.clamps]
+        else:
+            lines.insert(2, f".include {self.netlist}")
         for port in self.supplies:
             level = vdd if SUPPLIES[port] == "vdd" else 0.0
             lines.append(f"v{port.lower()} {port.lower()} 0 {level}")
         for copy in range(self.copies):
-            nodes = " ".join(self.node(copy, port) for port in self.ports)
-            lines.append(f"x{copy} {nodes} {self.cell}")
+            if not self.clamps:
+                nodes = " ".join(self.node(copy, port) for port in self.ports)
+                lines.append(f"x{copy} {nodes} {self.cell}")
             for port in self.inputs:
                 lines.append(f"{self.source(copy, port)} {self.node(copy, port)} 0 pwl(0 0 1 0)")
             for port in self.outputs:

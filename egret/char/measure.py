@@ -41,23 +41,33 @@ def state_text(state):
 # ==============================================================================
 
 
-def leakage(session, bench, states, nodesets=None):
+def leakage(session, bench, states, clamps=None, outputs=None):
     """Power drawn from every source at the operating point of each state (W).
 
-    A state maps each input to 0 or 1; nodesets, when given, returns for a
-    state a mapping of inner nodes to voltages that picks the held state."""
+    A state maps each input to 0 or 1. For a cell that stores, the bench
+    clamps its bistable inner nets, clamps(state) gives each one's rail, and
+    outputs(state) the levels that the outputs must then show. A clamp at the
+    rail that a net holds carries the current that its driver would, so the
+    sum over every source is the held state's power."""
     vdd = bench.corner.vdd
     results = []
     for state in states:
+        levels = clamps(state) if clamps else {}
+        if set(levels) != set(bench.clamps):
+            raise CharError(f"{bench.cell}: clamps {sorted(levels)} for nets {bench.clamps}")
+        for net, level in levels.items():
+            session.alter(f"vclamp_{net}", vdd * level)
         for port in bench.inputs:
             level = vdd * state[port]
             session.alter(f"@{bench.source(0, port)}[pwl]", [0, level, 1, level])
-        if nodesets:
-            for node, level in nodesets(state).items():
-                session.alter(f"@{node}[dc]", level)
         session.op()
+        for port, level in (outputs(state) if outputs else {}).items():
+            found = session.values([f"v({bench.node(0, port)})"])[0]
+            if abs(found - vdd * level) > 0.1 * vdd:
+                raise CharError(f"{bench.cell} {port} settled at {found:.3g} V in held state {state_text(state)}")
         sources = [(f"v{port.lower()}", vdd if port in ("VPWR", "VPB") else 0.0) for port in bench.supplies]
         sources += [(bench.source(0, port), vdd * state[port]) for port in bench.inputs]
+        sources += [(f"vclamp_{net}", vdd * level) for net, level in levels.items()]
         currents = session.values([f"i({name})" for name, _ in sources])
         power = -sum(level * current for (_, level), current in zip(sources, currents))
         results.append(power)

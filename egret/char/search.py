@@ -12,7 +12,9 @@ def narrow(evaluate, failing, passing, copies, resolution, rounds):
     for each, the push-out of clock-to-Q over its early-data value (None for a
     wrong or unsettled output). Pass is a push-out of at most 10 %. The sense
     of the offset is free: failing may lie above or below passing. The bracket
-    shrinks by copies + 1 every round until it is within resolution; the
+    shrinks by copies + 1 in a plain round; once the failing end carries a
+    push-out, a round straddles the crossing interpolated between the ends,
+    and the two kinds alternate until the bracket is within resolution. The
     answer is then interpolated on the push-out between the last failing and
     passing offsets, so it moves smoothly with the circuit."""
     if copies < 1 or rounds < 1 or resolution <= 0:
@@ -23,11 +25,24 @@ def narrow(evaluate, failing, passing, copies, resolution, rounds):
     if passes(ends[0]):
         raise CharError(f"the failing end {failing:.4g} of the bracket passes ({ends[0]})")
     low, high = (failing, ends[0]), (passing, ends[1])
+    guessed = False
     for _ in range(rounds):
-        if abs(high[0] - low[0]) <= resolution:
+        width = high[0] - low[0]
+        if abs(width) <= resolution:
             break
-        step = (high[0] - low[0]) / (copies + 1)
-        offsets = [low[0] + step * index for index in range(1, copies + 1)]
+        if low[1] is not None and not guessed and abs(width) > 2 * resolution:
+            # both ends carry a push-out: straddle the interpolated crossing
+            span = 0.9 * resolution * (1 if width > 0 else -1)
+            lowest, highest = sorted((low[0], high[0]))
+            room = 0.01 * abs(width) + abs(span) / 2
+            centre = min(max(interpolate(low, high), lowest + room), highest - room)
+            offsets = [centre - span / 2 + span * index / (copies - 1) for index in range(copies)] \
+                if copies > 1 else [centre]
+            guessed = True
+        else:
+            step = width / (copies + 1)
+            offsets = [low[0] + step * index for index in range(1, copies + 1)]
+            guessed = False
         results = evaluate(offsets)
         # the passing side is taken past the last failure, so a stray pass is not trusted
         points = [low] + list(zip(offsets, results)) + [high]

@@ -1,0 +1,388 @@
+# ------------------------------------------------------------------------------
+# sequential.py    clocked arcs, constraints and held states of a flip-flop
+# ------------------------------------------------------------------------------
+
+import itertools
+
+from egret.char.deck import Bench, ramp, pwl
+from egret.char.measure import STEP, full_ramp, settle_time, supply_energy
+from egret.char.ngspice import CharError
+from egret.char.search import narrow
+
+EDGE = 0.1e-9          # inputs move to the test state (s)
+LEAD = 2.0e-9          # from there to the clock edge (s)
+PHASE = 1.5e-9         # clock high time before a fall (s)
+TMAX = 50e-12          # largest time step (s); PWL corners set the small ones
+DATA_SLEW = 0.01e-9    # constrained pin's slew (s), the first of the grid
+RESOLUTION = 2e-12     # constraint bracket (s)
+ROUNDS = 12
+COPIES = 2
+
+
+class Flop:
+    """A rising-edge flip-flop: its clock, its constrained inputs, its two
+    outputs (state and complement), its next-state function and the inner
+    nodes that hold its state."""
+
+    def __init__(self, cell, netlist, corner, clock, inputs, outputs, function, held):
+        self.cell = cell
+        self.netlist = netlist
+        self.corner = corner
+        self.clock = clock
+        self.inputs = list(inputs)
+        self.outputs = list(outputs)
+        self.function = function
+        self.held = held
+        self.vdd = corner.vdd
+
+    def bench(self, copies=1):
+        return Bench(self.cell, self.netlist, self.corner, [self.clock] + self.inputs,
+                     self.outputs, copies)
+
+    def states(self):
+        for bits in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, bits))
+
+    def next(self, state):
+        return int(bool(self.function(state)))
+
+
+def name(state):
+    return " ".join(f"{pin}={value}" for pin, value in state.items())
+
+
+# ==============================================================================
+# One capture
+# ==============================================================================
+
+
+class Capture:
+    """One test edge on a flop whose stored value is set at the operating
+    point (store()), so no preset edge is simulated.
+
+    Inputs start at 'before' and move to 'after' well ahead of the edge, or at
+    the given times (s, from the test edge's midpoint) for constrained pins.
+    With fall, the clock falls again after the outputs settle, for the
+    precharge energy."""
+
+    def __init__(self, flop, clock_slew, load, fall=False):
+        self.flop = flop
+        self.full = full_ramp(clock_slew)
+        self.load = load
+        self.change = EDGE
+        self.test = EDGE + LEAD
+        self.middle = self.test + self.full / 2
+        self.settle = self.test + self.full + settle_time(load, flop.vdd) + 1.5e-9
+        self.fall = self.settle if fall else None
+        self.end = self.settle + (self.full + PHASE if fall else 0.0)
+
+    def clock(self):
+        vdd = self.flop.vdd
+        points = [0, 0] + ramp(self.test, 0, vdd, self.full)
+        if self.fall is not None:
+            points += ramp(self.fall, vdd, 0, self.full)
+        return pwl(points, self.end)
+
+    def input(self, before, after, moment=None, slew=DATA_SLEW):
+        """PWL of one input: 'before' at the operating point, then 'after'."""
+        vdd = self.flop.vdd
+        if before == after:
+            return pwl([0, vdd * before], self.end)
+        full = full_ramp(slew)
+        start = self.change if moment is None else self.middle + moment - full / 2
+        if start <= 0:
+            raise CharError(f"an input edge at {start:.4g} s would start before the transient")
+        return pwl([0, vdd * before] + ramp(start, vdd * before, vdd * after, full), self.end)
+
+    def apply(self, session, bench, copy, before, after, moves=None):
+        session.alter(f"@{bench.source(copy, self.flop.clock)}[pwl]", self.clock())
+        for pin in self.flop.inputs:
+            moment = (moves or {}).get(pin)
+            if isinstance(moment, tuple):
+                # hold: the pin sits at the captured level and leaves it after the edge
+                level, leave = moment
+                vdd = self.flop.vdd
+                full = full_ramp(DATA_SLEW)
+                start = self.middle + leave - full / 2
+                if start <= 0:
+                    raise CharError(f"an input edge at {start:.4g} s would start before the transient")
+                points = [0, vdd * level] + ramp(start, vdd * level, vdd * (1 - level), full)
+                session.alter(f"@{bench.source(copy, pin)}[pwl]", pwl(points, self.end))
+            else:
+                session.alter(f"@{bench.source(copy, pin)}[pwl]", self.input(before[pin], after[pin], moment))
+        for port in self.flop.outputs:
+            session.alter(bench.load(copy, port), self.load)
+
+    def judge(self, wave, bench, copy, expected):
+        """Clock-to-Q of each output (s) and its slew, or None where the
+        output is wrong, glitches or has not settled."""
+        vdd = self.flop.vdd
+        results = {}
+        for port, level in zip(self.flop.outputs, (expected, 1 - expected)):
+            vector = f"v({bench.node(copy, port)})"
+            before = wave.at(vector, self.test)
+            if abs(before - vdd * (1 - level)) > 0.1 * vdd:
+                raise CharError(f"{self.flop.cell} {port} held {before:.3g} V before the test edge")
+            rising = level == 1
+            moment = wave.cross(vector, vdd / 2, rising, self.test)
+            if moment is None or abs(wave.at(vector, self.settle) - vdd * level) > 0.1 * vdd:
+                return None
+            if wave.cross(vector, vdd / 2, not rising, moment, self.settle) is not None:
+                return None
+            slew = wave.slew(vector, vdd, rising, self.test)
+            results[port] = (moment - self.middle, slew)
+        return results
+
+
+def store(session, flop, values):
+    """Stored value of each copy at the operating point, through the
+    parameters of the deck's initial conditions."""
+    lines = []
+    for copy, value in enumerate(values):
+        for node, level in flop.held(value).items():
+            lines.append(f"alterparam hold_{node}_{copy}={flop.vdd * level:.6g}")
+    session.command("\n".join(lines) + "\nreset")
+
+
+def nodesets(flop, copies):
+    """Deck lines that let store() pick each copy's stored value. They are .ic
+    lines, which hold the nets through the operating point that starts a
+    transient; a .nodeset there can still settle on the latch's metastable
+    point (ff)."""
+    nodes = list(flop.held(0))
+    lines = [".param " + " ".join(f"hold_{node}_{copy}=0" for copy in range(copies) for node in nodes)]
+    for copy in range(copies):
+        lines.append(".ic " + " ".join(f"v(x{copy}.{node})={{hold_{node}_{copy}}}" for node in nodes))
+    return "\n".join(lines)
+
+
+def vectors(flop, bench, copies, currents=False):
+    names = [f"v({bench.node(copy, port)})" for copy in range(copies) for port in flop.outputs]
+    if currents:
+        names += [f"i({bench.source(0, pin)})" for pin in [flop.clock] + flop.inputs]
+        names += [f"i(v{port.lower()})" for port in bench.supplies]
+    return names
+
+
+# ==============================================================================
+# Survey of side states
+# ==============================================================================
+
+
+def preset_for(flop, state):
+    """A state whose next value is the complement of the given state's."""
+    target = 1 - flop.next(state)
+    for candidate in flop.states():
+        if flop.next(candidate) == target:
+            return candidate
+    raise CharError(f"{flop.cell} never stores {target}")
+
+
+def capture(session, flop, clock_slew, load, before, after, fall=False):
+    """One test edge on one copy storing next(before); returns the judged
+    outputs, the capture and the wave."""
+    bench = flop.bench()
+    run = Capture(flop, clock_slew, load, fall)
+    store(session, flop, [flop.next(before)])
+    run.apply(session, bench, 0, before, after)
+    session.tran(STEP, run.end, 0, TMAX)
+    wave = session.wave(vectors(flop, bench, 1, currents=True))
+    if flop.next(before) == flop.next(after):
+        return None, run, wave, bench
+    return run.judge(wave, bench, 0, flop.next(after)), run, wave, bench
+
+
+def survey(session, flop, clock_slew, load):
+    """Clock-to-Q and slew of both outputs for every state, each stored over
+    its complement."""
+    found = {}
+    for state in flop.states():
+        result, _, _, _ = capture(session, flop, clock_slew, load, preset_for(flop, state), state)
+        if result is None:
+            raise CharError(f"{flop.cell} did not store {name(state)} at the survey point")
+        found[tuple(state.items())] = result
+    return found
+
+
+def slowest(flop, found, port, value, index):
+    """State with the largest delay (index 0) or slew (index 1) of the output
+    when the flop stores value; ties keep the first state."""
+    states = [key for key in found if flop.next(dict(key)) == value]
+    return max(states, key=lambda key: found[key][port][index])
+
+
+# ==============================================================================
+# Clocked tables
+# ==============================================================================
+
+
+def clocked(session, flop, slews, loads, candidates, leak):
+    """Delay, slew and energy tables of each output from the clock, and the
+    clock pin's own energy and capacitance.
+
+    Each grid point takes the largest delay and slew over the candidate states
+    of each stored value. An output's energy is the supplies' over the test
+    edge, less the same edge's energy when the state stores no change,
+    leakage and the load's CV2; it is split evenly between the two outputs,
+    which always switch together. The clock pin's energy is that of an edge
+    with no change, the largest over the candidates."""
+    vdd = flop.vdd
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    tables = {port: {table: [[None] * len(loads) for _ in slews] for table in names} for port in flop.outputs}
+    chosen = {port: {table: [[None] * len(loads) for _ in slews] for table in names[:4]} for port in flop.outputs}
+    clock_power = {"rise": [], "fall": []}
+    charges = {"rise": [], "fall": []}
+    for row, slew in enumerate(slews):
+
+        # edges that store no change
+        quiet = {}
+        for key in candidates:
+            state = dict(key)
+            _, run, wave, bench = capture(session, flop, slew * 1e-9, loads[0] * 1e-12, state, state, fall=True)
+            fall = run.fall
+            rise_energy = supply_energy(wave, bench, run.test, run.settle) - leak * (run.settle - run.test)
+            fall_energy = supply_energy(wave, bench, fall, run.end) - leak * (run.end - fall)
+            quiet[key] = rise_energy
+            clock = f"i({bench.source(0, flop.clock)})"
+            if row == len(slews) // 2:
+                charges["rise"].append(abs(wave.charge(clock, run.test, run.settle)) / vdd * 1e12)
+                charges["fall"].append(abs(wave.charge(clock, fall, run.end)) / vdd * 1e12)
+            clock_power.setdefault(row, []).append((rise_energy, fall_energy))
+        clock_power["rise"].append(max(pair[0] for pair in clock_power[row]) * 1e12)
+        clock_power["fall"].append(max(pair[1] for pair in clock_power.pop(row)) * 1e12)
+
+        for column, load in enumerate(loads):
+            energies = {0: [], 1: []}
+            for key in candidates:
+                state = dict(key)
+                value = flop.next(state)
+                result, run, wave, bench = capture(session, flop, slew * 1e-9, load * 1e-12,
+                                                   preset_for(flop, state), state)
+                if result is None:
+                    raise CharError(f"{flop.cell} did not store {name(state)} at slew {slew} ns, load {load} pF")
+                for port, level in zip(flop.outputs, (value, 1 - value)):
+                    sense = "rise" if level else "fall"
+                    for table, number in ((f"cell_{sense}", result[port][0]), (f"{sense}_transition", result[port][1])):
+                        if tables[port][table][row][column] is None or number * 1e9 > tables[port][table][row][column]:
+                            tables[port][table][row][column] = number * 1e9
+                            chosen[port][table][row][column] = name(state)
+                energy = supply_energy(wave, bench, run.test, run.settle) - leak * (run.settle - run.test)
+                energy -= quiet[key] + load * 1e-12 * vdd * vdd
+                energies[value].append(energy)
+            for port in flop.outputs:
+                for sense, level in (("rise", 1), ("fall", 0)):
+                    # Q rises on a stored 1, QN on a stored 0
+                    stored = level if port == flop.outputs[0] else 1 - level
+                    tables[port][f"{sense}_power"][row][column] = max(energies[stored]) / 2 * 1e12
+    for port in flop.outputs:
+        for table, grid in tables[port].items():
+            if any(number is None for line in grid for number in line):
+                raise CharError(f"{flop.cell} {port} {table} has an empty entry")
+    capacitance = {sense: max(values) for sense, values in charges.items()}
+    return tables, chosen, clock_power, capacitance
+
+
+def input_power(session, flop, slews, state, leak):
+    """Energy of each input's rise and fall with the clock held low (J), and
+    its charge over the swing (F) at the middle slew."""
+    vdd = flop.vdd
+    bench = flop.bench()
+    power = {pin: {"rise": [], "fall": []} for pin in flop.inputs}
+    capacitance = {}
+    gap = 1.0e-9
+    for row, slew in enumerate(slews):
+        full = full_ramp(slew * 1e-9)
+        times = {}
+        moment = 0.2e-9
+        for pin in flop.inputs:
+            times[pin] = (moment, moment + full + gap)
+            moment += 2 * (full + gap)
+        end = moment + gap
+        store(session, flop, [flop.next(state)])
+        session.alter(f"@{bench.source(0, flop.clock)}[pwl]", [0, 0, end, 0])
+        for pin in flop.inputs:
+            low = state[pin]
+            up, down = times[pin]
+            points = [0, vdd * low] + ramp(up, vdd * low, vdd * (1 - low), full) \
+                + ramp(down, vdd * (1 - low), vdd * low, full)
+            session.alter(f"@{bench.source(0, pin)}[pwl]", pwl(points, end))
+        session.tran(STEP, end, 0, TMAX)
+        wave = session.wave(vectors(flop, bench, 1, currents=True))
+        for pin in flop.inputs:
+            for start, leaving in zip(times[pin], (True, False)):
+                rising = leaving != bool(state[pin])
+                window = full + gap
+                energy = supply_energy(wave, bench, start, start + window) - leak * window
+                power[pin]["rise" if rising else "fall"].append(energy * 1e12)
+                if row == len(slews) // 2:
+                    charge = abs(wave.charge(f"i({bench.source(0, pin)})", start, start + window))
+                    capacitance.setdefault(pin, {})["rise" if rising else "fall"] = charge / vdd * 1e12
+    return power, capacitance
+
+
+# ==============================================================================
+# Constraints
+# ==============================================================================
+
+
+def decisive(flop, pin, captured):
+    """States in which the pin holds 'captured' and decides the next value."""
+    for state in flop.states():
+        if state[pin] != captured:
+            continue
+        other = dict(state, **{pin: 1 - captured})
+        if flop.next(state) != flop.next(other):
+            yield state
+
+
+def constraint(session, copies, bench, flop, pin, kind, rising, clock_slew, load, found):
+    """Setup or hold (s) of one edge of one pin at one clock slew (s).
+
+    The side state is the decisive one whose capture was slowest in the survey.
+    The reference clock-to-Q is a single capture on 'session' with the pin
+    moved early; every copy of 'copies' then takes one offset in each run.
+    Setup offsets count from the data edge to the clock edge, hold offsets
+    from the clock edge to the data edge, both at half the swing."""
+    captured = int(rising) if kind == "setup" else int(not rising)
+    states = list(decisive(flop, pin, captured))
+    if not states:
+        raise CharError(f"{pin} never decides the next state of {flop.cell}")
+    port = flop.outputs[0]
+    state = max(states, key=lambda candidate: found[tuple(candidate.items())][port][0])
+    other = dict(state, **{pin: 1 - captured})
+    expected = flop.next(state)
+    reference, _, _, _ = capture(session, flop, clock_slew, load, other, state)
+    if reference is None:
+        raise CharError(f"{flop.cell} did not store {name(state)} with {pin} early")
+
+    def evaluate(offsets):
+        offsets = list(offsets)
+        if not 0 < len(offsets) <= bench.copies:
+            raise CharError(f"{len(offsets)} offsets for {bench.copies} copies")
+        padded = offsets + [offsets[-1]] * (bench.copies - len(offsets))
+        run = Capture(flop, clock_slew, load)
+        store(copies, flop, [flop.next(other)] * bench.copies)
+        for copy, offset in enumerate(padded):
+            if kind == "setup":
+                run.apply(copies, bench, copy, other, state, {pin: -offset})
+            else:
+                run.apply(copies, bench, copy, state, state, {pin: (captured, offset)})
+        copies.tran(STEP, run.end, 0, TMAX)
+        wave = copies.wave(vectors(flop, bench, bench.copies))
+        pushouts = []
+        for copy in range(len(offsets)):
+            result = run.judge(wave, bench, copy, expected)
+            if result is None:
+                pushouts.append(None)
+            else:
+                pushouts.append(max(result[out][0] / reference[out][0] for out in flop.outputs) - 1)
+        return pushouts
+
+    # bracket ends: data well after the decision, or well ahead of the edge
+    late = reference[port][0] + 0.3e-9
+    if kind == "setup":
+        failing, passing = -late, LEAD - 0.2e-9
+    else:
+        failing, passing = -0.5 * LEAD, late
+    value = narrow(evaluate, failing, passing, bench.copies, RESOLUTION, ROUNDS)
+    return value, name(state)

@@ -1,0 +1,266 @@
+# ------------------------------------------------------------------------------
+# test_char.py     characteriser measures, search and failures
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import os
+import shutil
+import stat
+
+import pytest
+
+from egret.char import __main__ as char_main
+from egret.char import sequential
+from egret.char.ngspice import CharError, Session
+from egret.char.search import narrow
+from egret.char.wave import Wave
+from egret.spice import OPTIONS
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
+
+RC = f"""* rc of 1 kohm and 1 pF
+vin in 0 pwl(0 0 1n 0 1.01n 1 20n 1)
+r1 in out 1k
+c1 out 0 1p
+{OPTIONS}
+.end
+"""
+
+# ==============================================================================
+# Measures on an RC
+# ==============================================================================
+
+
+def test_rc_delay_and_slew_match_the_time_constant(tmp_path):
+    with Session(RC, tmp_path) as session:
+        session.tran(1e-12, 8e-9, 0, 5e-12)
+        wave = session.wave(["v(in)", "v(out)"])
+    tau = 1e-9
+    delay = wave.cross("v(out)", 0.5, True, 0) - wave.cross("v(in)", 0.5, True, 0)
+    slew = wave.slew("v(out)", 1.0, True, 0)
+    # the 10 ps ramp delays the output by half its length, which the 50 % points take out
+    assert delay == pytest.approx(tau * math.log(2), rel=0.01)
+    assert slew == pytest.approx(tau * math.log(4), rel=0.01)
+
+
+def test_rc_charge_is_c_times_swing(tmp_path):
+    with Session(RC, tmp_path) as session:
+        session.tran(1e-12, 12e-9, 0, 5e-12)
+        wave = session.wave(["v(out)", "i(vin)"])
+    # the source delivers C V into the capacitor, through the resistor
+    assert -wave.charge("i(vin)", 0.5e-9, 12e-9) == pytest.approx(1e-12, rel=0.01)
+
+
+def test_a_falling_crossing_is_not_taken_for_a_rising_one():
+    wave = Wave([0, 1, 2, 3], {"v": [1.0, 0.0, 0.0, 1.0]})
+    assert wave.cross("v", 0.5, True) == pytest.approx(2.5)
+    assert wave.cross("v", 0.5, False) == pytest.approx(0.5)
+
+
+# ==============================================================================
+# Constraint search
+# ==============================================================================
+
+
+def toy(setup):
+    """Push-out of a toy flop whose 10 % point lies at 'setup' (s): it fails
+    20 ps earlier and pushes out as 2 ps over the remaining margin."""
+
+    def evaluate(offsets):
+        results = []
+        for offset in offsets:
+            margin = offset - (setup - 20e-12)
+            results.append(None if margin <= 0 else 0.02 + 1.6e-12 / margin)
+        return results
+
+    return evaluate
+
+
+def test_search_finds_a_setup_inside_the_bracket():
+    assert narrow(toy(150e-12), -500e-12, 800e-12, 2, 2e-12, 12) == pytest.approx(150e-12, abs=0.5e-12)
+
+
+def test_search_finds_a_setup_just_inside_each_end():
+    assert narrow(toy(-470e-12), -500e-12, 800e-12, 2, 2e-12, 12) == pytest.approx(-470e-12, abs=0.5e-12)
+    assert narrow(toy(795e-12), -500e-12, 800e-12, 2, 2e-12, 12) == pytest.approx(795e-12, abs=0.5e-12)
+
+
+def test_search_fails_when_the_answer_lies_past_either_end():
+    with pytest.raises(CharError, match="passing end"):
+        narrow(toy(805e-12), -500e-12, 800e-12, 2, 2e-12, 12)
+    with pytest.raises(CharError, match="failing end"):
+        narrow(toy(-600e-12), -500e-12, 800e-12, 2, 2e-12, 12)
+
+
+def test_search_runs_with_the_bracket_in_either_sense():
+    # a hold search counts its offset the other way
+    def hold(offsets):
+        return toy(100e-12)([-offset for offset in offsets])
+
+    assert narrow(hold, 500e-12, -800e-12, 2, 2e-12, 12) == pytest.approx(-100e-12, abs=0.5e-12)
+
+
+def test_search_that_cannot_close_in_its_rounds_fails():
+    with pytest.raises(CharError, match="wide after"):
+        narrow(toy(150e-12), -500e-12, 800e-12, 2, 2e-12, 2)
+
+
+# ==============================================================================
+# Side states
+# ==============================================================================
+
+
+class Majority:
+    inputs = ["A", "B"]
+
+    def next(self, state):
+        return state["A"] & state["B"]
+
+    def states(self):
+        for a in (0, 1):
+            for b in (0, 1):
+                yield {"A": a, "B": b}
+
+
+def key(**state):
+    return tuple(state.items())
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.7), (0.7, 0.5)])
+def test_slowest_state_is_picked_in_either_order(first, second):
+    found = {key(A=0, B=0): {"Q": (first, 0.1)}, key(A=0, B=1): {"Q": (second, 0.3)},
+             key(A=1, B=1): {"Q": (0.9, 0.2)}}
+    picked = sequential.slowest(Majority(), found, "Q", 0, 0)
+    assert found[picked]["Q"][0] == max(first, second)
+    assert sequential.slowest(Majority(), found, "Q", 0, 1) == key(A=0, B=1)
+
+
+def test_decisive_states_are_those_in_which_the_pin_flips_the_next_state():
+    assert list(sequential.decisive(Majority(), "A", 1)) == [{"A": 1, "B": 1}]
+    assert list(sequential.decisive(Majority(), "A", 0)) == [{"A": 0, "B": 1}]
+
+
+# ==============================================================================
+# Failing runs
+# ==============================================================================
+
+
+def test_a_transient_past_its_step_count_fails(tmp_path):
+    with pytest.raises(CharError, match="interrupted|without its data"):
+        with Session(RC, tmp_path, step_limit=50) as session:
+            session.tran(1e-12, 8e-9, 0, 1e-12)
+
+
+def test_an_ngspice_that_dies_fails(tmp_path):
+    with pytest.raises(CharError, match="ended"):
+        with Session(RC, tmp_path) as session:
+            session.process.kill()
+            session.process.wait()
+            session.tran(1e-12, 8e-9, 0, 5e-12)
+
+
+def test_a_deck_that_does_not_expand_fails(tmp_path):
+    broken = RC.replace("r1 in out 1k", "r1 in out {nothing_defined}")
+    with pytest.raises(CharError):
+        with Session(broken, tmp_path):
+            pass
+
+
+def test_an_error_line_fails_the_command(tmp_path):
+    with pytest.raises(CharError, match="reported"):
+        with Session(RC, tmp_path) as session:
+            session.command("alter nothing_here = 1")
+
+
+def fake_ngspice(folder, reply):
+    """An ngspice stand-in that answers every echo but prints 'reply' for wrdata."""
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "while read line; do\n"
+                      "  case \"$line\" in\n"
+                      "    wrdata*) set -- $line; printf '" + reply + "\\n' > \"$2\" ;;\n"
+                      "    print*) echo 'v(out) = garbled' ;;\n"
+                      "    echo*) echo \"${line#echo }\" ;;\n"
+                      "    quit) exit 0 ;;\n"
+                      "  esac\n"
+                      "done\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return str(script)
+
+
+def test_a_garbled_wave_line_fails(tmp_path):
+    program = fake_ngspice(tmp_path, "time v(out)\\n0 0\\n1e-9 0.5x")
+    with Session(RC, tmp_path / "run", program=program) as session:
+        with pytest.raises(CharError, match="garbled"):
+            session.wave(["v(out)"])
+
+
+def test_a_garbled_printed_value_fails(tmp_path):
+    program = fake_ngspice(tmp_path, "")
+    with Session(RC, tmp_path / "run", program=program) as session:
+        with pytest.raises(CharError, match="expected one value"):
+            session.values(["v(out)"])
+
+
+def test_a_failed_cell_writes_no_result(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build" / "lef").mkdir(parents=True)
+    (tmp_path / "build" / "lef" / "egret__inv_1.lef").write_text("  SIZE 1.380 BY 4.080 ;\n")
+
+    def broken(cell, corner, folder):
+        raise CharError("the transient ended without its data")
+
+    monkeypatch.setitem(char_main.CELLS, "egret__inv_1", broken)
+    with pytest.raises(CharError):
+        char_main.work("egret__inv_1", "tt_025C_1v80")
+    assert not (tmp_path / "build" / "char" / "tt_025C_1v80" / "egret__inv_1.json").exists()
+
+
+def test_a_result_is_written_whole(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build" / "lef").mkdir(parents=True)
+    (tmp_path / "build" / "lef" / "egret__inv_1.lef").write_text("  SIZE 1.380 BY 4.080 ;\n")
+    monkeypatch.setitem(char_main.CELLS, "egret__inv_1", lambda cell, corner, folder: {"timing": []})
+    char_main.work("egret__inv_1", "tt_025C_1v80")
+    result = json.loads((tmp_path / "build" / "char" / "tt_025C_1v80" / "egret__inv_1.json").read_text())
+    assert result["area_um2"] == pytest.approx(5.6304)
+    assert result["cpu_seconds"] >= 0
+    assert not list((tmp_path / "build" / "char").rglob("*.part"))
+    assert os.path.basename(result["corner"]) == "tt_025C_1v80"
+
+
+# ==============================================================================
+# Held states of the extracted TLFF
+# ==============================================================================
+
+
+def test_clamped_latch_leakage_agrees_with_a_nodeset_operating_point(tmp_path):
+    """At tt .nodeset alone holds the latch, so it checks the clamped run."""
+    from egret.char import cells
+    from egret.char.deck import CORNERS, Bench
+    from egret.char.measure import leakage
+
+    netlist = cells.EXTRACTED / "egret__tlff_1.spice"
+    assert netlist.exists(), "build the extracted netlists first (make extract)"
+    corner = CORNERS["tt_025C_1v80"]
+    inputs = ["CLK", "D0", "D1", "D2", "T0", "T1", "T2"]
+    states = [dict(CLK=0, D0=0, D1=0, D2=0, T0=0, T1=0, T2=0, Q=0),
+              dict(CLK=0, D0=1, D1=1, D2=0, T0=1, T1=1, T2=1, Q=1)]
+
+    clamped = Bench("egret__tlff_1", netlist, corner, inputs, ["Q", "QN"], clamps=cells.LATCHED)
+    with Session(clamped.text(), tmp_path / "clamped") as session:
+        held = leakage(session, clamped, states,
+                       lambda state: {net: level for net, level in cells.tlff_held(state["Q"]).items()
+                                      if net in cells.LATCHED},
+                       lambda state: {"Q": state["Q"], "QN": 1 - state["Q"]})
+
+    plain = Bench("egret__tlff_1", netlist, corner, inputs, ["Q", "QN"])
+    found = []
+    for index, state in enumerate(states):
+        levels = cells.tlff_held(state["Q"])
+        extra = ".nodeset " + " ".join(f"v(x0.{net})={corner.vdd * level}" for net, level in levels.items())
+        with Session(plain.text(extra), tmp_path / f"nodeset{index}") as session:
+            found += leakage(session, plain, [state], outputs=lambda state: {"Q": state["Q"], "QN": 1 - state["Q"]})
+    assert held == pytest.approx(found, rel=0.02)
+    assert held[0] != pytest.approx(held[1], rel=0.05)

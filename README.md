@@ -23,7 +23,7 @@ Two commands do all set-up on a fresh machine of the project's kind (Debian with
     make         # installs the Python packages into .venv, then builds every view
     make test    # builds as above, then runs the unit tests and signoff
 
-`make` writes only under `build/`: GDS in `build/gds/`, LEF in `build/lef/` and the extracted netlists in `build/extracted/`. The committed views in `lef/` are copied from `build/` by `make views`, which CI never runs, so that the sign-off's comparison of committed and rebuilt views can fail. `bash .ci/run` installs what the build uses (Debian packages where a tool is missing, Python packages into `.venv`) and runs `make test`, printing the time of each step.
+`make` writes only under `build/`: GDS in `build/gds/`, LEF in `build/lef/`, the extracted netlists in `build/extracted/`, the characterisation results in `build/char/`, Liberty in `build/lib/` and the Verilog models with delays in `build/verilog/`. The committed views in `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, which CI never runs, so that the sign-off's comparison of committed and rebuilt views can fail. CI checks that the build leaves them untouched. `bash .ci/run` installs what the build uses (Debian packages where a tool is missing, Python packages into `.venv`) and runs `make test`, printing the time of each step.
 
 ## 3. Sign-off
 
@@ -48,17 +48,35 @@ Every cell sits on the `egret12t` template of `egret/template.py`: rails of li1 
 
 The TLFF is the one cell wider than the 64 sites that a tapless cell may take, because signoff's DRC places every row cell between two `egret__tap_1` and Magic's LU.2 and LU.3 allow 15 um from any diffusion to a tap. It therefore carries two columns of substrate and well taps in each half, tied to VPWR and VGND, and has no VPB or VNB pin (`Frame(bodies=False)`). The comparator is mirror-symmetric about the cell's centre, because the threshold half is drawn once as a part of the frame and placed again mirrored as the data half. The cell is 111 sites (51.06 um) wide.
 
-## 6. Repository
+## 6. Characterisation
+
+`python -m egret.char` characterises the cells on the netlists that `signoff extract` writes, with the kit's models from `libs.tech/combined`, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. Each cell and corner runs in its own process and run folder (`build/char/runs/`), which drives one single-threaded ngspice in pipe mode, so the models load once and every table is swept by altering sources. Every transient is bounded by a count of time points (`stop after`), and an error line, a garbled value or an ngspice that ends fails the cell without writing its result. `python -m egret.char.liberty` writes one Liberty file per corner, and `python -m egret.verilog` the Verilog models with `specify` delays from the typical Liberty (the middle entry of each table).
+
+The measurements follow the definitions of the table below.
+
+| figure | definition |
+|---|---|
+| delay, slew | 50 % of the swing; slew 20 to 80 %, driven by a straight ramp; 5 slews (0.01 to 1.5 ns) by 5 loads (0.5 to 100 fF) |
+| TLFF side state | the largest delay and slew at each grid point over the states that were slowest at the middle of the grid, from a survey of all 64 input states |
+| setup, hold | least offset at which clock-to-Q is at most 10 % above its value with early data, at the decisive state with the slowest capture; a bracket narrowed by two offset copies of the cell in each transient to 2 ps, then interpolated; D0 to D2 at clock slews of 0.01, 0.2 and 1.5 ns, T0 to T2 at 0.2 ns |
+| leakage | `.op` of every held state (128 with the clock low, 64 with it high), gmin and abstol of 1e-15 |
+| energy | supply energy over the clock edge, less the same edge with no change, leakage and the load's C V^2, split evenly between Q and QN |
+| pin capacitance | charge into the pin over the swing, at the middle slew |
+
+Two points differ from the plain method, because ngspice left the TLFF's NOR latch at its metastable point. A capture starts from the stored value set by `.ic` on the latch nets, which hold through the operating point, instead of a `.nodeset` and a preset clock edge. A held state's leakage is taken with its bistable nets (the latch, and with the clock high the comparator) held at their rails by sources whose power is counted, which at tt agrees with a `.nodeset` operating point within 2 % (`tests/test_char.py`). With `.nodeset` alone the operating point at ff put the latch at mid-rail.
+
+## 7. Repository
 
 The repository is arranged as the table below shows.
 
 | path | contents |
 |---|---|
-| `egret/` | technology rules, PCells, template, cell generators, LEF writer |
+| `egret/` | technology rules, PCells, template, cell generators, LEF writer, Verilog generator |
+| `egret/char/` | the characteriser and the Liberty writer |
 | `cells/` | hand-written schematics (`CELL.spice`) and functional models (`CELL.v`) |
-| `lef/` | committed LEF of each cell and of the site, made by `make views` |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog models with delays, made by `make views` |
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `doc/` | datasheet sections and the design review table |
-| `tests/` | unit tests of the PCells, the template, the LEF writer, the device sizes and the benches' post-processing |
+| `tests/` | unit tests of the PCells, the template, the LEF, Liberty and Verilog writers, the characteriser, the device sizes and the benches' post-processing |
 | `benches/` | the sign-off's benches (`tlff_sweep`, `tlff_margin`) with their post-processing, and the TLFF timing bench |
 | `benches/dev/` | design aids, not part of the sign-off |
