@@ -130,7 +130,9 @@ def tlff(cell, corner, folder):
 
     for port in flop.outputs:
         arc = {"pin": port, "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
-               "index_slew": SLEWS, "index_load": LOADS, "states": chosen[port]}
+               "index_slew": SLEWS, "index_load": LOADS,
+               "states": {table: "; ".join(sorted({state for line in grid for state in line}))
+                          for table, grid in chosen[port].items()}}
         arc.update(tables[port])
         timing.insert(flop.outputs.index(port), arc)
     pins = [{"name": "CLK", "direction": "input", "clock": True, "capacitance": clock_capacitance,
