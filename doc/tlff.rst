@@ -638,8 +638,82 @@ the steered polarity of section 7.4, which caps the current of a decision, or
 a faster latch such as that of "Improved Sense-Amplifier-Based Flip-Flop:
 Design and Measurements" (Section II).
 
-9. History of the redesign
---------------------------
+9. Timing views
+---------------
+
+The Liberty files in ``lib/`` and the timed model in ``verilog/`` are written
+by ``python -m egret.char``, ``python -m egret.char.liberty`` and
+``python -m egret.verilog`` from the netlist that ``signoff extract`` writes.
+The README gives the measurement definitions. The figures below were read
+from the results of that run (``build/char/CORNER/egret__tlff_1.json``,
+committed as the Liberty of the same commit), at a clock slew of 0.2 ns and
+12 fF on Q and QN for the delays, at a clock slew of 0.2 ns for the setup and
+hold of D0 to D2 and of 0.05 ns for T0 to T2, each the worse of the rising
+and falling data edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - clock-to-Q rising, Q / QN (ps)
+     - 682.8 / 677.0
+     - 1068.3 / 1061.2
+     - 477.3 / 473.9
+   * - clock-to-Q falling, Q / QN (ps)
+     - 816.3 / 806.2
+     - 1286.9 / 1270.1
+     - 569.7 / 561.4
+   * - setup of D0 to D2 (ps)
+     - 386.9 (D2)
+     - 511.6 (D2)
+     - 334.0 (D2)
+   * - hold of D0 to D2 (ps)
+     - 167.4 (D2)
+     - 233.6 (D0)
+     - 129.9 (D2)
+   * - setup of T0 to T2 (ps)
+     - 320.5 (T2)
+     - 464.2 (T2)
+     - 253.5 (T2)
+   * - hold of T0 to T2 (ps)
+     - 72.8 (T0)
+     - 117.3 (T0)
+     - 49.4 (T0)
+   * - leakage, mean of 192 held states (pW)
+     - 34.9
+     - 157.7
+     - 108.3
+   * - leakage, least and largest state (pW)
+     - 10.9, 60.8
+     - 70.5, 207.8
+     - 26.4, 194.4
+   * - CLK energy, rise and fall with no change (fJ)
+     - 261.7, 193.5
+     - 198.6, 163.0
+     - 314.6, 211.2
+   * - input capacitance, CLK / D0 and T0 / D1 and T1 / D2 and T2 (fF)
+     - 16.3 / 4.5 / 6.9 / 7.4
+     - 15.8 / 4.5 / 6.8 / 7.3
+     - 16.6 / 4.6 / 6.9 / 7.5
+
+The setup here differs from that of section 8, because the data edge has the
+clock's slew and the side state is searched over every decisive state. Its
+sum with clock-to-Q is not the specification's latency figure, which waits
+for the bench ``tlff_kit``.
+
+``signoff``'s ``arcs`` check simulates these tables again. In the run on the
+views of this commit every delay, slew, constraint, capacitance, energy and
+leakage item that it drew passed but one: at tt, a clock slew of 600 ps and
+12 fF, QN's rising delay is 739.5 ps in the table, for T = 1 with D = 000,
+while signoff's slowest state there (D1 with T2) runs 693 ps. The
+characteriser gives that state 680.6 ps, so the two rank the states apart.
+The item stands in ``signoff/pending``.
+
+10. History of the redesign
+---------------------------
 
 The first drawn TLFF put an isolation pair and a shut-off pair between the
 banks and the comparator nodes. Its bank gates were the input pins, and it was 64 sites wide so that it could stay

@@ -136,6 +136,12 @@ def test_slowest_state_is_picked_in_either_order(first, second):
     assert sequential.slowest(Majority(), found, "Q", 0, 1) == key(A=0, B=1)
 
 
+@pytest.mark.parametrize("pushouts, worst", [([0.05, 0.20], 1), ([0.20, 0.05], 0), ([0.30, None], 1),
+                                             ([None, 0.30], 0), ([0.08, 0.08], 0)])
+def test_the_state_that_pushes_out_most_is_picked_in_either_order(pushouts, worst):
+    assert sequential.most_pushed(pushouts) == worst
+
+
 def test_decisive_states_are_those_in_which_the_pin_flips_the_next_state():
     assert list(sequential.decisive(Majority(), "A", 1)) == [{"A": 1, "B": 1}]
     assert list(sequential.decisive(Majority(), "A", 0)) == [{"A": 0, "B": 1}]

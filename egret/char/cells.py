@@ -33,7 +33,7 @@ def inverter(cell, corner, folder):
            "timing_sense": "negative_unate", "index_slew": SLEWS, "index_load": LOADS}
     arc.update(tables)
     return {
-        "pins": [{"name": "A", "direction": "input", "capacitance": capacitance},
+        "pins": [{"name": "A", "direction": "input", "clock": False, "capacitance": capacitance},
                  {"name": "Y", "direction": "output", "function": "(!A)", "max_capacitance": LOADS[-1]}],
         "ff": None,
         "timing": [arc],
@@ -52,6 +52,7 @@ CELLS = {"egret__inv_1": inverter}
 
 CLOCK_SLEWS = [SLEWS[0], SLEWS[2], SLEWS[4]]
 LATCHED = ("q_latch", "qn_latch", "x", "y")
+THRESHOLD_SLEW = SLEWS[1]
 
 
 def tlff_held(value, clock=0):
@@ -105,28 +106,28 @@ def tlff(cell, corner, folder):
 
         tables, chosen, clock_power, clock_capacitance = sequential.clocked(
             session, flop, SLEWS, LOADS, candidates, mean)
-        power, capacitance = sequential.input_power(session, flop, SLEWS, {pin: 0 for pin in flop.inputs}, mean)
+        zeros = {pin: 0 for pin in flop.inputs}
+        power, capacitance = sequential.input_power(session, flop, SLEWS, zeros, mean, clock=0)
+        power_high, _ = sequential.input_power(session, flop, SLEWS, zeros, mean, clock=1)
 
         # constraints, on copies of the cell in one transient
         timing = []
+        references = {}
         copies = flop.bench(sequential.COPIES)
         with Session(copies.text(sequential.nodesets(flop, copies.copies)), folder, f"{cell}_copies") as search:
             for pin in flop.inputs:
-                slews = CLOCK_SLEWS if pin.startswith("D") else [SLEWS[2]]
+                slews = CLOCK_SLEWS if pin.startswith("D") else [THRESHOLD_SLEW]
                 for kind in ("setup", "hold"):
                     arc = {"pin": pin, "related_pin": "CLK", "timing_type": f"{kind}_rising",
                            "index_clock_slew": slews, "states": {}}
                     for rising in (True, False):
-                        values = []
-                        for slew in slews:
-                            value, state = sequential.constraint(session, search, copies, flop, pin, kind, rising,
-                                                                 slew * 1e-9, LOADS[1] * 1e-12, found)
-                            values.append(value * 1e9)
+                        values, state = sequential.constraint(
+                            session, search, copies, flop, pin, kind, rising,
+                            [slew * 1e-9 for slew in slews], LOADS[1] * 1e-12, found, references)
                         table = "rise_constraint" if rising else "fall_constraint"
-                        arc[table] = values
+                        arc[table] = [value * 1e9 for value in values]
                         arc["states"][table] = state
                     timing.append(arc)
-
 
     for port in flop.outputs:
         arc = {"pin": port, "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
@@ -137,8 +138,9 @@ def tlff(cell, corner, folder):
         timing.insert(flop.outputs.index(port), arc)
     pins = [{"name": "CLK", "direction": "input", "clock": True, "capacitance": clock_capacitance,
              "power": dict(clock_power, index_slew=SLEWS)}]
-    pins += [{"name": pin, "direction": "input", "capacitance": capacitance[pin],
-              "power": dict(power[pin], index_slew=SLEWS)} for pin in flop.inputs]
+    pins += [{"name": pin, "direction": "input", "clock": False, "capacitance": capacitance[pin],
+              "power": [dict(power[pin], index_slew=SLEWS, when="!CLK"),
+                        dict(power_high[pin], index_slew=SLEWS, when="CLK")]} for pin in flop.inputs]
     pins += [{"name": port, "direction": "output", "function": function, "max_capacitance": LOADS[-1]}
              for port, function in zip(flop.outputs, ("IQ", "IQN"))]
     result.update({"pins": pins, "ff": {"clocked_on": "CLK", "next_state": expression, "state": ["IQ", "IQN"]},

@@ -111,7 +111,8 @@ def require(record, key, where, kind=None):
         raise LibertyError(f"{where} has no field {key!r}")
     value = record[key]
     if kind is not None and not isinstance(value, kind):
-        raise LibertyError(f"{where}: field {key!r} is no {kind.__name__}")
+        names = " or ".join(each.__name__ for each in (kind if isinstance(kind, tuple) else (kind,)))
+        raise LibertyError(f"{where}: field {key!r} is no {names}")
     return value
 
 
@@ -185,11 +186,16 @@ def check_result(data, cell, corner, where):
             for edge in ("rise", "fall"):
                 require_number(capacitance, edge, f"{place} capacitance")
             if "power" in pin:
-                power = require(pin, "power", place, dict)
-                slews = require_index(power, "index_slew", f"{place} power")
-                for edge in ("rise", "fall"):
-                    if len(require_numbers(power, edge, f"{place} power")) != len(slews):
-                        raise LibertyError(f"{place} power: {edge!r} does not match index_slew")
+                powers = require(pin, "power", place, (dict, list))
+                for power in powers if isinstance(powers, list) else [powers]:
+                    if not isinstance(power, dict):
+                        raise LibertyError(f"{place} power: a table is no record")
+                    slews = require_index(power, "index_slew", f"{place} power")
+                    for edge in ("rise", "fall"):
+                        if len(require_numbers(power, edge, f"{place} power")) != len(slews):
+                            raise LibertyError(f"{place} power: {edge!r} does not match index_slew")
+                    if "when" in power:
+                        require_expression(power, "when", f"{place} power")
         elif direction == "output":
             require_expression(pin, "function", place)
             require_number(pin, "max_capacitance", place)
@@ -258,6 +264,12 @@ def power_template(arc):
     return f"power_{len(arc['index_slew'])}x{len(arc['index_load'])}"
 
 
+def input_powers(pin):
+    """An input's energy tables: one, or one for each 'when'."""
+    powers = pin.get("power", [])
+    return powers if isinstance(powers, list) else [powers]
+
+
 def input_power_template(power):
     return f"power_input_{len(power['index_slew'])}"
 
@@ -273,9 +285,9 @@ def templates(results):
     shapes = {}
     for data in results:
         for pin in data["pins"]:
-            if "power" in pin:
-                shapes[input_power_template(pin["power"])] = (
-                    "power_lut_template", ("input_transition_time", len(pin["power"]["index_slew"])))
+            for power in input_powers(pin):
+                shapes[input_power_template(power)] = (
+                    "power_lut_template", ("input_transition_time", len(power["index_slew"])))
         for arc in data["timing"]:
             if arc["timing_type"] in CONSTRAINTS:
                 if constraint_template(arc) != "scalar":
@@ -433,9 +445,10 @@ def cell_group(data, ports, area, where):
                       f"            capacitance : {number((rise + fall) / 2)};",
                       f"            rise_capacitance : {number(rise)};",
                       f"            fall_capacitance : {number(fall)};"]
-            if "power" in pin:
-                power = pin["power"]
+            for power in input_powers(pin):
                 lines.append("            internal_power () {")
+                if "when" in power:
+                    lines.append(f'                when : "{power["when"]}";')
                 for edge in ("rise", "fall"):
                     lines += table(f"{edge}_power", input_power_template(power),
                                    (power["index_slew"],), power[edge], 16)

@@ -81,7 +81,7 @@ def leakage(session, bench, states, clamps=None, outputs=None):
 
 def settle_time(load, vdd):
     """Time allowed for an output to settle after an edge (s), from its load (F)."""
-    return 0.5e-9 + 60e-9 * (load / 1e-12) * (1.8 / vdd)
+    return 0.5e-9 + 30e-9 * (load / 1e-12) * (1.8 / vdd)
 
 
 def combinational(session, bench, pin, output, inverting, side, slews, loads, leak):

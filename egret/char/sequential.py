@@ -9,8 +9,8 @@ from egret.char.measure import STEP, full_ramp, settle_time, supply_energy
 from egret.char.ngspice import CharError
 from egret.char.search import narrow
 
-EDGE = 0.1e-9          # inputs move to the test state (s)
-LEAD = 2.0e-9          # from there to the clock edge (s)
+EDGE = 0.1e-9          # the clock falls and inputs move to the test state (s)
+LOW = 2.5e-9           # clock low time before the test edge (s)
 PHASE = 1.5e-9         # clock high time before a fall (s)
 TMAX = 50e-12          # largest time step (s); PWL corners set the small ones
 DATA_SLEW = 0.01e-9    # constrained pin's slew (s), the first of the grid
@@ -57,20 +57,23 @@ def name(state):
 
 
 class Capture:
-    """One test edge on a flop whose stored value is set at the operating
-    point (store()), so no preset edge is simulated.
+    """One test edge on a flop whose stored value and evaluated comparator are
+    set at the operating point (store()) with the clock high. The clock then
+    falls and stays low for LOW before the test edge, as after a clock cycle,
+    so no preset edge is simulated.
 
-    Inputs start at 'before' and move to 'after' well ahead of the edge, or at
-    the given times (s, from the test edge's midpoint) for constrained pins.
-    With fall, the clock falls again after the outputs settle, for the
-    precharge energy."""
+    Inputs start at 'before' and move to 'after' as the clock falls, or at the
+    given times (s, from the test edge's midpoint) for constrained pins, with
+    the data slew. With fall, the clock falls again after the outputs settle,
+    for the precharge energy."""
 
-    def __init__(self, flop, clock_slew, load, fall=False):
+    def __init__(self, flop, clock_slew, load, fall=False, data_slew=DATA_SLEW):
         self.flop = flop
         self.full = full_ramp(clock_slew)
+        self.data = full_ramp(data_slew)
         self.load = load
         self.change = EDGE
-        self.test = EDGE + LEAD
+        self.test = EDGE + self.full + LOW
         self.middle = self.test + self.full / 2
         self.settle = self.test + self.full + settle_time(load, flop.vdd) + 1.5e-9
         self.fall = self.settle if fall else None
@@ -78,35 +81,39 @@ class Capture:
 
     def clock(self):
         vdd = self.flop.vdd
-        points = [0, 0] + ramp(self.test, 0, vdd, self.full)
+        points = [0, vdd] + ramp(EDGE, vdd, 0, self.full) + ramp(self.test, 0, vdd, self.full)
         if self.fall is not None:
             points += ramp(self.fall, vdd, 0, self.full)
         return pwl(points, self.end)
 
-    def input(self, before, after, moment=None, slew=DATA_SLEW):
+    def edge(self, moment):
+        """Start of a data ramp whose midpoint lies 'moment' after the test
+        edge's midpoint; it must follow the clock's fall."""
+        start = self.middle + moment - self.data / 2
+        if start <= EDGE + self.full:
+            raise CharError(f"an input edge at {start:.4g} s would move before the clock fell")
+        return start
+
+    def input(self, before, after, moment=None):
         """PWL of one input: 'before' at the operating point, then 'after'."""
         vdd = self.flop.vdd
         if before == after:
             return pwl([0, vdd * before], self.end)
-        full = full_ramp(slew)
-        start = self.change if moment is None else self.middle + moment - full / 2
-        if start <= 0:
-            raise CharError(f"an input edge at {start:.4g} s would start before the transient")
-        return pwl([0, vdd * before] + ramp(start, vdd * before, vdd * after, full), self.end)
+        start = self.change if moment is None else self.edge(moment)
+        return pwl([0, vdd * before] + ramp(start, vdd * before, vdd * after, self.data), self.end)
 
     def apply(self, session, bench, copy, before, after, moves=None):
+        vdd = self.flop.vdd
         session.alter(f"@{bench.source(copy, self.flop.clock)}[pwl]", self.clock())
         for pin in self.flop.inputs:
             moment = (moves or {}).get(pin)
             if isinstance(moment, tuple):
-                # hold: the pin sits at the captured level and leaves it after the edge
+                # hold: the pin takes the captured level as the clock falls and leaves it after the edge
                 level, leave = moment
-                vdd = self.flop.vdd
-                full = full_ramp(DATA_SLEW)
-                start = self.middle + leave - full / 2
-                if start <= 0:
-                    raise CharError(f"an input edge at {start:.4g} s would start before the transient")
-                points = [0, vdd * level] + ramp(start, vdd * level, vdd * (1 - level), full)
+                points = [0, vdd * before[pin]]
+                if before[pin] != level:
+                    points += ramp(self.change, vdd * before[pin], vdd * level, self.data)
+                points += ramp(self.edge(leave), vdd * level, vdd * (1 - level), self.data)
                 session.alter(f"@{bench.source(copy, pin)}[pwl]", pwl(points, self.end))
             else:
                 session.alter(f"@{bench.source(copy, pin)}[pwl]", self.input(before[pin], after[pin], moment))
@@ -134,12 +141,12 @@ class Capture:
         return results
 
 
-def store(session, flop, values):
+def store(session, flop, values, clock=1):
     """Stored value of each copy at the operating point, through the
     parameters of the deck's initial conditions."""
     lines = []
     for copy, value in enumerate(values):
-        for node, level in flop.held(value).items():
+        for node, level in flop.held(value, clock).items():
             lines.append(f"alterparam hold_{node}_{copy}={flop.vdd * level:.6g}")
     session.command("\n".join(lines) + "\nreset")
 
@@ -178,11 +185,11 @@ def preset_for(flop, state):
     raise CharError(f"{flop.cell} never stores {target}")
 
 
-def capture(session, flop, clock_slew, load, before, after, fall=False):
+def capture(session, flop, clock_slew, load, before, after, fall=False, data_slew=DATA_SLEW):
     """One test edge on one copy storing next(before); returns the judged
     outputs, the capture and the wave."""
     bench = flop.bench()
-    run = Capture(flop, clock_slew, load, fall)
+    run = Capture(flop, clock_slew, load, fall, data_slew)
     store(session, flop, [flop.next(before)])
     run.apply(session, bench, 0, before, after)
     session.tran(STEP, run.end, 0, TMAX)
@@ -282,9 +289,9 @@ def clocked(session, flop, slews, loads, candidates, leak):
     return tables, chosen, clock_power, capacitance
 
 
-def input_power(session, flop, slews, state, leak):
-    """Energy of each input's rise and fall with the clock held low (J), and
-    its charge over the swing (F) at the middle slew."""
+def input_power(session, flop, slews, state, leak, clock=0):
+    """Energy of each input's rise and fall with the clock held at 'clock'
+    (pJ), and its charge over the swing (pF) at the middle slew."""
     vdd = flop.vdd
     bench = flop.bench()
     power = {pin: {"rise": [], "fall": []} for pin in flop.inputs}
@@ -298,8 +305,8 @@ def input_power(session, flop, slews, state, leak):
             times[pin] = (moment, moment + full + gap)
             moment += 2 * (full + gap)
         end = moment + gap
-        store(session, flop, [flop.next(state)])
-        session.alter(f"@{bench.source(0, flop.clock)}[pwl]", [0, 0, end, 0])
+        store(session, flop, [flop.next(state)], clock)
+        session.alter(f"@{bench.source(0, flop.clock)}[pwl]", [0, vdd * clock, end, vdd * clock])
         for pin in flop.inputs:
             low = state[pin]
             up, down = times[pin]
@@ -335,12 +342,23 @@ def decisive(flop, pin, captured):
             yield state
 
 
-def constraint(session, copies, bench, flop, pin, kind, rising, clock_slew, load, found):
-    """Setup or hold (s) of one edge of one pin at one clock slew (s).
+def most_pushed(pushouts):
+    """Index of the largest push-out, a wrong output (None) counting as the
+    largest; the first wins a tie."""
+    rank = [float("inf") if pushout is None else pushout for pushout in pushouts]
+    return max(range(len(rank)), key=lambda index: rank[index])
 
-    The side state is the decisive one whose capture was slowest in the survey.
-    The reference clock-to-Q is a single capture on 'session' with the pin
-    moved early; every copy of 'copies' then takes one offset in each run.
+
+def constraint(session, copies, bench, flop, pin, kind, rising, clock_slews, load, found, references):
+    """Setup or hold (s) of one edge of one pin at each clock slew (s), and the
+    side state it was searched at.
+
+    The search starts at the decisive state whose capture was slowest in the
+    survey, at the middle clock slew; every other decisive state is then tried
+    at the offset found, and the one that pushes out most, if any fails
+    there, is searched instead. Each copy of 'copies' takes one state and
+    offset in a run; a state's reference clock-to-Q is a single capture on
+    'session' with the pin moved early. The data edge has the clock's slew.
     Setup offsets count from the data edge to the clock edge, hold offsets
     from the clock edge to the data edge, both at half the swing."""
     captured = int(rising) if kind == "setup" else int(not rising)
@@ -348,41 +366,59 @@ def constraint(session, copies, bench, flop, pin, kind, rising, clock_slew, load
     if not states:
         raise CharError(f"{pin} never decides the next state of {flop.cell}")
     port = flop.outputs[0]
-    state = max(states, key=lambda candidate: found[tuple(candidate.items())][port][0])
-    other = dict(state, **{pin: 1 - captured})
-    expected = flop.next(state)
-    reference, _, _, _ = capture(session, flop, clock_slew, load, other, state)
-    if reference is None:
-        raise CharError(f"{flop.cell} did not store {name(state)} with {pin} early")
 
-    def evaluate(offsets):
-        offsets = list(offsets)
-        if not 0 < len(offsets) <= bench.copies:
-            raise CharError(f"{len(offsets)} offsets for {bench.copies} copies")
-        padded = offsets + [offsets[-1]] * (bench.copies - len(offsets))
-        run = Capture(flop, clock_slew, load)
-        store(copies, flop, [flop.next(other)] * bench.copies)
-        for copy, offset in enumerate(padded):
-            if kind == "setup":
-                run.apply(copies, bench, copy, other, state, {pin: -offset})
-            else:
-                run.apply(copies, bench, copy, state, state, {pin: (captured, offset)})
-        copies.tran(STEP, run.end, 0, TMAX)
-        wave = copies.wave(vectors(flop, bench, bench.copies))
-        pushouts = []
-        for copy in range(len(offsets)):
-            result = run.judge(wave, bench, copy, expected)
+    def other(state):
+        return dict(state, **{pin: 1 - captured})
+
+    def reference(state, slew):
+        key = (tuple(state.items()), pin, slew)
+        if key not in references:
+            result, _, _, _ = capture(session, flop, slew, load, other(state), state, data_slew=slew)
             if result is None:
-                pushouts.append(None)
-            else:
-                pushouts.append(max(result[out][0] / reference[out][0] for out in flop.outputs) - 1)
+                raise CharError(f"{flop.cell} did not store {name(state)} with {pin} early")
+            references[key] = result
+        return references[key]
+
+    def evaluate(runs, slew):
+        pushouts = []
+        for first in range(0, len(runs), bench.copies):
+            batch = runs[first:first + bench.copies]
+            padded = batch + [batch[-1]] * (bench.copies - len(batch))
+            run = Capture(flop, slew, load, data_slew=slew)
+            store(copies, flop, [flop.next(other(state)) for state, _ in padded])
+            for copy, (state, offset) in enumerate(padded):
+                if kind == "setup":
+                    run.apply(copies, bench, copy, other(state), state, {pin: -offset})
+                else:
+                    run.apply(copies, bench, copy, other(state), state, {pin: (captured, offset)})
+            copies.tran(STEP, run.end, 0, TMAX)
+            wave = copies.wave(vectors(flop, bench, bench.copies))
+            for copy, (state, _) in enumerate(batch):
+                result = run.judge(wave, bench, copy, flop.next(state))
+                base = reference(state, slew)
+                pushouts.append(None if result is None else
+                                max(result[out][0] / base[out][0] for out in flop.outputs) - 1)
         return pushouts
 
-    # bracket ends: data well after the decision, or well ahead of the edge
-    late = reference[port][0] + 0.3e-9
-    if kind == "setup":
-        failing, passing = -late, LEAD - 0.2e-9
-    else:
-        failing, passing = -0.5 * LEAD, late
-    value = narrow(evaluate, failing, passing, bench.copies, RESOLUTION, ROUNDS)
-    return value, name(state)
+    def search(state, slew):
+        # bracket ends: data well after the decision, or well ahead of the edge
+        late = reference(state, slew)[port][0] + 0.3e-9
+        if kind == "setup":
+            failing, passing = -late, LOW - 0.2e-9
+        else:
+            failing, passing = -0.5 * LOW, late
+        return narrow(lambda offsets: evaluate([(state, offset) for offset in offsets], slew),
+                      failing, passing, bench.copies, RESOLUTION, ROUNDS)
+
+    middle = clock_slews[len(clock_slews) // 2]
+    state = max(states, key=lambda candidate: found[tuple(candidate.items())][port][0])
+    value = search(state, middle)
+    others = [candidate for candidate in states if candidate != state]
+    if others:
+        pushouts = evaluate([(candidate, value) for candidate in others], middle)
+        worst = most_pushed(pushouts)
+        if pushouts[worst] is None or pushouts[worst] > 0.10:
+            state = others[worst]
+            value = search(state, middle)
+    values = [value if slew == middle else search(state, slew) for slew in clock_slews]
+    return values, name(state)

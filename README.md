@@ -12,7 +12,7 @@ The table below lists the cells that are drawn now. The datasheet sections in `d
 | `egret__inv_1` | inverter | 3 |
 | `egret__tap_1` | well and substrate tap | 1 |
 
-Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built.
+Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built. Liberty at the three corners of the specification is in `lib/`, and Verilog models with `specify` delays are in `verilog/` (section 6). The tap is in the Liberty as a physical cell with its area only.
 
 The TLFF is a StrongARM comparator whose banks are driven from inside the cell. On the netlist that `signoff extract` writes it decides all 64 codes right at the three corners, and the specification's margin rows pass, over mismatch too (`doc/tlff.rst`, section 7). Two limits stay open in `signoff/pending`. The decisions at the lowest thresholds carry up to 16.5 units of current, and under mismatch 4 of 30 samples decide the T = 0 tie wrong and 7 of 30 the sum of 0 against T = 1, so only T = 7 and T = 8 are dependable over mismatch. Its setup plus clock-to-Q is 1.71 times that of the kit's and4_1 and dfxtp_1 at tt, against the bound of 0.8 (`doc/tlff.rst`, section 8).
 
@@ -57,13 +57,16 @@ The measurements follow the definitions of the table below.
 | figure | definition |
 |---|---|
 | delay, slew | 50 % of the swing; slew 20 to 80 %, driven by a straight ramp; 5 slews (0.01 to 1.5 ns) by 5 loads (0.5 to 100 fF) |
+| TLFF capture | the clock falls, stays low for 2.5 ns and rises; the stored value and the evaluated comparator are set at the operating point before the fall |
 | TLFF side state | the largest delay and slew at each grid point over the states that were slowest at the middle of the grid, from a survey of all 64 input states |
-| setup, hold | least offset at which clock-to-Q is at most 10 % above its value with early data, at the decisive state with the slowest capture; a bracket narrowed by two offset copies of the cell in each transient to 2 ps, then interpolated; D0 to D2 at clock slews of 0.01, 0.2 and 1.5 ns, T0 to T2 at 0.2 ns |
+| setup, hold | least offset at which clock-to-Q is at most 10 % above its value with early data; a bracket narrowed by two offset copies of the cell in each transient to 2 ps, then interpolated; data and clock edges of the same slew; D0 to D2 at clock slews of 0.01, 0.2 and 1.5 ns, T0 to T2 at 0.05 ns |
+| constraint side state | first the decisive state with the slowest capture; every other decisive state is then tried at the offset found, and the one that fails there, if any, is searched instead |
 | leakage | `.op` of every held state (128 with the clock low, 64 with it high), gmin and abstol of 1e-15 |
-| energy | supply energy over the clock edge, less the same edge with no change, leakage and the load's C V^2, split evenly between Q and QN |
+| output energy | supply energy over the clock edge, less the same edge with no change, leakage and the load's C V^2, split evenly between Q and QN |
+| input energy | supply energy of each input edge with the clock held low, and with it held high, as two tables (`when` !CLK and CLK) |
 | pin capacitance | charge into the pin over the swing, at the middle slew |
 
-Two points differ from the plain method, because ngspice left the TLFF's NOR latch at its metastable point. A capture starts from the stored value set by `.ic` on the latch nets, which hold through the operating point, instead of a `.nodeset` and a preset clock edge. A held state's leakage is taken with its bistable nets (the latch, and with the clock high the comparator) held at their rails by sources whose power is counted, which at tt agrees with a `.nodeset` operating point within 2 % (`tests/test_char.py`). With `.nodeset` alone the operating point at ff put the latch at mid-rail.
+Two points differ from the plain method, because ngspice left the TLFF's NOR latch at its metastable point. A capture starts from the stored value set by `.ic` on the latch and comparator nets, which hold through the operating point, instead of a `.nodeset` and a preset clock edge. A held state's leakage is taken with its bistable nets (the latch, and with the clock high the comparator) held at their rails by sources whose power is counted, which at tt agrees with a `.nodeset` operating point within 2 % (`tests/test_char.py`). With `.nodeset` alone the operating point at ff put the latch at mid-rail.
 
 ## 7. Repository
 
