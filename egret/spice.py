@@ -15,12 +15,13 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    rescap: str
 
 
 CORNERS = (
-    Corner("tt_025C_1v80", "tt", 1.80, 25),
-    Corner("ss_100C_1v60", "ss", 1.60, 100),
-    Corner("ff_n40C_1v95", "ff", 1.95, -40),
+    Corner("tt_025C_1v80", "tt", 1.80, 25, "typical"),
+    Corner("ss_100C_1v60", "ss", 1.60, 100, "high"),
+    Corner("ff_n40C_1v95", "ff", 1.95, -40, "low"),
 )
 
 OPTIONS = ".option gmin=1e-15 abstol=1e-15"

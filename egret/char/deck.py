@@ -4,9 +4,9 @@
 
 import os
 import pathlib
-from dataclasses import dataclass
 
 from egret.char.ngspice import CharError
+from egret import spice
 from egret.spice import OPTIONS
 
 # ==============================================================================
@@ -14,20 +14,7 @@ from egret.spice import OPTIONS
 # ==============================================================================
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    rescap: str
-
-
-CORNERS = {corner.name: corner for corner in (
-    Corner("tt_025C_1v80", "tt", 1.80, 25, "typical"),
-    Corner("ss_100C_1v60", "ss", 1.60, 100, "high"),
-    Corner("ff_n40C_1v95", "ff", 1.95, -40, "low"),
-)}
+CORNERS = {corner.name: corner for corner in spice.CORNERS}
 
 TRANSIENT = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": 0.0, "VNB": 0.0}
