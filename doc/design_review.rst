@@ -101,8 +101,13 @@ The serious findings of the design review are listed in the table below.
        project uses gmin and abstol of 1e-15. ``egret/spice.py`` holds that
        option line for the project's decks and runs each deck on one thread.
      - The bench ``cfglat_leakage``, with a tight-tolerance transient as a
-       second simulation at one point, and the leakage figures of the
-       characteriser ``egret.char``. Both are not built yet.
+       second simulation at one point, is not built yet. The characteriser
+       ``egret.char`` takes the TLFF's 192 held states by ``.op`` with the
+       latch (and, with the clock high, the comparator) held at its rails by
+       sources whose power is counted, because ``.nodeset`` alone left the
+       latch at mid-rail at ff. At tt a unit test finds the clamped figure
+       within 2 % of a ``.nodeset`` operating point, and ``signoff``'s
+       ``arcs`` check passes the leakage items at all three corners.
    * - R6
      - serious
      - The check of committed views against rebuilt ones could never fail.
@@ -114,9 +119,8 @@ The serious findings of the design review are listed in the table below.
        ``[[rebuilt]]`` in ``signoff/egret.toml`` pairs ``lef/*.lef`` with
        ``build/lef/*.lef``.
      - The rebuilt check of ``signoff``, and the CI step that finds the
-       committed ``lef/`` untouched by the build. Liberty and Verilog with
-       delays get the same pairing with the characteriser, which is not built
-       yet.
+       committed ``lef/``, ``lib/`` and ``verilog/`` untouched by the build.
+       ``[[rebuilt]]`` pairs all three with their ``build/`` twins.
    * - R7
      - serious
      - Characterisation does not fit its budget. The TLFF has 6 constrained
@@ -129,9 +133,13 @@ The serious findings of the design review are listed in the table below.
        2 ps and finished by interpolation. Several offset copies of the cell
        share one transient, the side state is found once per pin, and the
        budget is counted in CPU seconds.
-     - The characteriser ``egret.char``, not built yet. CI prints the time of
-       every step at each landing (``.ci/run``). Case 3 of Section 3 adds a
-       data-slew index to the D tables, which this budget must absorb.
+     - The characteriser ``egret.char`` is built as planned, with two copies
+       a transient, a search of every decisive side state and the ngspice
+       process driven in pipe mode. It prints its CPU seconds per cell and
+       corner. It misses the budget: 4,372 CPU s for the three corners (TLFF
+       1,346 to 1,586 s a corner) against 1,680 s, a row of
+       ``signoff/pending``. Case 3 of Section 3 adds a data-slew index to the
+       D tables, which this budget must absorb too.
    * - R8
      - serious
      - The sign-off run's bench load did not fit its budget. 55 row runs and
@@ -276,8 +284,9 @@ The minor findings of the design review are listed in the table below.
        2-core runner cannot supply.
      - ``egret/spice.py`` runs every deck with ``set num_threads=1`` in a
        ``.spiceinit`` beside it.
-     - Every ngspice run of the project goes through ``egret/spice.py``. The
-       CI step times show the cost.
+     - Every ngspice run of the project goes through ``egret/spice.py``, or
+       through ``egret.char``, which writes the same ``.spiceinit``. The CI
+       step times show the cost.
    * - M15
      - minor
      - No built file is committed, so ``make test`` on its own would run
