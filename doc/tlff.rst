@@ -708,9 +708,12 @@ for the bench ``tlff_kit``.
 views of this commit every delay, slew, constraint, capacitance, energy and
 leakage item that it drew passed but one: at tt, a clock slew of 600 ps and
 12 fF, QN's rising delay is 739.5 ps in the table, for T = 1 with D = 000,
-while signoff's slowest state there (D1 with T2) runs 693 ps. The
-characteriser gives that state 680.6 ps, so the two rank the states apart.
-The item stands in ``signoff/pending``.
+while signoff times D1 with T2 as the slowest state there, at 693 ps. Driven
+as signoff drives it (a preset clock edge, then 7.4 ns low), T = 1 with
+D = 000 runs 745.7 ps and D1 with T2 687.2 ps, so the table holds the slower
+state and signoff's choice of state is the one at fault. The item stands in
+``signoff/pending``, and a unit test of ``tests/test_char.py`` repeats that
+comparison against the committed table.
 
 10. History of the redesign
 ---------------------------

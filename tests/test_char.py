@@ -270,3 +270,49 @@ def test_clamped_latch_leakage_agrees_with_a_nodeset_operating_point(tmp_path):
             found += leakage(session, plain, [state], outputs=lambda state: {"Q": state["Q"], "QN": 1 - state["Q"]})
     assert held == pytest.approx(found, rel=0.02)
     assert held[0] != pytest.approx(held[1], rel=0.05)
+
+
+def test_committed_qn_rise_holds_the_slowest_state_at_600_ps_and_12_ff(tmp_path):
+    """Stands in for signoff's item delay/CLK-QN/rise at tt (signoff/pending):
+    with a preset clock edge and a long low phase, as signoff drives it, T = 1
+    with D = 000 is slower than D1 with T2, which signoff takes as the slowest,
+    and the committed table lies within 5 % of the slower one."""
+    import pathlib
+
+    from egret.char import cells
+    from egret.char import liberty
+    from egret.char.deck import CORNERS, Bench
+
+    netlist = cells.EXTRACTED / "egret__tlff_1.spice"
+    assert netlist.exists(), "build the extracted netlists first (make extract)"
+    library = liberty.read(pathlib.Path("lib/egret__tt_025C_1v80.lib").read_text())
+    cell = library.find("cell", "egret__tlff_1")[0]
+    timing = cell.find("pin", "QN")[0].find("timing")[0]
+    rise = timing.find("cell_rise")[0]
+    slews = [float(value) for value in rise.values("index_1")[0]]
+    loads = [float(value) for value in rise.values("index_2")[0]]
+    table = float(rise.values("values")[slews.index(0.6)][loads.index(0.012)])
+
+    inputs = ["CLK", "D0", "D1", "D2", "T0", "T1", "T2"]
+    bench = Bench("egret__tlff_1", netlist, CORNERS["tt_025C_1v80"], inputs, ["Q", "QN"])
+    vdd = 1.8
+    preset = dict(D0=0, D1=0, D2=0, T0=0, T1=0, T2=0)
+    delays = []
+    with Session(bench.text(), tmp_path) as session:
+        for state in (dict(preset, T0=1), dict(preset, D1=1, T2=1)):
+            # preset edge of 83 ps, 7.4 ns low, then the test edge of 1 ns (600 ps from 20 to 80 %)
+            session.alter("@vclk[pwl]", [0, 0, 3.42e-9, 0, 3.50e-9, vdd, 6.89e-9, vdd, 6.97e-9, 0,
+                                         14.37e-9, 0, 15.37e-9, vdd, 1e-6, vdd])
+            for pin in inputs[1:]:
+                before, after = vdd * preset[pin], vdd * state[pin]
+                points = [0, before] if before == after else [0, before, 10.36e-9, before, 10.44e-9, after]
+                session.alter(f"@v{pin.lower()}[pwl]", points + [1e-6, after])
+            session.alter("cq", 12e-15)
+            session.alter("cqn", 12e-15)
+            session.tran(1e-12, 19e-9, 0, 20e-12)
+            wave = session.wave(["v(clk)", "v(qn)"])
+            edge = wave.cross("v(clk)", vdd / 2, True, 14e-9)
+            delays.append((wave.cross("v(qn)", vdd / 2, True, 14e-9) - edge) * 1e9)
+    slower, signoff_state = delays
+    assert slower > 1.05 * signoff_state
+    assert table == pytest.approx(slower, rel=0.05)
