@@ -65,7 +65,7 @@ $(KIT_EXTRACTED) &: signoff/egret.toml
 
 lib: $(LIB)
 
-$(CHAR) &: $(EXTRACTED) $(filter-out egret/char/liberty.py,$(wildcard egret/char/*.py))
+$(CHAR) &: $(EXTRACTED) egret/spice.py $(filter-out egret/char/liberty.py,$(wildcard egret/char/*.py))
 	$(PYTHON) -m egret.char $(CHAR_CELLS)
 
 # the tap has no JSON and is listed from its LEF and schematic

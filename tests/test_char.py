@@ -5,7 +5,6 @@
 import json
 import math
 import os
-import shutil
 import stat
 
 import pytest
@@ -16,8 +15,6 @@ from egret.char.ngspice import CharError, Session
 from egret.char.search import narrow
 from egret.char.wave import Wave
 from egret.spice import OPTIONS
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
 
 RC = f"""* rc of 1 kohm and 1 pF
 vin in 0 pwl(0 0 1n 0 1.01n 1 20n 1)

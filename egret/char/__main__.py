@@ -56,7 +56,7 @@ def main():
             return 1
         return 0
 
-    # one process per cell and corner, slowest cells first
+    # one process per cell and corner, in the order given
     tasks = [(cell, corner) for cell in args.cells for corner in args.corners]
     for cell, corner in tasks:
         stale = OUT / corner / f"{cell}.json"

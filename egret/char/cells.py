@@ -93,7 +93,7 @@ def tlff(cell, corner, folder):
                           "value": power * 1e9} for state, power in zip(states, powers)]
     result["cell_leakage"] = mean * 1e9
 
-    with Session(flop.bench().text(sequential.nodesets(flop, 1)), folder, cell) as session:
+    with Session(flop.bench().text(sequential.initial_conditions(flop, 1)), folder, cell) as session:
         # side states
         found = sequential.survey(session, flop, SLEWS[2] * 1e-9, LOADS[2] * 1e-12)
         candidates = []
@@ -114,7 +114,7 @@ def tlff(cell, corner, folder):
         timing = []
         references = {}
         copies = flop.bench(sequential.COPIES)
-        with Session(copies.text(sequential.nodesets(flop, copies.copies)), folder, f"{cell}_copies") as search:
+        with Session(copies.text(sequential.initial_conditions(flop, copies.copies)), folder, f"{cell}_copies") as search:
             for pin in flop.inputs:
                 slews = CLOCK_SLEWS if pin.startswith("D") else [THRESHOLD_SLEW]
                 for kind in ("setup", "hold"):

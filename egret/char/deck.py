@@ -121,6 +121,10 @@ class Bench:
         if signals != set(self.inputs + self.outputs):
             raise CharError(f"{cell}: ports {sorted(signals)} are not all described")
 
+    def level(self, port):
+        """Voltage of a supply port."""
+        return self.corner.vdd if SUPPLIES[port] == "vdd" else 0.0
+
     def node(self, copy, port):
         if port in SUPPLIES:
             return port.lower()
@@ -143,8 +147,7 @@ class Bench:
         else:
             lines.insert(2, f".include {self.netlist}")
         for port in self.supplies:
-            level = vdd if SUPPLIES[port] == "vdd" else 0.0
-            lines.append(f"v{port.lower()} {port.lower()} 0 {level}")
+            lines.append(f"v{port.lower()} {port.lower()} 0 {self.level(port)}")
         for copy in range(self.copies):
             if not self.clamps:
                 nodes = " ".join(self.node(copy, port) for port in self.ports)

@@ -22,9 +22,8 @@ def supply_energy(wave, bench, start, end):
     """Energy drawn from the supplies between two times (J)."""
     total = 0.0
     for port in bench.supplies:
-        level = bench.corner.vdd if port in ("VPWR", "VPB") else 0.0
-        if level:
-            total += -level * wave.charge(f"i(v{port.lower()})", start, end)
+        if bench.level(port):
+            total += -bench.level(port) * wave.charge(f"i(v{port.lower()})", start, end)
     return total
 
 
@@ -65,7 +64,7 @@ def leakage(session, bench, states, clamps=None, outputs=None):
             found = session.values([f"v({bench.node(0, port)})"])[0]
             if abs(found - vdd * level) > 0.1 * vdd:
                 raise CharError(f"{bench.cell} {port} settled at {found:.3g} V in held state {state_text(state)}")
-        sources = [(f"v{port.lower()}", vdd if port in ("VPWR", "VPB") else 0.0) for port in bench.supplies]
+        sources = [(f"v{port.lower()}", bench.level(port)) for port in bench.supplies]
         sources += [(bench.source(0, port), vdd * state[port]) for port in bench.inputs]
         sources += [(f"vclamp_{net}", vdd * level) for net, level in levels.items()]
         currents = session.values([f"i({name})" for name, _ in sources])

@@ -5,7 +5,7 @@
 import itertools
 
 from egret.char.deck import Bench, ramp, pwl
-from egret.char.measure import STEP, full_ramp, settle_time, supply_energy
+from egret.char.measure import STEP, full_ramp, settle_time, state_text, supply_energy
 from egret.char.ngspice import CharError
 from egret.char.search import narrow
 
@@ -45,10 +45,6 @@ class Flop:
 
     def next(self, state):
         return int(bool(self.function(state)))
-
-
-def name(state):
-    return " ".join(f"{pin}={value}" for pin, value in state.items())
 
 
 # ==============================================================================
@@ -151,7 +147,7 @@ def store(session, flop, values, clock=1):
     session.command("\n".join(lines) + "\nreset")
 
 
-def nodesets(flop, copies):
+def initial_conditions(flop, copies):
     """Deck lines that let store() pick each copy's stored value. They are .ic
     lines, which hold the nets through the operating point that starts a
     transient; a .nodeset there can still settle on the latch's metastable
@@ -206,7 +202,7 @@ def survey(session, flop, clock_slew, load):
     for state in flop.states():
         result, _, _, _ = capture(session, flop, clock_slew, load, preset_for(flop, state), state)
         if result is None:
-            raise CharError(f"{flop.cell} did not store {name(state)} at the survey point")
+            raise CharError(f"{flop.cell} did not store {state_text(state)} at the survey point")
         found[tuple(state.items())] = result
     return found
 
@@ -243,6 +239,7 @@ def clocked(session, flop, slews, loads, candidates, leak):
 
         # edges that store no change
         quiet = {}
+        edges = []
         for key in candidates:
             state = dict(key)
             _, run, wave, bench = capture(session, flop, slew * 1e-9, loads[0] * 1e-12, state, state, fall=True)
@@ -254,9 +251,9 @@ def clocked(session, flop, slews, loads, candidates, leak):
             if row == len(slews) // 2:
                 charges["rise"].append(abs(wave.charge(clock, run.test, run.settle)) / vdd * 1e12)
                 charges["fall"].append(abs(wave.charge(clock, fall, run.end)) / vdd * 1e12)
-            clock_power.setdefault(row, []).append((rise_energy, fall_energy))
-        clock_power["rise"].append(max(pair[0] for pair in clock_power[row]) * 1e12)
-        clock_power["fall"].append(max(pair[1] for pair in clock_power.pop(row)) * 1e12)
+            edges.append((rise_energy, fall_energy))
+        clock_power["rise"].append(max(rise for rise, _ in edges) * 1e12)
+        clock_power["fall"].append(max(fall for _, fall in edges) * 1e12)
 
         for column, load in enumerate(loads):
             energies = {0: [], 1: []}
@@ -266,13 +263,13 @@ def clocked(session, flop, slews, loads, candidates, leak):
                 result, run, wave, bench = capture(session, flop, slew * 1e-9, load * 1e-12,
                                                    preset_for(flop, state), state)
                 if result is None:
-                    raise CharError(f"{flop.cell} did not store {name(state)} at slew {slew} ns, load {load} pF")
+                    raise CharError(f"{flop.cell} did not store {state_text(state)} at slew {slew} ns, load {load} pF")
                 for port, level in zip(flop.outputs, (value, 1 - value)):
                     sense = "rise" if level else "fall"
                     for table, number in ((f"cell_{sense}", result[port][0]), (f"{sense}_transition", result[port][1])):
                         if tables[port][table][row][column] is None or number * 1e9 > tables[port][table][row][column]:
                             tables[port][table][row][column] = number * 1e9
-                            chosen[port][table][row][column] = name(state)
+                            chosen[port][table][row][column] = state_text(state)
                 energy = supply_energy(wave, bench, run.test, run.settle) - leak * (run.settle - run.test)
                 energy -= quiet[key] + load * 1e-12 * vdd * vdd
                 energies[value].append(energy)
@@ -375,7 +372,7 @@ def constraint(session, copies, bench, flop, pin, kind, rising, clock_slews, loa
         if key not in references:
             result, _, _, _ = capture(session, flop, slew, load, other(state), state, data_slew=slew)
             if result is None:
-                raise CharError(f"{flop.cell} did not store {name(state)} with {pin} early")
+                raise CharError(f"{flop.cell} did not store {state_text(state)} with {pin} early")
             references[key] = result
         return references[key]
 
@@ -421,4 +418,4 @@ def constraint(session, copies, bench, flop, pin, kind, rising, clock_slews, loa
             state = others[worst]
             value = search(state, middle)
     values = [value if slew == middle else search(state, slew) for slew in clock_slews]
-    return values, name(state)
+    return values, state_text(state)
