@@ -209,7 +209,7 @@ def test_a_garbled_printed_value_fails(tmp_path):
 def test_a_failed_cell_writes_no_result(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "build" / "lef").mkdir(parents=True)
-    (tmp_path / "build" / "lef" / "egret__inv_1.lef").write_text("  SIZE 1.380 BY 4.080 ;\n")
+    (tmp_path / "build" / "lef" / "egret__inv_1.lef").write_text("MACRO egret__inv_1\n  SIZE 1.380 BY 4.080 ;\nEND egret__inv_1\n")
 
     def broken(cell, corner, folder):
         raise CharError("the transient ended without its data")
@@ -223,7 +223,7 @@ def test_a_failed_cell_writes_no_result(tmp_path, monkeypatch):
 def test_a_result_is_written_whole(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "build" / "lef").mkdir(parents=True)
-    (tmp_path / "build" / "lef" / "egret__inv_1.lef").write_text("  SIZE 1.380 BY 4.080 ;\n")
+    (tmp_path / "build" / "lef" / "egret__inv_1.lef").write_text("MACRO egret__inv_1\n  SIZE 1.380 BY 4.080 ;\nEND egret__inv_1\n")
     monkeypatch.setitem(char_main.CELLS, "egret__inv_1", lambda cell, corner, folder: {"timing": []})
     char_main.work("egret__inv_1", "tt_025C_1v80")
     result = json.loads((tmp_path / "build" / "char" / "tt_025C_1v80" / "egret__inv_1.json").read_text())

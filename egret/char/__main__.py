@@ -12,8 +12,9 @@ import subprocess
 import sys
 import time
 
-from egret.char.cells import CELLS, area
+from egret.char.cells import CELLS
 from egret.char.deck import CORNERS
+from egret.char.liberty import lef_area
 from egret.char.ngspice import CharError
 
 OUT = pathlib.Path("build/char")
@@ -24,7 +25,8 @@ def work(cell, corner_name):
     corner = CORNERS[corner_name]
     folder = pathlib.Path("build/char/runs", corner.name, cell)
     result = {"cell": cell, "corner": corner.name, "process": corner.process,
-              "vdd": corner.vdd, "temp": corner.temp, "area_um2": area(cell)}
+              "vdd": corner.vdd, "temp": corner.temp,
+              "area_um2": float(lef_area(pathlib.Path("build/lef", f"{cell}.lef"), cell))}
     result.update(CELLS[cell](cell, corner, folder))
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

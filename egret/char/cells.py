@@ -13,15 +13,6 @@ LOADS = [0.0005, 0.003, 0.012, 0.04, 0.1]   # pF
 EXTRACTED = pathlib.Path("build/extracted")
 
 
-def area(cell):
-    """Area from the built LEF's SIZE (um2)."""
-    for line in pathlib.Path("build/lef", f"{cell}.lef").read_text().splitlines():
-        fields = line.split()
-        if fields[:1] == ["SIZE"]:
-            return round(float(fields[1]) * float(fields[3]), 4)
-    raise ValueError(f"build/lef/{cell}.lef has no SIZE")
-
-
 def inverter(cell, corner, folder):
     bench = Bench(cell, EXTRACTED / f"{cell}.spice", corner, ["A"], ["Y"])
     with Session(bench.text(), folder, cell) as session:

@@ -72,12 +72,9 @@ def body(netlist, cell):
         elif fields[:1] and fields[0].lower() == ".ends":
             inside = False
         elif inside and fields and fields[0][0] != "*":
-            if fields[0][0].lower() == "x" and len(fields) > 5 and fields[5].startswith("sky130_fd_pr__"):
-                lines.append(line)
-            elif fields[0][0].lower() in "cr+" or fields[0][0].lower() == "x":
-                lines.append(line)
-            else:
+            if fields[0][0].lower() not in "xcr+":
                 raise CharError(f"{netlist}: unexpected line in {cell}: '{line}'")
+            lines.append(line)
     if not lines:
         raise CharError(f"{netlist} has no body for {cell}")
     return lines
@@ -137,7 +134,6 @@ class Bench:
         return f"c{self.node(copy, port)}"
 
     def text(self, extra=""):
-        vdd = self.corner.vdd
         lines = [f"* egret.char {self.cell} at {self.corner.name}", models(self.corner),
                  OPTIONS, TRANSIENT, f".temp {self.corner.temp}", ""]
         if self.clamps:
