@@ -57,6 +57,47 @@ def _fmt(box):
             f"{box.right * tech.DBU:.3f} {box.top * tech.DBU:.3f}")
 
 
+# ==============================================================================
+# Antenna areas
+# ==============================================================================
+
+CONDUCTORS = ("poly", "licon", "li", "mcon", "met1", "via", "met2")
+
+
+def antenna_areas(cell):
+    """Gate and diffusion area in um2 that each labelled met1 net reaches,
+    as {net: (gate, diffusion)}."""
+    layout = cell.layout()
+    netlister = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: netlister.make_layer(tech.layer(layout, name), name) for name in CONDUCTORS}
+    diff = netlister.make_layer(tech.layer(layout, "diff"), "diff")
+    channel = diff & layers["poly"]
+    source_drain = diff - layers["poly"]
+    netlister.register(source_drain, "source_drain")
+    labels = netlister.make_text_layer(tech.layer(layout, "met1_lbl"), "met1_lbl")
+
+    netlister.connect(source_drain)
+    netlister.connect(source_drain, layers["licon"])
+    for name in CONDUCTORS:
+        netlister.connect(layers[name])
+    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+        netlister.connect(layers[lower], layers[upper])
+    netlister.connect(layers["met1"], labels)
+    netlister.extract_netlist()
+
+    areas = {}
+    circuit = netlister.netlist().circuit_by_name(cell.name)
+    for net in circuit.each_net():
+        if not net.name:
+            continue
+        gates = netlister.shapes_of_net(net, layers["poly"], True) & channel
+        drains = netlister.shapes_of_net(net, source_drain, True)
+        gate, diffusion = (region.merged().area() * tech.DBU ** 2 for region in (gates, drains))
+        previous = areas.get(net.name, (0.0, 0.0))
+        areas[net.name] = (previous[0] + gate, previous[1] + diffusion)
+    return areas
+
+
 def cell_lef(gds_path, directions):
     """The LEF macro of one cell; `directions` maps every port, in the
     schematic's order, to its direction ("supply" for VPWR, VGND, VPB, VNB)."""
@@ -93,6 +134,7 @@ def cell_lef(gds_path, directions):
     if missing:
         raise LefError(f"{name} has no label for {', '.join(sorted(missing))}")
 
+    antennas = antenna_areas(cell)
     ports = {}
     used = kdb.Region()
     for text, point in labels:
@@ -104,8 +146,10 @@ def cell_lef(gds_path, directions):
         ports[text] += shape
         used += shape
 
+    signals = [pin for pin, kind in directions.items() if kind != "supply"]
+    welltap = not signals and _region(cell, "diff").is_empty() and not _region(cell, "tap").is_empty()
     lines = [f"MACRO {name}",
-             "  CLASS CORE ;",
+             "  CLASS CORE WELLTAP ;" if welltap else "  CLASS CORE ;",
              f"  FOREIGN {name} ;",
              "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;",
@@ -130,6 +174,14 @@ def cell_lef(gds_path, directions):
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if pin in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            gate, diffusion = antennas.get(pin, (0.0, 0.0))
+            if gate <= 0 and diffusion <= 0:
+                raise LefError(f"pin {pin} of {name} reaches no gate and no diffusion")
+            if gate > 0:
+                lines.append(f"    ANTENNAGATEAREA {gate:.4f} ;")
+            if diffusion > 0:
+                lines.append(f"    ANTENNADIFFAREA {diffusion:.4f} ;")
         lines += ["    PORT", "      LAYER met1 ;"]
         lines += [f"        RECT {_fmt(polygon.bbox())} ;" for polygon in _rects(ports[pin])]
         lines += ["    END", f"  END {pin}"]

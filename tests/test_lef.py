@@ -4,7 +4,7 @@
 
 import pytest
 
-from egret import lef
+from egret import lef, tech
 
 INVERTER = {"A": "input", "VGND": "supply", "VNB": "supply", "VPB": "supply",
             "VPWR": "supply", "Y": "output"}
@@ -107,3 +107,58 @@ def test_tapless_cell_without_body_pins_fails(inverter_gds):
     ports = {name: kind for name, kind in INVERTER.items() if name not in ("VPB", "VNB")}
     with pytest.raises(lef.LefError, match="does not declare"):
         lef.cell_lef(inverter_gds, ports)
+
+
+# ==============================================================================
+# Antenna areas
+# ==============================================================================
+
+def pin_block(text, pin):
+    return text.split(f"  PIN {pin}\n")[1].split(f"  END {pin}\n")[0]
+
+
+def test_inverter_antenna_areas_match_a_hand_count(inverter_gds):
+    # gate: l = 0.15 over w = 0.64 (nMOS) and 1.00 (pMOS)
+    # drain: 0.31 from the gate edge to the diffusion edge, over the same widths
+    text = lef.cell_lef(inverter_gds, INVERTER)
+    assert "ANTENNAGATEAREA 0.2460 ;" in pin_block(text, "A")
+    assert "ANTENNADIFFAREA" not in pin_block(text, "A")
+    assert "ANTENNADIFFAREA 0.5084 ;" in pin_block(text, "Y")
+    assert "ANTENNAGATEAREA" not in pin_block(text, "Y")
+
+
+def test_supply_pins_carry_no_antenna_area(inverter_gds):
+    text = lef.cell_lef(inverter_gds, INVERTER)
+    for pin in ("VGND", "VPWR", "VPB", "VNB"):
+        assert "ANTENNA" not in pin_block(text, pin)
+
+
+def test_pin_cut_from_its_devices_fails(tmp_path, frames):
+    layout = frames["egret__inv_1"].layout.dup()
+    cell = layout.top_cells()[0]
+    mcon = cell.shapes(tech.layer(layout, "mcon"))
+    output = [shape for shape in mcon.each() if shape.bbox().bottom > 2500 and shape.bbox().top < 3200]
+    assert len(output) == 1
+    mcon.erase(output[0])
+    path = tmp_path / "egret__inv_1.gds"
+    layout.write(str(path))
+    with pytest.raises(lef.LefError, match="pin Y of egret__inv_1 reaches no gate"):
+        lef.cell_lef(path, INVERTER)
+
+
+def test_tap_is_a_welltap(tmp_path_factory, frames):
+    path = written(tmp_path_factory, frames, "egret__tap_1")
+    text = lef.cell_lef(path, {pin: "supply" for pin in ("VGND", "VNB", "VPB", "VPWR")})
+    assert "CLASS CORE WELLTAP ;" in text
+
+
+def test_tlff_banks_have_equal_gate_areas(tlff_gds):
+    text = lef.cell_lef(tlff_gds, TLFF)
+
+    def gate(pin):
+        line = [line for line in pin_block(text, pin).splitlines() if "ANTENNAGATEAREA" in line]
+        return float(line[0].split()[1])
+
+    for data, threshold in (("D0", "T0"), ("D1", "T1"), ("D2", "T2")):
+        assert gate(data) == gate(threshold)
+    assert gate("D0") < gate("D1") < gate("D2")
