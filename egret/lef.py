@@ -146,10 +146,8 @@ def cell_lef(gds_path, directions):
         ports[text] += shape
         used += shape
 
-    signals = [pin for pin, kind in directions.items() if kind != "supply"]
-    welltap = not signals and _region(cell, "diff").is_empty() and not _region(cell, "tap").is_empty()
     lines = [f"MACRO {name}",
-             "  CLASS CORE WELLTAP ;" if welltap else "  CLASS CORE ;",
+             "  CLASS CORE ;",
              f"  FOREIGN {name} ;",
              "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;",

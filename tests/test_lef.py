@@ -146,12 +146,6 @@ def test_pin_cut_from_its_devices_fails(tmp_path, frames):
         lef.cell_lef(path, INVERTER)
 
 
-def test_tap_is_a_welltap(tmp_path_factory, frames):
-    path = written(tmp_path_factory, frames, "egret__tap_1")
-    text = lef.cell_lef(path, {pin: "supply" for pin in ("VGND", "VNB", "VPB", "VPWR")})
-    assert "CLASS CORE WELLTAP ;" in text
-
-
 def test_tlff_banks_have_equal_gate_areas(tlff_gds):
     text = lef.cell_lef(tlff_gds, TLFF)
 
