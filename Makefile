@@ -20,9 +20,9 @@ CHAR        := $(foreach corner,$(CORNERS),$(CHAR_CELLS:%=build/char/$(corner)/%
 LIB         := $(CORNERS:%=build/lib/egret__%.lib)
 VERILOG     := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all install cells lef extract lib verilog views test unit signoff clean
+.PHONY: all install cells lef extract lib verilog views block test unit signoff clean
 
-all: cells lef extract lib verilog
+all: cells lef extract lib verilog block
 
 # ==============================================================================
 # Environment
@@ -83,6 +83,41 @@ views: lef lib verilog
 	cp $(LEF) lef/
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
+
+# ==============================================================================
+# Block
+# ==============================================================================
+
+FLOW_HOME      ?= /opt/orfs/flow
+BLOCK          := le4
+BLOCK_DIR      := build/block
+BLOCK_RESULTS  := $(BLOCK_DIR)/orfs/results/egret12t/$(BLOCK)/base
+PLATFORM_VIEWS := build/platform/egret12t.tlef build/platform/egret12t_cells.lef
+BLOCK_SOURCES  := $(wildcard block/* platform/egret12t/*) $(CORNERS:%=lib/egret__%.lib)
+
+block: $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds $(BLOCK_DIR)/report.txt
+
+$(PLATFORM_VIEWS) &: $(LEF) egret/platform.py
+	$(PYTHON) -m egret.platform $(CELLS)
+
+# ORFS runs single-threaded from a clean folder, so its result is the same on every run
+$(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds &: $(PLATFORM_VIEWS) $(GDS) $(BLOCK_SOURCES)
+	rm -rf $(BLOCK_DIR)
+	mkdir -p $(BLOCK_DIR)
+	@start=$$(date +%s); \
+	MAKEFLAGS= $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    WORK_HOME=$(CURDIR)/$(BLOCK_DIR)/orfs EGRET_ROOT=$(CURDIR) EGRET_CELLS="$(CELLS)" \
+	    OPENROAD_EXE=$$(command -v openroad) YOSYS_EXE=$$(command -v yosys) \
+	    > $(BLOCK_DIR)/flow.log 2>&1 || { tail -40 $(BLOCK_DIR)/flow.log; exit 1; }; \
+	echo "block $(BLOCK) placed and routed in $$(( $$(date +%s) - start )) s"
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/
+
+$(BLOCK_DIR)/report.txt: $(BLOCK_DIR)/6_final.odb block/report.py
+	EGRET_ROOT=$(CURDIR) BLOCK_ODB=$< BLOCK_SDC=$(BLOCK_RESULTS)/6_final.sdc \
+	    BLOCK_SPEF=$(BLOCK_RESULTS)/6_final.spef BLOCK_REPORT=$@ \
+	    openroad -python -no_init -exit block/report.py > $(BLOCK_DIR)/report.log 2>&1 \
+	    || { tail -20 $(BLOCK_DIR)/report.log; exit 1; }
+	cat $@
 
 # ==============================================================================
 # Tests

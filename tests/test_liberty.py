@@ -108,6 +108,11 @@ def test_conditions_and_units(library):
     assert maps == {"VPWR": "1.8", "VGND": "0", "VPB": "1.8", "VNB": "0"}
 
 
+def test_slew_limit_is_the_largest_characterised_slew(library):
+    from egret.char.cells import SLEWS
+    assert library.attributes["default_max_transition"] == liberty.number(max(SLEWS))
+
+
 def test_area_is_that_of_the_lef(library):
     areas = {cell.name: cell.attributes["area"] for cell in library.find("cell")}
     assert areas == {"egret__tlff_1": "208.3248", "egret__inv_1": "5.6304", "egret__tap_1": "1.8768"}

@@ -40,6 +40,10 @@ POWER_TABLES = ("rise_power", "fall_power")
 # schematic, and an STA of a placed netlist can link the tap instances.
 PHYSICAL_ONLY = ("egret__tap_1",)
 
+# The clock tree builder refuses a buffer without a slew limit, so the
+# library limits every pin to the largest slew that was characterised.
+MAX_TRANSITION = 1.5   # ns
+
 
 class LibertyError(ValueError):
     pass
@@ -631,6 +635,7 @@ def library_text(corner, cells, results, views):
              "    slew_upper_threshold_pct_rise : 80;",
              "    slew_upper_threshold_pct_fall : 80;",
              "    slew_derate_from_library : 1;",
+             f"    default_max_transition : {number(MAX_TRANSITION)};",
              "",
              "    nom_process : 1;",
              f"    nom_voltage : {number(vdd)};",
