@@ -95,7 +95,8 @@ BLOCK_RESULTS  := $(BLOCK_DIR)/orfs/results/egret12t/$(BLOCK)/base
 PLATFORM_VIEWS := build/platform/egret12t.tlef build/platform/egret12t_cells.lef
 BLOCK_SOURCES  := $(wildcard block/* platform/egret12t/*) $(CORNERS:%=lib/egret__%.lib)
 
-block: $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds $(BLOCK_DIR)/report.txt
+block: $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds $(BLOCK_DIR)/report.txt $(BLOCK_DIR)/function.txt \
+       $(BLOCK_DIR)/$(BLOCK).png
 
 $(PLATFORM_VIEWS) &: $(LEF) egret/platform.py
 	$(PYTHON) -m egret.platform $(CELLS)
@@ -110,13 +111,23 @@ $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds &: $(PLATFORM_VIEWS) $(GDS) $(
 	    OPENROAD_EXE=$$(command -v openroad) YOSYS_EXE=$$(command -v yosys) \
 	    > $(BLOCK_DIR)/flow.log 2>&1 || { tail -40 $(BLOCK_DIR)/flow.log; exit 1; }; \
 	echo "block $(BLOCK) placed and routed in $$(( $$(date +%s) - start )) s"
-	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_DIR)/
 
 $(BLOCK_DIR)/report.txt: $(BLOCK_DIR)/6_final.odb block/report.py
 	EGRET_ROOT=$(CURDIR) BLOCK_ODB=$< BLOCK_SDC=$(BLOCK_RESULTS)/6_final.sdc \
 	    BLOCK_SPEF=$(BLOCK_RESULTS)/6_final.spef BLOCK_REPORT=$@ \
 	    openroad -python -no_init -exit block/report.py > $(BLOCK_DIR)/report.log 2>&1 \
 	    || { tail -20 $(BLOCK_DIR)/report.log; exit 1; }
+	cat $@
+
+$(BLOCK_DIR)/$(BLOCK).png: $(BLOCK_DIR)/6_final.gds block/picture.py
+	$(PYTHON) block/picture.py $< $@
+
+# the routed netlist, fillers and taps included, on the cells' own models
+$(BLOCK_DIR)/function.txt: $(BLOCK_DIR)/6_final.odb block/le4_tb.v egret/blockcheck.py $(CELLS:%=verilog/%.v)
+	$(PYTHON) -m egret.blockcheck $(BLOCK_DIR)/6_final.v $(CELLS:%=verilog/%.v) > $@.part \
+	    || { cat $@.part; exit 1; }
+	mv $@.part $@
 	cat $@
 
 # ==============================================================================

@@ -2,15 +2,7 @@
 # pdn.tcl          power grid on the egret12t rails
 # ------------------------------------------------------------------------------
 
-# ==============================================================================
-# Global connections
-# ==============================================================================
-
-add_global_connection -net {VPWR} -inst_pattern {.*} -pin_pattern {^VPWR$} -power
-add_global_connection -net {VPWR} -inst_pattern {.*} -pin_pattern {^VPB$}
-add_global_connection -net {VGND} -inst_pattern {.*} -pin_pattern {^VGND$} -ground
-add_global_connection -net {VGND} -inst_pattern {.*} -pin_pattern {^VNB$}
-global_connect
+source $::env(PLATFORM_DIR)/supplies.tcl
 
 set_voltage_domain -name {CORE} -power {VPWR} -ground {VGND}
 

@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# test_blockcheck.py  function check of the le4 netlist
+# ------------------------------------------------------------------------------
+
+import pathlib
+
+import pytest
+
+from egret import blockcheck
+
+ROOT = pathlib.Path(__file__).parent.parent
+NETLIST = ROOT / "block" / "le4.v"
+MODELS = [ROOT / "verilog" / "egret__tlff_1.v", ROOT / "verilog" / "egret__inv_1.v",
+          ROOT / "tests" / "cases" / "le4_stand_ins.v"]
+
+
+def patched(tmp_path, old, new):
+    """A copy of le4 with a deliberate test bug."""
+    text = NETLIST.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "le4.v"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_structural_netlist_passes():
+    passed, text = blockcheck.simulate(NETLIST, MODELS)
+    assert passed, text
+    assert "8 configurations, 512 cycles" in text
+
+
+@pytest.mark.parametrize("old, new", [
+    (".S0(I[2]), .S1(I[3])", ".S0(I[3]), .S1(I[2])"),
+    (".D0(B[0]), .D1(B[1])", ".D0(B[1]), .D1(B[0])"),
+    (".T1(threshold[1]), .T2(threshold[2])", ".T1(threshold[2]), .T2(threshold[1])"),
+    ("table_latch_5  (.D(column[1]), .G(strobe[1])", "table_latch_5  (.D(column[1]), .G(strobe[2])"),
+    ("egret__inv_1 strobe_inverter_4 (.A(CSN[4]), .Y(strobe[4]));",
+     "egret__buf_1 strobe_inverter_4 (.A(CSN[4]), .X(strobe[4]));"),
+])
+def test_wired_wrong_fails(tmp_path, old, new):
+    path = patched(tmp_path, old, new)
+    passed, text = blockcheck.simulate(path, MODELS)
+    assert not passed
+    assert "le4 function FAIL" in text
+
+
+def test_missing_model_fails():
+    with pytest.raises(blockcheck.BlockCheckError, match="iverilog failed"):
+        blockcheck.simulate(NETLIST, MODELS[:-1])
+
+
+def test_testbench_without_verdict_fails(tmp_path):
+    bench = tmp_path / "quiet_tb.v"
+    bench.write_text(blockcheck.TESTBENCH.read_text().replace('$display("le4 function PASS', '$display("le4 quiet'))
+    with pytest.raises(blockcheck.BlockCheckError, match="no single verdict"):
+        blockcheck.simulate(NETLIST, MODELS, testbench=bench)
+
+
+def test_main_returns_failure_on_a_wrong_netlist(tmp_path, capsys):
+    path = patched(tmp_path, ".S0(I[0]), .S1(I[1]), .Z(level[0])", ".S0(I[1]), .S1(I[0]), .Z(level[0])")
+    assert blockcheck.main([str(path), *map(str, MODELS)]) == 1
+    assert "FAIL" in capsys.readouterr().out
