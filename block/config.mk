@@ -14,10 +14,10 @@ export SDC_FILE            ?= $(EGRET_ROOT)/block/$(DESIGN_NAME).sdc
 # Floorplan
 # ==============================================================================
 
-# 12 rows; the core is wider than two tap pitches so that each inner row has
-# a gap for the TLFF
-export DIE_AREA  ?= 0 0 120.06 59.0
-export CORE_AREA ?= 4.6 4.58 115.46 53.54
+# six rows of 240 sites; a core wider than two tap pitches leaves every inner
+# row a gap for the TLFF
+export DIE_AREA  ?= 0 0 119.6 32.64
+export CORE_AREA ?= 4.6 4.08 115.0 28.56
 
 # ==============================================================================
 # Run time
@@ -35,6 +35,7 @@ export TNS_END_PERCENT        = 100
 # Netlist kept as written
 # ==============================================================================
 
-export PRE_FLOORPLAN_TCL  = $(EGRET_ROOT)/block/keep.tcl
-export REMOVE_ABC_BUFFERS = 1
-export DONT_BUFFER_PORTS  = 1
+export PRE_FLOORPLAN_TCL       = $(EGRET_ROOT)/block/keep.tcl
+export REMOVE_ABC_BUFFERS      = 1
+export DONT_BUFFER_PORTS       = 1
+export SKIP_INCREMENTAL_REPAIR = 1

@@ -9,9 +9,11 @@ set_clock_uncertainty 0.1 [get_clocks CLK]
 # Fabric inputs and outputs
 # ==============================================================================
 
+# fabric inputs come from other logic elements' TLFFs, whose clock-to-Q
+# bounds the earliest change
 set fabric_inputs [get_ports {I[*] B[*]}]
 set_input_delay  -clock CLK -max 2.0 $fabric_inputs
-set_input_delay  -clock CLK -min 0.2 $fabric_inputs
+set_input_delay  -clock CLK -min 0.5 $fabric_inputs
 set_output_delay -clock CLK -max 2.0 [get_ports {Q QN}]
 set_output_delay -clock CLK -min 0.0 [get_ports {Q QN}]
 

@@ -64,9 +64,9 @@ def _fmt(box):
 CONDUCTORS = ("poly", "licon", "li", "mcon", "met1", "via", "met2")
 
 
-def antenna_areas(cell):
+def net_geometry(cell):
     """Gate and diffusion area in um2 that each labelled met1 net reaches,
-    as {net: (gate, diffusion)}."""
+    and its met2, as {net: (gate, diffusion, met2 region)}."""
     layout = cell.layout()
     netlister = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     layers = {name: netlister.make_layer(tech.layer(layout, name), name) for name in CONDUCTORS}
@@ -93,8 +93,9 @@ def antenna_areas(cell):
         gates = netlister.shapes_of_net(net, layers["poly"], True) & channel
         drains = netlister.shapes_of_net(net, source_drain, True)
         gate, diffusion = (region.merged().area() * tech.DBU ** 2 for region in (gates, drains))
-        previous = areas.get(net.name, (0.0, 0.0))
-        areas[net.name] = (previous[0] + gate, previous[1] + diffusion)
+        met2 = netlister.shapes_of_net(net, layers["met2"], True)
+        previous = areas.get(net.name, (0.0, 0.0, kdb.Region()))
+        areas[net.name] = (previous[0] + gate, previous[1] + diffusion, (previous[2] + met2).merged())
     return areas
 
 
@@ -134,7 +135,7 @@ def cell_lef(gds_path, directions):
     if missing:
         raise LefError(f"{name} has no label for {', '.join(sorted(missing))}")
 
-    antennas = antenna_areas(cell)
+    nets = net_geometry(cell)
     ports = {}
     used = kdb.Region()
     for text, point in labels:
@@ -146,6 +147,7 @@ def cell_lef(gds_path, directions):
         ports[text] += shape
         used += shape
 
+    pin_met2 = kdb.Region()
     lines = [f"MACRO {name}",
              "  CLASS CORE ;",
              f"  FOREIGN {name} ;",
@@ -173,7 +175,7 @@ def cell_lef(gds_path, directions):
         if pin in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
         else:
-            gate, diffusion = antennas.get(pin, (0.0, 0.0))
+            gate, diffusion, _ = nets.get(pin, (0.0, 0.0, None))
             if gate <= 0 and diffusion <= 0:
                 raise LefError(f"pin {pin} of {name} reaches no gate and no diffusion")
             if gate > 0:
@@ -182,12 +184,18 @@ def cell_lef(gds_path, directions):
                 lines.append(f"    ANTENNADIFFAREA {diffusion:.4f} ;")
         lines += ["    PORT", "      LAYER met1 ;"]
         lines += [f"        RECT {_fmt(polygon.bbox())} ;" for polygon in _rects(ports[pin])]
+        # a signal's own met2 is pin too, so that a router can reach a pin
+        # whose met1 lies under the cell's met2
+        if pin not in SUPPLIES and pin in nets and not nets[pin][2].is_empty():
+            lines.append("      LAYER met2 ;")
+            lines += [f"        RECT {_fmt(polygon.bbox())} ;" for polygon in _rects(nets[pin][2])]
+            pin_met2 += nets[pin][2]
         lines += ["    END", f"  END {pin}"]
     strays = sorted(set(ports) - set(directions))
     if strays:
         raise LefError(f"{name} labels {', '.join(strays)}, which its schematic does not declare")
 
-    obstruction = {"li1": _region(cell, "li"), "met1": met1 - used, "met2": _region(cell, "met2")}
+    obstruction = {"li1": _region(cell, "li"), "met1": met1 - used, "met2": _region(cell, "met2") - pin_met2}
     if not all(region.is_empty() for region in obstruction.values()):
         lines.append("  OBS")
         for layer_name, region in obstruction.items():

@@ -156,3 +156,18 @@ def test_tlff_banks_have_equal_gate_areas(tlff_gds):
     for data, threshold in (("D0", "T0"), ("D1", "T1"), ("D2", "T2")):
         assert gate(data) == gate(threshold)
     assert gate("D0") < gate("D1") < gate("D2")
+
+
+def test_pin_takes_its_own_met2(tlff_gds):
+    text = lef.cell_lef(tlff_gds, TLFF)
+    clock = pin_block(text, "CLK")
+    assert "LAYER met2 ;" in clock
+    trunk = "RECT 22.240 1.190 28.820 1.330 ;"
+    assert trunk in clock
+    obstruction = text.split("  OBS\n")[1]
+    assert trunk not in obstruction
+
+
+def test_pin_without_met2_has_met1_only(inverter_gds):
+    text = lef.cell_lef(inverter_gds, INVERTER)
+    assert "met2" not in text
