@@ -18,7 +18,12 @@ units = block.getDbUnitsPerMicron()
 
 
 def tcl(command):
-    return design.evalTclString(command)
+    """A Tcl command's result; an error of the command ends the report."""
+    code = design.evalTclString(f"catch {{{command}}} egret_result")
+    result = design.evalTclString("set egret_result")
+    if code.strip() != "0":
+        sys.exit(f"report.py: {command}: {result}")
+    return result
 
 
 # ==============================================================================

@@ -195,7 +195,9 @@ def cell_lef(gds_path, directions):
     if strays:
         raise LefError(f"{name} labels {', '.join(strays)}, which its schematic does not declare")
 
-    obstruction = {"li1": _region(cell, "li"), "met1": met1 - used, "met2": _region(cell, "met2") - pin_met2}
+    # the cuts are listed too, so that a router keeps its own vias clear of the cell's
+    obstruction = {"li1": _region(cell, "li"), "mcon": _region(cell, "mcon"), "met1": met1 - used,
+                   "via": _region(cell, "via"), "met2": _region(cell, "met2") - pin_met2}
     if not all(region.is_empty() for region in obstruction.values()):
         lines.append("  OBS")
         for layer_name, region in obstruction.items():

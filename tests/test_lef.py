@@ -171,3 +171,10 @@ def test_pin_takes_its_own_met2(tlff_gds):
 def test_pin_without_met2_has_met1_only(inverter_gds):
     text = lef.cell_lef(inverter_gds, INVERTER)
     assert "met2" not in text
+
+
+def test_cuts_are_obstructions(tlff_gds, inverter_gds):
+    tlff = lef.cell_lef(tlff_gds, TLFF).split("  OBS\n")[1]
+    assert "LAYER via ;" in tlff and "LAYER mcon ;" in tlff
+    inverter = lef.cell_lef(inverter_gds, INVERTER).split("  OBS\n")[1]
+    assert "LAYER mcon ;" in inverter and "LAYER via ;" not in inverter

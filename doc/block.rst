@@ -1,0 +1,240 @@
+.. -----------------------------------------------------------------------------
+.. block.rst   datasheet of the le4 block
+.. -----------------------------------------------------------------------------
+
+=========================
+le4 logic element block
+=========================
+
+1. Function
+-----------
+
+``le4`` is one logic element of the fabric. A LUT4 of five
+``egret__lutmux4_1`` cells reads a truth table held in sixteen
+``egret__cfglat_1`` latches, and its output drives D2 of an
+``egret__tlff_1``. The two fabric inputs B[0] and B[1] drive D0 and D1, and
+three more CFGLATs hold the threshold bits T0 to T2, so that on each rising
+edge of CLK
+
+.. code-block:: text
+
+   Q+ = (B[0] + 3 B[1] + 4 LUT(I)) >= (T0 + 3 T1 + 4 T2)
+
+where LUT(I) is bit I[3:0] of the truth table. The first-level LUTMUX4 m
+selects table bit 4 m + 2 I[1] + I[0], and the second level selects among
+the four first-level outputs by I[3] and I[2]. The netlist is written by
+hand in ``block/le4.v`` and is placed and routed as it stands.
+
+The block places every row cell of the library. The table below gives the
+cells and their count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count
+     - Use
+   * - ``egret__cfglat_1``
+     - 19
+     - truth table (16) and threshold (3)
+   * - ``egret__lutmux4_1``
+     - 5
+     - LUT4
+   * - ``egret__tlff_1``
+     - 1
+     - output register
+   * - ``egret__buf_1``
+     - 4
+     - configuration data lines
+   * - ``egret__inv_1``
+     - 5
+     - frame strobes
+   * - ``egret__tie_1``
+     - 1
+     - placed with its outputs unloaded, because every input of le4 is driven
+   * - ``egret__tap_1``
+     - per row
+     - checkerboard and row ends (section 4)
+   * - ``egret__fill_1`` to ``_8``
+     - per row
+     - every empty site
+
+2. Ports
+--------
+
+The table below lists the ports of ``le4``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock of the TLFF, sampled on the rising edge
+   * - I[3:0]
+     - input
+     - LUT inputs
+   * - B[1:0]
+     - input
+     - data inputs of weight 1 and 3
+   * - CD[3:0]
+     - input
+     - configuration data, one line per latch column
+   * - CSN[4:0]
+     - input
+     - frame strobes, asserted low
+   * - Q, QN
+     - output
+     - TLFF outputs
+
+3. Configuration
+----------------
+
+The latches form five frames of four columns. Frame f (f = 0 to 3) holds
+table bits 4 f to 4 f + 3 in columns 0 to 3, and frame 4 holds T0 to T2 in
+columns 0 to 2. Its column 3 has no latch. A frame is written by driving
+CD[3:0] and asserting CSN[f] low, which opens the frame's latches through an
+inverter. Each data line passes through one BUF to the five latches of its
+column.
+
+T0 to T2 have setup and hold to CLK like any data input of the TLFF, and a
+table bit reaches D2 through the LUT. Writes are therefore allowed only while
+CLK is low or stopped. ``block/le4.sdc`` states this as input delays on CD
+and CSN from the falling edge of CLK, so every write path to the TLFF is
+timed as a half cycle. The table below gives the constraints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - CLK period
+     - 10 ns, uncertainty 0.1 ns
+   * - I, B input delay
+     - 0.5 to 2.0 ns after the rising edge
+   * - CD, CSN input delay
+     - 0.2 to 1.0 ns after the falling edge
+   * - Q, QN output delay
+     - 0 to 2.0 ns
+   * - input driver, output load
+     - ``egret__buf_1``, 5 fF
+
+The minimum delay of I and B stands for the clock-to-Q of the TLFF of another
+logic element.
+
+4. Platform
+-----------
+
+``platform/egret12t/`` is the OpenROAD-flow-scripts platform of the library.
+The project's Makefile hands it the cell list (``EGRET_CELLS``) and the
+project root (``EGRET_ROOT``). The technology LEF and the merged cell LEF are
+written by ``python -m egret.platform`` into ``build/platform/``. The
+technology LEF is the kit's ``sky130_fd_sc_hd__nom.tlef`` with its sites
+replaced by ``egret12t``. Its li1, met1 and met2 pitches and offsets are
+those of the template's pin tracks, which ``egret.platform`` checks before it
+writes the file. The table below lists every key that the platform sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Value
+   * - ``PROCESS``
+     - 130
+   * - ``TECH_LEF``
+     - ``build/platform/egret12t.tlef``
+   * - ``SC_LEF``
+     - ``build/platform/egret12t_cells.lef``, the cells of ``build/lef/``
+   * - ``LIB_FILES``
+     - ``lib/egret__tt_025C_1v80.lib``
+   * - ``GDS_FILES``
+     - ``build/gds/CELL.gds`` of every cell
+   * - ``DONT_USE_CELLS``
+     - the tap and the fillers
+   * - ``FILL_CELLS``
+     - ``egret__fill_1``, ``_2``, ``_4``, ``_8``
+   * - ``TAP_CELL_NAME``, ``TAPCELL_TCL``
+     - ``egret__tap_1``, ``tapcell.tcl``
+   * - ``TIEHI_CELL_AND_PORT``, ``TIELO_CELL_AND_PORT``
+     - ``egret__tie_1`` HI and LO
+   * - ``MIN_BUF_CELL_AND_PORTS``, ``ABC_DRIVER_CELL``, ``CTS_BUF_LIST``
+     - ``egret__buf_1`` A X
+   * - ``ABC_LOAD_IN_FF``
+     - 5
+   * - ``LATCH_MAP_FILE``
+     - ``cells_latch.v``, a positive latch onto ``egret__cfglat_1``
+   * - ``CLKGATE_MAP_FILE``
+     - ``cells_clkgate.v``, a wire, because the library has no clock gate
+   * - ``ADDER_MAP_FILE``
+     - empty
+   * - ``PLACE_SITE``
+     - ``egret12t``
+   * - ``IO_PLACER_H``, ``IO_PLACER_V``
+     - met3, met2
+   * - ``PDN_TCL``
+     - ``pdn.tcl``: met1 rails over the cell rails, met4 stripes of 1.6 um
+       every 27.14 um, block supply pins on met4
+   * - ``MAKE_TRACKS``
+     - ``make_tracks.tcl``: li1 and met2 at 0.46 um from 0.23 um, met1 at
+       0.34 um from 0.17 um, met3 to met5 at the kit's pitches
+   * - ``PLACE_DENSITY``
+     - 0.60 (the block sets 0.55)
+   * - ``MIN_ROUTING_LAYER``, ``MAX_ROUTING_LAYER``
+     - met1, met4
+   * - ``MIN_CLK_ROUTING_LAYER``
+     - met3
+   * - ``FASTROUTE_TCL``, ``setRC.tcl``, ``RCX_RULES``, ``KLAYOUT_TECH_FILE``
+     - the flow's own sky130hd files, which describe the same kit layers
+   * - ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``, ``IR_DROP_LAYER``
+     - VPWR 1.8, VGND 0.0, met1
+
+``supplies.tcl`` connects VPWR and VPB to VPWR and VGND and VNB to VGND. The
+flow's Liberty is the typical corner, and the report of section 5 reads all
+three. The flow's own ``make lvs`` is not used, so ``CDL_FILE`` and the
+KLayout LVS and DRC keys are not set. DRC and LVS of the block are
+``signoff``'s routed check.
+
+``tapcell.tcl`` places ``egret__tap_1`` in a checkerboard with a distance of
+26 um. An inner row gets a tap every 113 sites (51.98 um), and the next row
+is shifted by half that pitch, so the gap of 51.52 um between two taps holds
+the TLFF (51.06 um), and no diffusion lies more than 13 um along the row from
+a tap in its own row or in the row that shares its well. The rows at the top
+and bottom of the core have one neighbour only and get a tap every 26 um,
+where the TLFF does not fit. A tap also ends every row on both sides,
+because the checkerboard alone leaves the first 26 um of a row untapped.
+
+The library has no antenna diode, so the flow's antenna repair after global
+routing runs and can only report. Every signal pin of the LEF carries the
+gate or diffusion area that ``egret.lef`` reads from the layout, so the
+flow's ``check_antennas`` judges every net.
+
+5. Place and route
+------------------
+
+``make block`` runs the flow from a clean ``build/block/orfs`` and copies
+``6_final.odb``, ``6_final.gds`` and the routed netlist ``6_final.v`` into
+``build/block/``. The netlist is read as written (``SYNTH_NETLIST_FILES``),
+and ``block/keep.tcl`` marks every net and instance dont_touch after the
+supplies are connected, so the resizer neither buffers nor resizes it, and
+ports are not buffered. Every tool runs on one thread, and the step prints
+its time. The die is 119.6 by 32.64 um with six rows of 240 sites.
+
+``block/report.py`` reads the routed database and the flow's extracted
+parasitics (``6_final.spef``, OpenRCX with the sky130hd rules) with the
+Liberty of all three corners, and writes ``build/block/report.txt``.
+``block/picture.py`` draws ``build/block/le4.png`` with KLayout.
+
+6. Function check
+-----------------
+
+``python -m egret.blockcheck`` simulates the routed netlist, fillers and taps
+included, with the cells' Verilog models in Icarus Verilog. The testbench
+``block/le4_tb.v`` writes each of eight fixed configurations frame by frame
+with CLK low, then clocks the TLFF through all 64 values of I and B and
+compares Q and QN with the function of section 1. The eight truth tables
+include AND4, OR4 and XOR4 and one in which bits 1 and 2 of every nibble
+differ, and the thresholds cover T = 0, 1, 3, 4, 5, 7 and 8. A wrong select
+order, exchanged B or T weights, a strobe on the wrong frame or a missing
+strobe inversion each fail the check (``tests/test_blockcheck.py``).

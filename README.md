@@ -23,7 +23,7 @@ Two commands do all set-up on a fresh machine of the project's kind (Debian with
     make         # installs the Python packages into .venv, then builds every view
     make test    # builds as above, then runs the unit tests and signoff
 
-`make` writes only under `build/`: GDS in `build/gds/`, LEF in `build/lef/`, the extracted netlists in `build/extracted/`, the characterisation results in `build/char/`, Liberty in `build/lib/` and the Verilog models with delays in `build/verilog/`. The committed views in `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, which CI never runs, so that the sign-off's comparison of committed and rebuilt views can fail. CI checks that the build leaves them untouched. `bash .ci/run` installs what the build uses (Debian packages where a tool is missing, Python packages into `.venv`) and runs `make test`, printing the time of each step.
+`make` writes only under `build/`: GDS in `build/gds/`, LEF in `build/lef/`, the extracted netlists in `build/extracted/`, the characterisation results in `build/char/`, Liberty in `build/lib/` and the Verilog models with delays in `build/verilog/`. The committed views in `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, which CI never runs, so that the sign-off's comparison of committed and rebuilt views can fail. CI checks that the build leaves them untouched. `make` also places and routes the block `le4` with OpenROAD-flow-scripts on the project's platform `platform/egret12t/`, and writes the routed database, its GDS, a report and a picture into `build/block/` (`doc/block.rst`). `bash .ci/run` installs what the build uses (Debian packages where a tool is missing, Python packages into `.venv`) and runs `make test`, printing the time of each step.
 
 ## 3. Sign-off
 
@@ -83,3 +83,5 @@ The repository is arranged as the table below shows.
 | `tests/` | unit tests of the PCells, the template, the LEF, Liberty and Verilog writers, the characteriser, the device sizes and the benches' post-processing |
 | `benches/` | the sign-off's benches (`tlff_sweep`, `tlff_margin`) with their post-processing, and the TLFF timing bench |
 | `benches/dev/` | design aids, not part of the sign-off |
+| `block/` | the le4 netlist, constraints, flow settings, testbench, report and picture scripts |
+| `platform/egret12t/` | the OpenROAD-flow-scripts platform of the library |
