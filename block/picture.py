@@ -20,7 +20,7 @@ LAYERS = [
 ]
 
 
-def draw(gds, png, width=1600, height=900):
+def draw(gds, png, width=1600):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -37,7 +37,8 @@ def draw(gds, png, width=1600, height=900):
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, width, height)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    view.save_image(png, width, max(200, round(width * box.height() / box.width())))
 
 
 if __name__ == "__main__":

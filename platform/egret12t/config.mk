@@ -58,6 +58,12 @@ export PLACE_DENSITY          ?= 0.60
 export MIN_ROUTING_LAYER      ?= met1
 export MIN_CLK_ROUTING_LAYER  ?= met3
 export MAX_ROUTING_LAYER      ?= met4
+
+# The TLFF's inner pins lie under its own met2, so the router may only reach
+# them by a via inside the met1 pin; without it, detailed routing ends with a
+# short or a spacing error in the cell's met1.
+export VIA_IN_PIN_MIN_LAYER   ?= met1
+export VIA_IN_PIN_MAX_LAYER   ?= met2
 export FASTROUTE_TCL          ?= $(KIT_PLATFORM)/fastroute.tcl
 export RCX_RULES               = $(KIT_PLATFORM)/rcx_patterns.rules
 export KLAYOUT_TECH_FILE       = $(KIT_PLATFORM)/sky130hd.lyt
