@@ -9,8 +9,11 @@ import os
 import sys
 from pathlib import Path
 
-WEIGHTS        = (1, 3, 4)
-CYCLES         = 64
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from tlff_schedule import SCHEDULES, weight  # noqa: E402
+
+CYCLES         = len(SCHEDULES["sweep"])
 WARMUP         = 1
 SETTLE_BAND    = 0.1
 RESOLVED_SHARE = 0.5
@@ -22,10 +25,6 @@ MARGIN_FILE    = "margins.txt"
 
 class BenchError(Exception):
     pass
-
-
-def weight(code):
-    return sum(value for index, value in enumerate(WEIGHTS) if code >> index & 1)
 
 
 def expected_q(data, threshold):
@@ -97,17 +96,18 @@ def value_at(time, wave, at):
     return wave[index - 1] + fraction * (wave[index] - wave[index - 1])
 
 
-def sweep_errors(time, waves):
-    """Cycles in which Q or QN is wrong, unsettled at the next falling CLK edge
-    or glitching, with the reason of each."""
+def sweep_errors(time, waves, schedule=SCHEDULES["sweep"]):
+    """Cycles of the schedule, (data code, threshold code) each, in which Q or
+    QN is wrong, unsettled at the next falling CLK edge or glitching, with the
+    reason of each."""
     supply = waves["vpwr"][0]
     if supply <= 0:
         raise BenchError(f"supply of {supply} V")
     half = supply / 2
     rises = crossings(time, waves["clk"], half, time[0], time[-1], rising=True)
     falls = crossings(time, waves["clk"], half, time[0], time[-1], rising=False)
-    if len(rises) != WARMUP + CYCLES:
-        raise BenchError(f"{len(rises)} rising CLK edges, expected {WARMUP + CYCLES}")
+    if len(rises) != WARMUP + len(schedule):
+        raise BenchError(f"{len(rises)} rising CLK edges, expected {WARMUP + len(schedule)}")
 
     # The latch powers up in its balanced state, so the first edge only sets
     # it and is not judged.
@@ -115,7 +115,7 @@ def sweep_errors(time, waves):
 
     errors = []
     for cycle, rise in enumerate(judged):
-        data, threshold = cycle % 8, cycle // 8
+        data, threshold = schedule[cycle]
         expected = expected_q(data, threshold)
         after = [fall for fall in falls if fall > rise]
         if not after:
@@ -138,9 +138,9 @@ def sweep_errors(time, waves):
     return errors
 
 
-def sweep(folder):
-    time, waves = read_waves(Path(folder) / SWEEP_FILE)
-    errors = sweep_errors(time, waves)
+def sweep(folder, name="sweep"):
+    time, waves = read_waves(Path(folder) / f"{name}.txt")
+    errors = sweep_errors(time, waves, SCHEDULES[name])
     for cycle, data, threshold, reason in errors:
         print(f"cycle {cycle} (data code {data}, threshold code {threshold}): {reason}")
     print(f"errors = {len(errors)}")
@@ -303,7 +303,9 @@ def margin(folder):
 # ==============================================================================
 
 def main(arguments):
-    commands = {"sweep": sweep, "margin": margin}
+    commands = {"sweep": sweep, "margin": margin,
+                "replay": lambda folder: sweep(folder, "replay"),
+                "tie": lambda folder: sweep(folder, "tie")}
     if len(arguments) != 1 or arguments[0] not in commands:
         print(f"usage: tlff_post.py {'|'.join(commands)}", file=sys.stderr)
         return 2
