@@ -88,9 +88,9 @@ def subckt_ports(text, name):
     return [port for port in match.group(1).split() if "=" not in port]
 
 
-def instance(name, cell, ports, nets):
+def instance(name, cell, ports, nets, supply="vpwr"):
     """One X line; a supply or body port goes to its rail, others by name."""
-    rails = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
+    rails = {"VGND": "0", "VNB": "0", "VPWR": supply, "VPB": supply}
     order = []
     for port in ports:
         if port in rails:
@@ -216,13 +216,20 @@ def measurements(index, case, vdd, reference):
     return lines
 
 
+def preamble(corner):
+    """Models, options and temperature; a corner that carries a header of
+    its own (from signoff) uses it as it stands."""
+    header = getattr(corner, "header", None)
+    if header:
+        return [header, spice.OPTIONS]
+    return [spice.models(corner.process), spice.OPTIONS, f".temp {corner.temp}"]
+
+
 def deck(title, corner, path, inverter_text, copies):
     """copies: (case, offset, reference) for each copy in the transient."""
     inverter = subckt_ports(inverter_text, "egret__inv_1")
     lines = [f"* tlff_timing.py: {title}",
-             spice.models(corner.process),
-             spice.OPTIONS,
-             f".temp {corner.temp}",
+             *preamble(corner),
              f"vpwr vpwr 0 {corner.vdd}",
              inverter_text]
     lines += [text for cell, text in path.texts.items()]
@@ -395,8 +402,7 @@ def setup_search(title, corner, path, inverter_text, cases, references, folder):
 
 def and4_delays(corner, path, inverter_text, folder):
     """Delay of and4_1 from each input, others high, loaded by dfxtp_1."""
-    lines = [f"* tlff_timing.py: and4_1 delay by input, {corner.name}",
-             spice.models(corner.process), spice.OPTIONS, f".temp {corner.temp}",
+    lines = [f"* tlff_timing.py: and4_1 delay by input, {corner.name}", *preamble(corner),
              f"vpwr vpwr 0 {corner.vdd}", inverter_text, *path.texts.values(),
              f"vclk clk_in 0 dc {corner.vdd}"]
     inverter = subckt_ports(inverter_text, "egret__inv_1")
@@ -421,10 +427,14 @@ def and4_delays(corner, path, inverter_text, folder):
 # ==============================================================================
 
 def liberty_group(text, header):
-    """Body of the first group whose header matches, braces balanced."""
-    start = text.find(header)
-    if start < 0:
+    """Body of the first group whose header matches, braces balanced. Names
+    in the header may stand with or without quotes, as the kit's Liberty and
+    the project's differ there."""
+    pattern = re.escape(header).replace(r"\ ", r"\s*").replace('"', '"?')
+    match = re.search(pattern, text)
+    if not match:
         raise BenchError(f"no '{header}' in the Liberty")
+    start = match.start()
     opening = text.index("{", start)
     depth = 0
     for position in range(opening, len(text)):
@@ -442,7 +452,8 @@ def clock_to_q_table(text, cell, edge):
     rising_edge arc of Q."""
     body = liberty_group(liberty_group(text, f'cell ("{cell}")'), 'pin ("Q")')
     for timing in re.split(r"\btiming\s*\(\s*\)", body)[1:]:
-        if 'related_pin : "CLK"' in timing and 'timing_type : "rising_edge"' in timing:
+        if re.search(r'related_pin\s*:\s*"?CLK"?\s*;', timing) and \
+                re.search(r'timing_type\s*:\s*"?rising_edge"?\s*;', timing):
             table = liberty_group(timing, f"cell_{edge} (")
             numbers = [[float(value) for value in row.split(",")]
                        for row in re.findall(r'"([^"]+)"', table)]

@@ -45,8 +45,9 @@ The serious findings of the design review are listed in the table below.
        device sits on the threshold side and still breaks every tie toward
        Q = 1. The TLFF schematic (``cells/egret__tlff_1.spice``) and its
        functional model follow this function.
-     - The bench ``tlff_sweep`` (all 64 codes, every corner). The
-       specification bench ``tlff_replay`` is not built yet. The TLFF
+     - The benches ``tlff_sweep`` (all 64 codes) and ``tlff_replay`` (the
+       paper's vectors under T = 8, 7, 5 and 3, where T = 8 with [1,1,1]
+       must read 1, so Q stuck at 0 fails), at every corner. The TLFF
        datasheet (``doc/tlff.rst``) states the function and the reading of
        the requirements that leads to it.
    * - R2
@@ -72,7 +73,9 @@ The serious findings of the design review are listed in the table below.
        the latch pMOS are sized in one mismatch budget, whose hand estimate
        from the kit's matching constants is given in the TLFF datasheet. The
        first drawn cell missed the bound (finding P3 of Section 4), and the
-       redesigned cell meets it (Section 5).
+       redesigned cell meets it (Section 5). The datasheet sets the spread of
+       the 30 samples beside a hand calculation of the banks' share from the
+       kit's matching constants and the drawn finger.
      - The row ``tlff_margin_mismatch`` of the bench ``tlff_margin``, 30
        samples on the extracted cell. The decision budget in
        ``doc/tlff.rst``. Case 2 of Section 3 adds the tie and below rows to
@@ -149,11 +152,13 @@ The serious findings of the design review are listed in the table below.
      - Mismatch samples are spent only on the short margin bench. The sweep,
        replay and tie rows run at the three nominal corners, and each fault
        runs only the nominal row that it must fail.
-     - The CI step times. The sweep and margin benches are built, and the
-       replay and tie benches and the faults are not built yet. The signed
-       tie and below figures of case 2 of Section 3 come from the same
-       margin runs, and the CFGLAT-driven benches of case 1 are not built
-       yet.
+     - The CI step times. The sweep, replay, tie and margin benches and both
+       faults are built. The faults run only their own rows at the three
+       nominal corners (``tlff_margin`` and ``tlff_sweep``), which took 800 s
+       of signoff's time for the two in ``signoff run signoff/egret.toml
+       --only faults``. The signed tie and below figures of case 2 of
+       Section 3 come from the same margin runs, and the CFGLAT-driven
+       benches of case 1 are not built yet.
    * - R9
      - serious
      - The tie row might not catch the fault ``half_weight_removed``. Without
@@ -161,8 +166,11 @@ The serious findings of the design review are listed in the table below.
        can come out right at all three nominal corners.
      - The fault must fail ``spec:tlff_margin``, whose figure falls to near
        zero without the device.
-     - The planted fault ``half_weight_removed``, not built yet, and the
-       bench ``tlff_margin``, which is built.
+     - The planted fault ``half_weight_removed``
+       (``tests/faults/half_weight_removed.patch``), which
+       ``spec:tlff_margin`` catches at all three corners, the least margin
+       falling to -0.085 unit at ss, in ``signoff run signoff/egret.toml
+       --only faults``.
 
 
 2. Minor findings
@@ -189,8 +197,8 @@ The minor findings of the design review are listed in the table below.
        cannot rise together while X and Y sag together
        (``cells/egret__tlff_1.spice`` and the TLFF datasheet). A glitch
        counts as an error in every TLFF bench.
-     - The bench ``tlff_sweep`` counts a glitch as an error. The benches
-       ``tlff_replay`` and ``tlff_tie`` are not built yet.
+     - The benches ``tlff_sweep``, ``tlff_replay`` and ``tlff_tie`` count a
+       glitch as an error.
    * - M2
      - minor
      - With CLK stopped high and the winning data released, the low
@@ -255,8 +263,13 @@ The minor findings of the design review are listed in the table below.
    * - M10
      - minor
      - The sweep left out threshold code 110 (T = 4 through T0 and T1).
-     - The sweep covers all 8 threshold codes by all 8 data vectors.
-     - The bench ``tlff_sweep``, at every corner.
+     - The sweep covers all 8 threshold codes by all 8 data vectors, and the
+       tie bench decides both codes of T = 4 at their ties.
+     - The benches ``tlff_sweep`` and ``tlff_tie``, at every corner. The
+       planted fault ``data_weights_swapped``
+       (``tests/faults/data_weights_swapped.patch``), which exchanges the
+       weight-3 and weight-4 data inputs, fails ``spec:tlff_sweep`` with 6
+       errors at every corner.
    * - M11
      - minor
      - The smallest relative margin is at T = 8 (0.5 unit in 8.25, about

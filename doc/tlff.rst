@@ -353,6 +353,20 @@ the run only sets the latch, which the operating point leaves balanced between
 its states, and is not judged. No cycle was an error at tt_025C_1v80,
 ss_100C_1v60 or ff_n40C_1v95.
 
+``tlff_replay`` plays the data vectors of the paper's reprogramming sequence,
+[1,1,1], [0,1,1], [1,1,0] and [0,1,0] for D0 to D2, under T = 8, 7, 5 and 3,
+first four cycles for each T and then with T written before every cycle, so
+that each of the 16 pairs is decided twice, once right after a change of T.
+The threshold bits change while CLK is low, as a configuration write would.
+``tlff_tie`` applies, for every threshold code, each data vector whose sum
+equals T (10 cases, both codes of T = 4 included), each after a cycle that
+decides 0, so a Q stuck at either level fails. Both decks are written by
+``benches/tlff_schedule.py``, which also holds the expected codes that
+``benches/tlff_post.py`` judges them by, with the same error rule as the
+sweep. No cycle of either bench was an error at any of the three corners in
+``signoff sim signoff/egret.toml tlff_replay`` and ``tlff_tie``, run on the
+netlists of ``make extract`` at the commit that added the benches.
+
 7.2 Margin
 ~~~~~~~~~~
 
@@ -451,6 +465,50 @@ the least tie and the least below case of each sample. They read -0.385 and
 the T = 0 tie wrong and 7 decide the sum of 0 against T = 1 wrong, so in this
 cell the low thresholds are not dependable over mismatch. Only T = 7 and
 T = 8 are (section 7.4).
+
+The spread of the samples can be set beside a hand calculation of the banks'
+share. The kit gives nfet_01v8 a matching constant of 3.356 mV um and scales
+the shift by a geometry factor of 1.60 at the bank finger (1.10 by 0.35 um),
+so one finger has a threshold sigma of 3.356 x 1.60 / (1.10 x 0.35)^0.5 =
+8.64 mV. A conducting bank finger has its gate at VDD and carries half a
+unit, so its error is 0.5 gm/Id dVt units. With an overdrive of about 1.3 V,
+gm/Id lies between 1/Vov (velocity saturation) and 2/Vov (square law), that
+is 0.77 to 1.54 per volt, and one finger gives 0.0033 to 0.0066 unit. The N
+conducting fingers of a decision add in quadrature. The table below sets this
+beside the 30 samples of the run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Conducting fingers
+     - Banks by hand (unit)
+     - Samples (unit)
+   * - T = 8 tie
+     - 1
+     - 0.0033 to 0.0066
+     - 0.013
+   * - T = 8, sum 7
+     - 3
+     - 0.0058 to 0.0115
+     - 0.023
+   * - T = 7 tie
+     - 5
+     - 0.0074 to 0.0149
+     - 0.044
+   * - T = 0 tie
+     - 33
+     - 0.019 to 0.038
+     - 0.696
+   * - T = 1, sum 0
+     - 31
+     - 0.019 to 0.037
+     - 0.594
+
+At T = 8 the banks account for a quarter to a half of the sampled sigma, and
+at the low thresholds for less than a tenth. The rest comes from the cross-coupled pair,
+whose share the hand calculation leaves out because it depends on the
+integration gain, and section 7.4 measures it.
 
 7.4 Decision budget and polarity
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

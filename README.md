@@ -81,5 +81,6 @@ The repository is arranged as the table below shows.
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `doc/` | datasheet sections and the design review table |
 | `tests/` | unit tests of the PCells, the template, the LEF, Liberty and Verilog writers, the characteriser, the device sizes and the benches' post-processing |
-| `benches/` | the sign-off's benches (`tlff_sweep`, `tlff_margin`) with their post-processing, and the TLFF timing bench |
+| `benches/` | the sign-off's benches (`tlff_sweep`, `tlff_replay`, `tlff_tie`, `tlff_margin`, `tlff_kit`) with their post-processing and the generator of the replay and tie decks |
+| `tests/faults/` | the planted faults of the TLFF (`half_weight_removed`, `data_weights_swapped`), as patches that signoff's fault run applies to a copy |
 | `benches/dev/` | design aids, not part of the sign-off |
