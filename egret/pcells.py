@@ -201,15 +201,25 @@ def mosfet(layout, model, w, l=0.15, fingers=1, *, gate="top", reach=None,
         y_pad = w + reach if gate == "top" else -reach
         y_lo, y_hi = y_pad - half - rules.poly_licon_end, y_pad + half + rules.poly_licon_end
         wanted = {i: 0.0 for i in range(fingers)} if pads is None else dict(pads)
-        for finger, offset in sorted(wanted.items()):
+        for finger in wanted:
             if not 0 <= finger < fingers:
                 raise RuleError(f"no finger {finger} for a gate contact")
+        li_reach = _li_reach(rules, w, rows, contacts, sd_x,
+                             [gate_x[finger] + offset for finger, offset in wanted.items()], join)
+        if reach < li_reach - 1e-9:
+            raise RuleError(f"gate contact {reach} um from the diffusion is under {li_reach:.3f} um (li.3)")
+        enclosure = half + rules.npc_licon_enclosure
+        for finger, offset in sorted(wanted.items()):
             x_pad = gate_x[finger] + offset
             drawing.primitive("licon", x=x_pad, y=y_pad, bottom=drawing.prims["poly"])
-            enclosure = half + rules.npc_licon_enclosure
             drawing.raw("npc", x_pad - enclosure, y_pad - enclosure,
                         x_pad + enclosure, y_pad + enclosure)
             placed.append((x_pad, y_pad))
+
+        # npc of neighbouring contacts nearer than npc.2 is bridged, as the rule asks
+        for (x_a, _), (x_b, _) in zip(placed, placed[1:]):
+            if x_b - x_a - 2 * enclosure < rules.npc_space - 1e-9:
+                drawing.raw("npc", x_a, y_pad - enclosure, x_b, y_pad + enclosure)
         if bar_side not in ("pads", "far"):
             raise RuleError(f"bar side {bar_side!r} is not pads or far")
         reaching = sorted(wanted) if bar_side == "far" else range(fingers)
@@ -251,6 +261,24 @@ def mosfet(layout, model, w, l=0.15, fingers=1, *, gate="top", reach=None,
     devices = [Device(model, w, l) for _ in range(fingers)]
     return PCell(cell=cell, devices=devices, pitch=pitch, sd_x=sd_x, gate_x=gate_x,
                  pads=placed, diff=(x_left, 0.0, x_right, w))
+
+
+def _li_reach(rules, w, rows, contacts, sd_x, pad_x, join):
+    """Least reach at which the li over a gate contact keeps li.3 from the li
+    over the source-drain contacts. That li ends up to 0.02 um past the diffusion."""
+    span = rows * rules.licon + (rows - 1) * rules.licon_space
+    overhang = span / 2 + rules.li_licon_end - w / 2
+    pad_half = rules.licon / 2 + rules.li_licon_end
+    gap = rules.li_space
+    if join != "li":
+        across = [abs(x_pad - x_sd) - rules.licon
+                  for x_pad in pad_x for x_sd, present in zip(sd_x, contacts) if present]
+        nearest = min(across, default=gap)
+        if nearest >= gap:
+            return 0.0
+        if nearest > 0:
+            gap = math.sqrt(gap ** 2 - nearest ** 2)
+    return pad_half + overhang + gap
 
 
 def _enclosure(side, end):
@@ -339,7 +367,9 @@ def _tap(layout, kind, length, width, kit):
     if kind == "ntap":
         well = rules.well_enclosure
         grow = max(0.0, (rules.well_width - (width + 2 * well)) / 2)
-        drawing.raw("nwell", -width / 2 - well - grow, -well, width / 2 + well + grow, length + well)
+        rise = max(0.0, (rules.well_width - (length + 2 * well)) / 2)
+        drawing.raw("nwell", -width / 2 - well - grow, -well - rise,
+                    width / 2 + well + grow, length + well + rise)
     rows = 1 + int((length - 2 * rules.tap_licon_end - rules.licon) / (rules.licon + rules.licon_space) + 1e-9)
     span = rows * rules.licon + (rows - 1) * rules.licon_space
     y0 = length / 2 - span / 2
@@ -454,7 +484,8 @@ def via_stack(layout, top="met1", rows=1, columns=1, bottom="li", along_x=False,
         if shapes.is_empty():
             continue
         outline = kdb.Region(shapes).bbox()
-        if along_x and outline.height() > outline.width():
+        # a taller array keeps its own pad, which would not cover the cuts turned
+        if along_x and outline.height() > outline.width() and rows <= columns:
             centre = outline.center()
             half_w, half_h = outline.height() // 2, outline.width() // 2
             outline = kdb.Box(centre.x - half_w, centre.y - half_h, centre.x + half_w, centre.y + half_h)

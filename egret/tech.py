@@ -150,6 +150,7 @@ class Rules:
     polycont_pdiff_space: float = 0.235   # licon.9 + psdm.5a
     npc_licon_enclosure: float = 0.10     # kit practice; licon.6 asks 0.045
     npc_width: float = 0.27               # npc.1
+    npc_space: float = 0.27               # npc.2
     npc_difflicon_space: float = 0.09     # licon.4
     li_area: float = 0.0561               # li.6
     met1_area: float = 0.083              # m1.6
