@@ -98,5 +98,20 @@ signoff: all
 	@cat signoff/pending
 	signoff run signoff/egret.toml
 
+# ==============================================================================
+# PCell gallery
+# ==============================================================================
+
+GALLERY_CASES := tests/cases/gallery.toml
+GALLERY       := build/gallery/cells.txt
+
+.PHONY: gallery
+all: gallery
+gallery: $(GALLERY)
+
+# layouts in build/gds and schematics in build/gallery, both from the list
+$(GALLERY): $(GALLERY_CASES) $(SOURCES) $(VENV)/.installed
+	$(PYTHON) -m egret.gallery $(GALLERY_CASES)
+
 clean:
 	rm -rf build

@@ -113,6 +113,19 @@ gate    = "bottom"
 reach   = 1.0
 
 [[gallery.entry]]
+id      = "M10"
+pcell   = "nfet"
+about   = "two gate groups, each with a contact, one moved right"
+w       = 0.64
+l       = 0.15
+fingers = 3
+gate    = "top"
+reach   = 0.355
+pads    = {0 = 0.0, 2 = 0.10}
+join    = "poly"
+groups  = [[0, 1], [2]]
+
+[[gallery.entry]]
 id      = "P1"
 pcell   = "pfet_hvt"
 about   = "least w and l, one finger, least gate reach"
@@ -240,6 +253,19 @@ reach   = 0.35
 contact = [[0, 0.0], [4, 0.1], [8, 0.0]]
 
 [[gallery.entry]]
+id       = "B7"
+pcell    = "nbank"
+about    = "contacts below, bars on the far side, wide pitch"
+w        = 0.64
+l        = 0.15
+weights  = [2, 1]
+half     = true
+gate     = "bottom"
+reach    = 0.355
+bar_side = "far"
+pitch    = 0.7
+
+[[gallery.entry]]
 id      = "B6"
 pcell   = "nbank"
 about   = "no gate contacts"
@@ -328,6 +354,22 @@ about = "well ring of the least width"
 inner = [0.0, 0.0, 3.0, 2.0]
 kind  = "ntap"
 width = 0.25
+
+[[gallery.entry]]
+id    = "R9"
+pcell = "guard_ring"
+miss  = "the psdm hole of 0.35 um is under psdm.1 (0.38 um); guard_ring draws it without a refusal"
+about = "substrate ring with an inner side under 0.38 um plus both implant enclosures"
+inner = [0.0, 0.0, 0.6, 0.6]
+kind  = "ptap"
+
+[[gallery.entry]]
+id    = "R10"
+pcell = "guard_ring"
+miss  = "the nsdm hole of 0.35 um is under nsdm.1 (0.38 um); guard_ring draws it without a refusal"
+about = "well ring with an inner side under 0.38 um plus both implant enclosures"
+inner = [0.0, 0.0, 0.6, 0.6]
+kind  = "ntap"
 
 [[gallery.entry]]
 id      = "R5"
@@ -435,6 +477,14 @@ top     = "met2"
 bottom  = "met1"
 rows    = 2
 columns = 2
+along_x = true
+
+[[gallery.entry]]
+id      = "V10"
+pcell   = "via_stack"
+about   = "li to met2, one column of three, along x"
+top     = "met2"
+rows    = 3
 along_x = true
 
 [[gallery.entry]]
