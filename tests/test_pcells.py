@@ -14,14 +14,14 @@ from geometry import gates, region
 
 @pytest.mark.parametrize("w, l, fingers", [(0.42, 0.15, 1), (0.64, 0.15, 3), (1.0, 0.25, 2)])
 def test_nfet_fingers_read_back(layout, w, l, fingers):
-    pcell = pcells.nfet(layout, w, l, fingers, gate="top", reach=0.3)
+    pcell = pcells.nfet(layout, w, l, fingers, gate="top", reach=0.355)
     assert len(pcell.devices) == fingers
     assert all(device == pcells.Device("nfet_01v8", w, l) for device in pcell.devices)
     assert gates(pcell.cell) == [(w, l, "nfet")] * fingers
 
 
 def test_pfet_hvt_is_hvt_in_a_well(layout):
-    pcell = pcells.pfet_hvt(layout, 1.0, 0.15, 2, gate="bottom", reach=0.32)
+    pcell = pcells.pfet_hvt(layout, 1.0, 0.15, 2, gate="bottom", reach=0.36)
     assert gates(pcell.cell) == [(1.0, 0.15, "pfet")] * 2
     diff = region(pcell.cell, "diff")
     for name in ("hvtp", "nwell", "psdm"):
@@ -29,7 +29,7 @@ def test_pfet_hvt_is_hvt_in_a_well(layout):
 
 
 def test_every_poly_contact_has_npc(layout):
-    pcell = pcells.nfet(layout, 0.64, 0.15, 3, gate="top", reach=0.3, join="li")
+    pcell = pcells.nfet(layout, 0.64, 0.15, 3, gate="top", reach=0.355, join="li")
     poly_contacts = region(pcell.cell, "licon") & region(pcell.cell, "poly")
     assert poly_contacts.count() == 3
     assert (poly_contacts - region(pcell.cell, "npc")).is_empty()
@@ -38,7 +38,7 @@ def test_every_poly_contact_has_npc(layout):
 
 
 def test_diffusion_contacts_stay_out_of_npc(layout):
-    pcell = pcells.nfet(layout, 1.0, 0.15, 2, gate="top", reach=0.275)
+    pcell = pcells.nfet(layout, 1.0, 0.15, 2, gate="top", reach=0.325)
     diff_contacts = region(pcell.cell, "licon") & region(pcell.cell, "diff")
     assert diff_contacts.count() == 3 * 3
     near = region(pcell.cell, "npc").sized(tech.nm(0.09))
@@ -216,3 +216,50 @@ def test_far_bars_leave_one_finger_a_group_at_the_contact_row(layout):
     above = poly & __import__("klayout.db").db.Region(tech.box(-1, 0.42 + 0.14, 20, 2))
     assert above.count() == 4
     assert gates(bank.cell) == [(0.42, 0.25, "nfet")] * 17
+
+
+# ==============================================================================
+# Limits found by the gallery
+# ==============================================================================
+
+def test_gate_contact_joined_in_li_keeps_li_spacing(layout):
+    pcells.nfet(layout, 2.0, 0.15, 5, gate="top", reach=0.35, join="li")
+    with pytest.raises(pcells.RuleError, match="li.3"):
+        pcells.nfet(layout, 2.0, 0.15, 5, gate="top", reach=0.345, join="li")
+
+
+def test_gate_contact_keeps_li_spacing_across_the_corner(layout):
+    pcells.pfet_hvt(layout, 1.0, 0.15, 2, gate="bottom", reach=0.325)
+    with pytest.raises(pcells.RuleError, match="li.3"):
+        pcells.pfet_hvt(layout, 1.0, 0.15, 2, gate="bottom", reach=0.32)
+
+
+@pytest.mark.parametrize("offset", [-0.10, 0.10])
+def test_offset_gate_contact_keeps_li_spacing_on_either_side(layout, offset):
+    pcells.nfet(layout, 0.64, 0.15, 1, gate="top", reach=0.35, pads={0: offset})
+    with pytest.raises(pcells.RuleError, match="li.3"):
+        pcells.nfet(layout, 0.64, 0.15, 1, gate="top", reach=0.345, pads={0: offset})
+
+
+@pytest.mark.parametrize("pitch, pieces", [(0.48, 1), (0.635, 1), (0.64, 3)])
+def test_close_gate_contacts_share_their_npc(layout, pitch, pieces):
+    pcell = pcells.nfet(layout, 0.42, 0.15, 3, gate="top", reach=0.3, pitch=pitch)
+    assert region(pcell.cell, "npc").count() == pieces
+
+
+@pytest.mark.parametrize("length, rise", [(0.415, 0.0325), (0.475, 0.0025), (0.48, 0.0)])
+def test_short_well_tap_has_a_full_well(layout, length, rise):
+    tap = pcells.ntap(layout, length)
+    box = region(tap.cell, "nwell").bbox()
+    assert box.height() * tech.DBU == pytest.approx(max(0.84, length + 0.36), abs=0.006)
+    assert box.bottom * tech.DBU == pytest.approx(-0.18 - rise, abs=0.003)
+
+
+@pytest.mark.parametrize("rows, columns", [(3, 1), (1, 3)])
+def test_via_pads_along_x_cover_their_cuts(layout, rows, columns):
+    stack = pcells.via_stack(layout, top="met2", rows=rows, columns=columns, along_x=True)
+    for cut, metal, side in (("mcon", "met1", 0.03), ("via", "met1", 0.055), ("via", "met2", 0.055)):
+        grown = region(stack.cell, cut).sized(tech.nm(side))
+        assert (grown - region(stack.cell, metal)).is_empty(), (cut, metal)
+    met1 = region(stack.cell, "met1").bbox()
+    assert (met1.width() > met1.height()) == (columns >= rows)

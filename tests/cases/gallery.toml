@@ -188,6 +188,16 @@ gate     = "bottom"
 reach    = 0.34
 contacts = [true, false, true]
 
+[[gallery.entry]]
+id      = "P7"
+pcell   = "pfet_hvt"
+about   = "greatest reach, contacts above"
+w       = 0.64
+l       = 0.25
+fingers = 2
+gate    = "top"
+reach   = 1.0
+
 # ==============================================================================
 # Banks
 # ==============================================================================
@@ -318,6 +328,20 @@ pcell  = "ntap"
 about  = "greatest length"
 length = 4.0
 
+[[gallery.entry]]
+id     = "T7"
+pcell  = "ptap"
+about  = "middle length, widest"
+length = 2.0
+width  = 0.5
+
+[[gallery.entry]]
+id     = "T8"
+pcell  = "ntap"
+about  = "least length, wider"
+length = 0.41
+width  = 0.25
+
 # ==============================================================================
 # Guard rings
 # ==============================================================================
@@ -354,6 +378,22 @@ about = "well ring of the least width"
 inner = [0.0, 0.0, 3.0, 2.0]
 kind  = "ntap"
 width = 0.25
+
+[[gallery.entry]]
+id    = "R11"
+pcell = "guard_ring"
+about = "substrate ring of the least width"
+inner = [0.0, 0.0, 2.0, 1.0]
+kind  = "ptap"
+width = 0.25
+
+[[gallery.entry]]
+id    = "R12"
+pcell = "guard_ring"
+about = "large well ring, wide"
+inner = [0.0, 0.0, 6.0, 3.0]
+kind  = "ntap"
+width = 0.5
 
 [[gallery.entry]]
 id    = "R9"
