@@ -19,6 +19,7 @@ RING_MARGIN = 0.4        # from an entry's drawing to the inside of its guard ri
 TAP_GAP = 0.5            # from a device's diffusion to its body tap
 STRAP_CLEAR = 0.25       # from the diffusion edge to the near side of the source bar
 BAR_WIDTH = 0.17         # li source bar
+STRAP_WIDTH = 0.17       # li from each source region down to the bar
 MET_BAR = 0.26           # met1 and met2 bars that join the via stacks
 WELL_ENCLOSURE = 0.18    # diffusion and tap in the n-well (nwell.5, difftap.8)
 WELL_WIDTH = 0.84        # nwell.1
@@ -200,6 +201,11 @@ def bank_groups(weights, half, half_first):
     return groups
 
 
+def bank_gate_names(params):
+    names = [f"G{index}" for index in range(len(params["weights"]))]
+    return names + (["GH"] if params.get("half", False) else [])
+
+
 def region_nets(contacts, stem):
     """Contacted source-drain regions alternate source and drain from the
     left, and an uncontacted one is a node of a series stack."""
@@ -244,9 +250,7 @@ def devices(entry):
                                  params.get("half_first", False))
             fingers = sum(len(group) for group in groups)
             regions = region_nets([True] * (fingers + 1), stem)
-            names = [f"G{index}" for index in range(len(params["weights"]))]
-            if params.get("half", False):
-                names.append("GH")
+            names = bank_gate_names(params)
             contacted = params.get("reach") is not None and params.get("gate", "top") is not None
             gates = [None] * fingers
             for name, group in zip(names, groups):
@@ -397,8 +401,7 @@ def _draw_device(sketch, entry, stem, x_origin):
     gate = params.get("gate", "top")
     if entry.pcell == "nbank":
         pcell = pcells.nbank(layout, kit=kit, **params)
-        groups = pcell.groups
-        fingers = sum(len(group) for group in groups)
+        fingers = len(pcell.devices)
         contacts = [True] * (fingers + 1)
     else:
         maker = pcells.nfet if entry.pcell == "nfet" else pcells.pfet_hvt
@@ -411,7 +414,7 @@ def _draw_device(sketch, entry, stem, x_origin):
     nets = region_nets(contacts, stem)
     sd_x = [x_origin + value for value in pcell.sd_x]
     pads = [(x_origin + px, py) for px, py in pcell.pads]
-    half = 0.085
+    half = STRAP_WIDTH / 2
 
     # source bar on the side away from the gate contacts
     below = gate != "bottom"
@@ -444,10 +447,7 @@ def _draw_device(sketch, entry, stem, x_origin):
     if pads:
         y_pad = pads[0][1]
         if entry.pcell == "nbank":
-            names = [f"G{index}" for index in range(len(params["weights"]))]
-            if params.get("half", False):
-                names.append("GH")
-            for name, (x, y) in zip(names, pads):
+            for name, (x, y) in zip(bank_gate_names(params), pads):
                 stack = sketch.via(x, y, along_x=True)
                 sketch.pin("met1", f"{stem}_{name}", *_stack_box(stack, "met1", x, y))
         else:
