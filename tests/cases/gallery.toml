@@ -99,7 +99,7 @@ w       = 2.0
 l       = 0.15
 fingers = 5
 gate    = "top"
-reach   = 0.355
+reach   = 0.35
 join    = "li"
 
 [[gallery.entry]]
@@ -185,7 +185,7 @@ w        = 1.0
 l        = 0.15
 fingers  = 2
 gate     = "bottom"
-reach    = 0.34
+reach    = 0.325
 contacts = [true, false, true]
 
 [[gallery.entry]]
@@ -432,7 +432,7 @@ w       = 2.0
 l       = 0.15
 fingers = 5
 gate    = "top"
-reach   = 0.355
+reach   = 0.35
 join    = "li"
 ring    = {width = 0.29}
 
@@ -458,7 +458,7 @@ w       = 1.0
 l       = 0.15
 fingers = 2
 gate    = "bottom"
-reach   = 0.34
+reach   = 0.325
 ring    = {width = 0.29}
 
 # ==============================================================================
@@ -547,5 +547,5 @@ w       = 2.0
 l       = 0.15
 fingers = 3
 gate    = "top"
-reach   = 0.34
+reach   = 0.335
 drain   = {top = "met2", rows = 3}
