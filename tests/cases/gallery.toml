@@ -198,6 +198,20 @@ fingers = 2
 gate    = "top"
 reach   = 1.0
 
+[[gallery.entry]]
+id       = "P8"
+pcell    = "pfet_hvt"
+about    = "wide pitch, outer contacts moved apart, poly bar on the far side"
+w        = 1.0
+l        = 0.15
+fingers  = 3
+pitch    = 0.7
+gate     = "bottom"
+reach    = 0.34
+pads     = {0 = -0.10, 2 = 0.10}
+join     = "poly"
+bar_side = "far"
+
 # ==============================================================================
 # Banks
 # ==============================================================================
