@@ -23,7 +23,7 @@ Two commands do all set-up on a fresh machine of the project's kind (Debian with
     make         # installs the Python packages into .venv, then builds every view
     make test    # builds as above, then runs the unit tests and signoff
 
-`make` writes only under `build/`: GDS in `build/gds/`, LEF in `build/lef/`, the extracted netlists in `build/extracted/`, the characterisation results in `build/char/`, Liberty in `build/lib/` and the Verilog models with delays in `build/verilog/`. The committed views in `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, which CI never runs, so that the sign-off's comparison of committed and rebuilt views can fail. CI checks that the build leaves them untouched. `bash .ci/run` installs what the build uses (Debian packages where a tool is missing, Python packages into `.venv`) and runs `make test`, printing the time of each step.
+`make` writes only under `build/`: GDS in `build/gds/` (the PCell gallery's too), the gallery's schematics and models in `build/gallery/`, LEF in `build/lef/`, the extracted netlists in `build/extracted/`, the characterisation results in `build/char/`, Liberty in `build/lib/` and the Verilog models with delays in `build/verilog/`. The committed views in `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, which CI never runs, so that the sign-off's comparison of committed and rebuilt views can fail. CI checks that the build leaves them untouched. `bash .ci/run` installs what the build uses (Debian packages where a tool is missing, Python packages into `.venv`) and runs `make test`, printing the time of each step.
 
 ## 3. Sign-off
 
@@ -35,7 +35,7 @@ The PCells in `egret/pcells.py` are built on PDKMaster 0.12.1 and c4m-pdk-sky130
 
 | what | failure in PDKMaster or c4m-pdk-sky130 | fallback |
 |---|---|---|
-| npc over poly contacts | no npc layer (95/20) is drawn, so every poly contact is open in Magic's extraction and the kit cell fails licon.9 + psdm.5a | klayout.db rectangles enclosing each poly licon by 0.1 um, and an npc band across each cell |
+| npc over poly contacts | no npc layer (95/20) is drawn, so every poly contact is open in Magic's extraction and the kit cell fails licon.9 + psdm.5a | klayout.db rectangles enclosing each poly licon by 0.1 um, bridged where two lie nearer than npc.2 (0.27 um), and an npc band across each cell |
 | tap diffusion | `difftap` is exported on 65/20 only, which Magic reads as diffusion rather than tap | tap shapes on 65/44 drawn with klayout.db |
 | n-well of a narrow `pfet_01v8_hvt` | the primitive layout encloses the diffusion by 0.18 um only, under the n-well's minimum width of 0.84 um (nwell.1) for w below 0.48 um | the well is grown with klayout.db, and each cell carries an n-well band |
 | diffusion contact enclosure | the licon rule on `difftap` uses the tap value of 0.12 um (licon.7) in both directions | PDKMaster's via layout is called with the diffusion values of 0.04 and 0.06 um (licon.5a, licon.5c) |
@@ -74,12 +74,97 @@ The repository is arranged as the table below shows.
 
 | path | contents |
 |---|---|
-| `egret/` | technology rules, PCells, template, cell generators, LEF writer, Verilog generator |
+| `egret/` | technology rules, PCells, template, cell generators, the PCell gallery, LEF writer, Verilog generator |
 | `egret/char/` | the characteriser and the Liberty writer |
 | `cells/` | hand-written schematics (`CELL.spice`) and functional models (`CELL.v`) |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog models with delays, made by `make views` |
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `doc/` | datasheet sections and the design review table |
-| `tests/` | unit tests of the PCells, the template, the LEF, Liberty and Verilog writers, the characteriser, the device sizes and the benches' post-processing |
+| `tests/` | the PCell gallery's parameter list (`tests/cases/gallery.toml`), unit tests of the PCells, the gallery, the template, the LEF, Liberty and Verilog writers, the characteriser, the device sizes and the benches' post-processing |
 | `benches/` | the sign-off's benches (`tlff_sweep`, `tlff_margin`) with their post-processing, and the TLFF timing bench |
 | `benches/dev/` | design aids, not part of the sign-off |
+
+## 8. PCells
+
+The PCells of `egret/pcells.py` are offered to the library's users at sizes of their own choosing, and each is signed off over the stated range below by a gallery. `make gallery` runs `python -m egret.gallery tests/cases/gallery.toml`, which draws every entry of the parameter list as one instance, with each terminal led through via stacks to labelled met1 (met2 where the entry asks for it). Every device entry has a body tap of its own kind on both sides, and a pfet_01v8_hvt shares its n-well with its well tap. The entries of a group are placed 2 um apart, above the largest spacing that applies between them (nwell.2a, 1.27 um), in one cell per group (`egret__gallery_mos`, `_bank`, `_tap`, `_ring` and `_via`). The schematic and a Verilog model whose terminals are all inout are written from the same list to `build/gallery/`, never from the layout. Nothing that is drawn is committed.
+
+The gallery cells are listed in `signoff/egret.toml` as blocks (`row = false`), so `make test` signs them off with the rest of the library. A configuration of its own was not chosen, because signoff's lock check requires every configuration to include the locked limits file of its own name, and only `egret.limits.toml` is locked. `python -m egret.gallery tests/cases/gallery.toml --config` prints the `[[cell]]` tables, with their port order, and a unit test compares them with the configuration.
+
+### 8.1 Stated range
+
+The table below gives the range over which each PCell is signed off. Every end of a range and a value between are drawn, with each option of every keyword.
+
+| PCell | parameter | range |
+|---|---|---|
+| `nfet`, `pfet_hvt` | w | 0.42 to 5.0 um |
+| | l | 0.15 to 1.0 um (a pfet_01v8_hvt of w = 0.42 and l = 0.5 um is refused) |
+| | fingers | 1 to 8 |
+| | gate contact side | top, bottom or none |
+| | gate reach | the least that the PCell accepts (table below) to 1.0 um |
+| | joins | none, poly or li, over all fingers or, for the nfet, over runs of neighbouring fingers (`groups`) |
+| | poly bars | on the contact side or the far side |
+| | contacts | on every finger, or on some, moved by up to 0.1 um either way |
+| | source-drain contacts | all, or series stacks of two and three devices |
+| | pitch | the least for l, to 0.7 um |
+| `nbank` | w, l | 0.42 to 1.0 um, 0.15 to 0.5 um |
+| | weights | one unit (2 fingers) to 2, 4, 4 (20 fingers, 21 with the half-weight device), and the TLFF's 1, 3, 4 |
+| | half-weight device | none, first or last |
+| | gate contacts | top, bottom or none, on the middle finger or moved, with bars on either side |
+| | pitch | the least for l, to 0.7 um |
+| `ptap`, `ntap` | length | 0.415 to 4.0 um at the width of 0.17 um, from 0.41 um at 0.25 um |
+| | width | 0.17 to 0.5 um |
+| `guard_ring` | kind | ptap or ntap |
+| | inner box | 0.7 by 0.7 um to 6.0 by 3.0 um |
+| | width | 0.25 to 0.5 um |
+| | around devices | a five-finger nfet (ptap), a pfet_01v8_hvt pair (ntap) |
+| `via_stack` | layers | li to met1, li to met2, met1 to met2 |
+| | arrays | 1 by 1 to 4 by 3 (li to met1), 3 by 4 (li to met2), 2 by 2 (met1 to met2), along x or not |
+| | on a device | three cuts to met2 on each drain of a three-finger nfet |
+
+The least gate reach is set by two rules. The poly contact must keep licon.14 (0.275 um from its centre to n diffusion) or licon.9 with psdm.5a (0.32 um to p diffusion). The li over the contact must also keep li.3 (0.17 um) from the li over the source-drain contacts, which ends up to 0.02 um past the diffusion, so this limit depends on w, on the offset of the contact and on an li join. The PCell computes both and refuses a smaller reach. The table below gives the least reach at the least pitch for l = 0.15 um.
+
+| w (um) | nfet | nfet, li join | pfet_hvt | pfet_hvt, li join |
+|---|---|---|---|---|
+| 0.42 | 0.275 | 0.29 | 0.32 | 0.32 |
+| 0.64 | 0.335 | 0.35 | 0.335 | 0.35 |
+| 1.0 | 0.325 | 0.34 | 0.325 | 0.34 |
+| 2.0 | 0.335 | 0.35 | 0.335 | 0.35 |
+| 5.0 | 0.275 | 0.275 | 0.32 | 0.32 |
+
+A reach of 0.355 um meets every w, and it is what the cells use.
+
+### 8.2 Results
+
+The table below gives the sign-off of the gallery by `signoff run signoff/egret.toml --only lock,drc,lvs,pex,lef,original,abutment,logic,liberty` on branch `work/gallery` at the commit that added this section. DRC runs the kit's KLayout deck and Magic's full rules, LVS matches the extracted layout to the schematic written from the list, and pex gives the wiring capacitance.
+
+| cell | entries | devices | ports | drc | lvs | wiring (fF) |
+|---|---|---|---|---|---|---|
+| `egret__gallery_mos` | 16 | 51 | 54 | clean | match | 44.32 |
+| `egret__gallery_bank` | 7 | 79 | 34 | clean | match | 25.56 |
+| `egret__gallery_tap` | 8 | 0 | 5 | clean | match | 1.41 |
+| `egret__gallery_ring` | 8 | 9 | 14 | clean | match | 16.70 |
+| `egret__gallery_via` | 9 | 3 | 12 | clean | match | 3.51 |
+| `egret__gallery_ring_r9` | 1 | 0 | 1 | psdm.1, pending | match | 0 |
+| `egret__gallery_ring_r10` | 1 | 0 | 1 | nsdm.1, pending | match | 0.64 |
+
+The logic check runs each gallery cell in ngspice at the three corners and passes with every terminal an inout of its Verilog model. It judges no function, because the gallery has none.
+
+### 8.3 Limits found by the gallery
+
+The first gallery runs found four rule violations in PCells drawn alone, which the cells did not show because their bands and wells cover them. They are corrected in the PCells, and the committed LEF and the cells' GDS (compared shape by shape) are unchanged. The table below lists them.
+
+| PCell | violation | correction |
+|---|---|---|
+| `nfet`, `pfet_hvt`, `nbank` | npc.2 between the npc of gate contacts 0.48 to 0.635 um apart | the npc of such neighbours is bridged |
+| `nfet`, `pfet_hvt`, `nbank` | li.3 between a gate contact and the source-drain li, at the reach that licon.14 or licon.9 allows | the least reach of section 8.1 is refused below |
+| `ntap` | nwell.1 for a tap shorter than 0.48 um | the well is grown to 0.84 um along the tap too |
+| `via_stack` | m1.4, via.4a and m2.4 for an array taller than wide with `along_x` | such an array keeps its own pad |
+
+Entries past a limit stay in the list. Those that the PCell now refuses (M2, P5, R5, R6 and V8, all li.3) are marked `refused`, and the generator fails if a PCell draws one of them. Those that the PCell draws and signoff fails are listed misses, each drawn in a cell of its own and standing in `signoff/pending`. The table below lists them, and the stated range excludes them.
+
+| entry | parameters | failure |
+|---|---|---|
+| R9 | `guard_ring`, ptap, inner box 0.6 by 0.6 um | the psdm hole of 0.35 um is under psdm.1 (0.38 um) |
+| R10 | `guard_ring`, ntap, inner box 0.6 by 0.6 um | the nsdm hole of 0.35 um is under nsdm.1 (0.38 um) |
+
+`guard_ring` accepts any inner box with an area, so these rings are drawn without a refusal. Antenna rules are not run by signoff, and the gallery does not judge whether a device size suits a circuit.
