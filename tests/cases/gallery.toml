@@ -126,6 +126,18 @@ join    = "poly"
 groups  = [[0, 1], [2]]
 
 [[gallery.entry]]
+id      = "M11"
+pcell   = "nfet"
+about   = "two unjoined contacts, the first moved 0.1 um toward the second"
+miss    = "the poly pads lie 0.11 um apart against poly.2 (0.21 um); nfet draws unjoined contacts this near without a refusal"
+w       = 0.64
+l       = 0.15
+fingers = 2
+gate    = "top"
+reach   = 0.355
+pads    = {0 = 0.10, 1 = 0.0}
+
+[[gallery.entry]]
 id      = "P1"
 pcell   = "pfet_hvt"
 about   = "least w and l, one finger, least gate reach"

@@ -103,7 +103,7 @@ The table below gives the range over which each PCell is signed off. Every end o
 | | gate reach | the least that the PCell accepts (table below) to 1.0 um |
 | | joins | none, poly or li, over all fingers or, for the nfet, over runs of neighbouring fingers (`groups`) |
 | | poly bars | on the contact side or the far side |
-| | contacts | on every finger, or on some, moved by up to 0.1 um either way |
+| | contacts | on every finger, or on some, moved by up to 0.1 um either way, with the poly pads of unjoined neighbours at least 0.21 um apart (poly.2) |
 | | source-drain contacts | all, or series stacks of two and three devices |
 | | pitch | the least for l, to 0.7 um |
 | `nbank` | w, l | 0.42 to 1.0 um, 0.15 to 0.5 um |
@@ -144,6 +144,7 @@ The table below gives the sign-off of the gallery by `signoff run signoff/egret.
 | `egret__gallery_tap` | 8 | 0 | 5 | clean | match | 1.41 |
 | `egret__gallery_ring` | 8 | 9 | 14 | clean | match | 16.70 |
 | `egret__gallery_via` | 9 | 3 | 12 | clean | match | 3.51 |
+| `egret__gallery_mos_m11` | 1 | 2 | 4 | poly.2, pending | match | 0.76 |
 | `egret__gallery_ring_r9` | 1 | 0 | 1 | psdm.1, pending | match | 0 |
 | `egret__gallery_ring_r10` | 1 | 0 | 1 | nsdm.1, pending | match | 0.64 |
 
@@ -164,7 +165,8 @@ Entries past a limit stay in the list. Those that the PCell now refuses (M2, P5,
 
 | entry | parameters | failure |
 |---|---|---|
+| M11 | `nfet`, w = 0.64 um, two fingers at the least pitch, unjoined contacts, the first moved 0.1 um toward the second | the poly pads lie 0.11 um apart, under poly.2 (0.21 um) |
 | R9 | `guard_ring`, ptap, inner box 0.6 by 0.6 um | the psdm hole of 0.35 um is under psdm.1 (0.38 um) |
 | R10 | `guard_ring`, ntap, inner box 0.6 by 0.6 um | the nsdm hole of 0.35 um is under nsdm.1 (0.38 um) |
 
-`guard_ring` accepts any inner box with an area, so these rings are drawn without a refusal. Antenna rules are not run by signoff, and the gallery does not judge whether a device size suits a circuit.
+`nfet` and `pfet_hvt` do not check the space between the poly pads of unjoined contacts, and `guard_ring` accepts any inner box with an area, so these entries are drawn without a refusal. Antenna rules are not run by signoff, and the gallery does not judge whether a device size suits a circuit.
