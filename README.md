@@ -131,11 +131,11 @@ The least gate reach is set by two rules. The poly contact must keep licon.14 (0
 | 2.0 | 0.335 | 0.35 | 0.335 | 0.35 |
 | 5.0 | 0.275 | 0.275 | 0.32 | 0.32 |
 
-A reach of 0.355 um meets every w, and it is what the cells use.
+A reach of 0.355 um meets every w, and the cells use 0.355 um or more.
 
 ### 8.2 Results
 
-The table below gives the sign-off of the gallery by `signoff run signoff/egret.toml --only lock,drc,lvs,pex,lef,original,abutment,logic,liberty` on branch `work/gallery` at the commit that added this section. DRC runs the kit's KLayout deck and Magic's full rules, LVS matches the extracted layout to the schematic written from the list, and pex gives the wiring capacitance.
+The table below gives the sign-off of the gallery by `signoff run signoff/egret.toml --only lock,drc,lvs,pex,lef,original,abutment,logic,liberty` on branch `work/gallery`, with the parameter list as committed beside this section. DRC runs the kit's KLayout deck and Magic's full rules, LVS matches the extracted layout to the schematic written from the list, and pex gives the wiring capacitance. LVS compares the body of every transistor too, and a schematic with one pfet body moved to the well port of another entry fails it.
 
 | cell | entries | devices | ports | drc | lvs | wiring (fF) |
 |---|---|---|---|---|---|---|
@@ -152,7 +152,7 @@ The logic check runs each gallery cell in ngspice at the three corners and passe
 
 ### 8.3 Limits found by the gallery
 
-The first gallery runs found four rule violations in PCells drawn alone, which the cells did not show because their bands and wells cover them. They are corrected in the PCells, and the committed LEF and the cells' GDS (compared shape by shape) are unchanged. The table below lists them.
+The first gallery runs found four rule violations in PCells drawn alone. The cells do not show them, because their npc and n-well bands cover two, and they draw no case of the other two. They are corrected in the PCells, and the committed LEF and the cells' GDS (compared shape by shape) are unchanged. The table below lists them.
 
 | PCell | violation | correction |
 |---|---|---|
