@@ -452,8 +452,9 @@ def via_stack(layout, top="met1", rows=1, columns=1, bottom="li", along_x=False,
     """mcon (and via1 up to met2) arrays centred on the origin, with the
     enclosures that li.5, m1.4/5 and via.4a/5a ask, and pads that meet the
     minimum areas of li, met1 and met2 by themselves. From met1, only via1
-    is drawn. With `along_x`, the met1 and met2 pads put their longer
-    enclosure along x, to suit a wire that runs along x."""
+    is drawn. With `along_x`, the met1 and met2 pads of an array no taller
+    than wide put their longer enclosure along x, to suit a wire that runs
+    along x."""
     sky130, rules = _tech(kit)
     if bottom not in ("li", "met1"):
         raise RuleError(f"a via stack starts on li or met1, not {bottom}")
