@@ -296,7 +296,7 @@ def within(measured, expected, tolerance):
     return abs(measured / expected - 1) <= tolerance
 
 
-def cross_checks(corner, kit_results, tlff_results, energies, root):
+def cross_checks(corner, kit_results, tlff_results, energies, root, folder):
     """At the typical corner: clock-to-Q of both paths against their
     Liberty files, and the idle energy of both against a Liberty estimate."""
     own = (root / OWN_LIB).read_text()
@@ -352,7 +352,7 @@ def main():
         print(f"data activity {activity(True) * 100:.0f} %")
 
         if corner.process == "tt":
-            cross_checks(corner, kit_results, tlff_results, energies, root)
+            cross_checks(corner, kit_results, tlff_results, energies, root, folder)
 
         print(f"latency_ratio = {latency_ratio:.4f}")
         print(f"energy_ratio = {energies['tlff']['active']['total'] / energies['kit']['active']['total']:.4f}")

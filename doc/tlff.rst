@@ -633,68 +633,93 @@ weak. With each of T0 to T2 driven from a rail through 50 kohm instead of an
 with the inverters (row ``tlff_margin_weak``). The inverters inside the cell
 hide the driver from the banks.
 
-8. Timing against the kit path
-------------------------------
+8. Timing and energy against the kit path
+----------------------------------------
 
 The specification bounds the TLFF's setup plus clock-to-Q at 0.8 times that
-of ``sky130_fd_sc_hd__and4_1`` driving ``sky130_fd_sc_hd__dfxtp_1``. The
-figures below come from ``benches/tlff_timing.py --corner tt`` and
-``--corner ss`` on the netlists that ``make extract`` writes, the kit cells
-included. Every input and the clock are driven through an extracted
-``egret__inv_1``, Q and QN carry 10 fF, and clock-to-Q is taken at half the
-swing. Setup is the least data-to-clock offset at which clock-to-Q rises no
-more than 10 % above its value with early data, found by bisection to about
-1 ps on both paths. The TLFF is searched on D2 and D0, rising and falling, at
-T = 8 and T = 1, and the kit path on the and4_1 input of the largest delay
-(D). The specification's own bench ``tlff_kit`` is not built yet, so these
-figures are a design aid and the latency row stays open.
+of ``sky130_fd_sc_hd__and4_1`` driving ``sky130_fd_sc_hd__dfxtp_1``, and
+gives a stretch goal for the energy of the two paths. Both figures come from
+the bench ``tlff_kit`` (``benches/tlff_kit.py``), which signoff runs at every
+corner on the TLFF netlist that it extracts and on the netlists of
+``egret__inv_1`` and the kit cells that ``signoff extract`` writes under
+``make extract``. Every input and the clock are driven through an
+``egret__inv_1``, and Q carries 10 fF (QN too in the timing runs, none in the
+energy runs).
 
-The table below gives the worst setup and the worst clock-to-Q of each path,
-in picoseconds.
+Clock-to-Q is taken at half the swing. Setup is the least data-to-clock
+offset at which clock-to-Q rises no more than 10 % above its value with early
+data, found by bisection to about 1 ps on both paths. The TLFF is searched on
+D2 and D0, rising and falling, at T = 8 and T = 1, and the kit path on the
+and4_1 input of the largest delay (D), with the others high. Each path's
+figure is the largest setup plus clock-to-Q of one case.
+
+Energy is the charge drawn over 20 cycles of 4 ns, times VDD, per cycle, for
+the cells and for their drivers together. Each of three data inputs changes
+in 2 of the 20 cycles (10 % activity), with the TLFF at T = 8 and the and4_1's
+fourth input high, so both paths compute the AND of the three bits.
+
+The table below gives the figures of the three corners from ``signoff sim
+signoff/egret.toml tlff_kit`` at the commit that added the bench (the tt
+column repeats in the run of ``--corner tt_025C_1v80`` after a fix to the
+bench's checks).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - TLFF, tt
-     - Kit path, tt
-     - TLFF, ss
-     - Kit path, ss
-   * - worst setup
-     - 299.2 (D2 falling, T = 1)
-     - 290.9 (D falling)
-     - 420.4 (D2 falling, T = 1)
-     - 504.5 (D falling)
-   * - worst clock-to-Q
-     - 814.5 (D2 falling, T = 1)
-     - 361.8 (Q rising)
-     - 1305.5 (D2 falling, T = 1)
-     - 585.6 (Q rising)
-   * - sum
-     - 1113.8
-     - 652.7
-     - 1725.9
-     - 1090.1
-   * - ratio TLFF over kit path
-     - 1.71
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - TLFF setup plus clock-to-Q (ps)
+     - 1113.8 (D2 falling, T = 1)
      -
-     - 1.58
      -
+   * - kit path setup plus clock-to-Q (ps)
+     - 635.6 (D falling)
+     - 1081.6 (D falling)
+     - 442.1 (D falling)
+   * - ``latency_ratio`` (bound 0.8)
+     - 1.752
+     - 1.596
+     - 1.857
+   * - TLFF energy per cycle, cells and drivers (fJ)
+     - 315.9
+     -
+     -
+   * - kit path energy per cycle, cells and drivers (fJ)
+     - 76.6
+     -
+     -
+   * - ``energy_ratio`` (stretch goal 1.0)
+     - 4.13
+     - 4.19
+     - 4.00
 
-The kit path's figures were checked against the kit's Liberty at tt, at the
-measured clock slew of 36.1 ps and 10 fF: dfxtp_1's clock-to-Q reads 1.05
-times the table for Q rising and 1.09 times for Q falling.
+At the typical corner the bench measures every figure a second way. Clock-to-Q
+of dfxtp_1 reads 1.05 and 1.09 times the kit's Liberty (Q rising and falling,
+at the measured clock slew of 36.1 ps and 10 fF), and that of the TLFF 0.98 and
+1.01 times the project's Liberty (at 190.8 ps), each within the bench's 15 %.
+The kit path's energy per cycle with the data held (54.5 fJ) reads 1.05 times
+an estimate from the kit's Liberty (the clock pin's internal energy and C V^2
+and the clock driver's own energy, 51.8 fJ), and the TLFF's own energy with
+the data held (189.8 fJ) 1.01 times that of the characteriser's capture of
+the same state (187.4 fJ), each within the bench's 20 %. A factor of 2 or an
+exchanged edge fails the run. Note that the TLFF's clock pin energy in the
+Liberty (0.46 pJ a cycle) is the largest over its candidate states, which at
+the low thresholds is about twice that of T = 8.
 
-The TLFF is far from the bound. Its slowest decisions are those of the low
-thresholds, where 0.5 unit decides between banks that carry 8 units and
-7.5 units. The bank drains fall quickly, but the pairs then regenerate from a
-difference of 0.5 unit in 15.5, and the reset stage, both NOR gates and the
-output inverter follow in series. At T = 8 the decision carries 0.5 unit in
-all, and clock-to-Q is 628 to 695 ps.
-Cutting the latency needs a change of circuit rather than of sizes, such as
-the steered polarity of section 7.4, which caps the current of a decision, or
-a faster latch such as that of "Improved Sense-Amplifier-Based Flip-Flop:
-Design and Measurements" (Section II).
+The TLFF is far from the latency bound. Its slowest decisions are those of
+the low thresholds, where 0.5 unit decides between banks that carry 8 units
+and 7.5 units. The bank drains fall quickly, but the pairs then regenerate
+from a difference of 0.5 unit in 15.5, and the reset stage, both NOR gates
+and the output inverter follow in series. At T = 8 the decision carries
+0.5 unit in all, and clock-to-Q is 628 to 695 ps at tt. Most of the energy
+is the precharge of the comparator and the foot, and the 16.3 fF of the clock
+pin, which every cycle pays whatever the data. Cutting the latency needs a
+change of circuit rather than of sizes, such as the steered polarity of
+section 7.4, which caps the current of a decision, or a faster latch such as
+that of "Improved Sense-Amplifier-Based Flip-Flop: Design and Measurements"
+(Section II).
 
 9. Timing views
 ---------------

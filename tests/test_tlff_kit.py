@@ -160,3 +160,40 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert kit.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+def checked_results(text, cell, slew, scale=1.0):
+    """Searched cases whose clock-to-Q equals the Liberty's at the slew."""
+    results = []
+    for rising in (True, False):
+        edge = "rise" if rising else "fall"
+        value = timing.interpolate(*timing.clock_to_q_table(text, cell, edge), slew * 1e9,
+                                   timing.LOAD * 1e12) * 1e-9
+        results.append({"case": timing.Case(edge, "D0", rising), "clock_to_q": value * scale,
+                        "clock_slew": slew})
+    return results
+
+
+@pytest.mark.parametrize("kit_scale, tlff_scale, energy_scale, passes", [
+    (1.0, 1.0, 1.0, True),
+    (2.0, 1.0, 1.0, False),
+    (1.0, 0.5, 1.0, False),
+    (1.0, 1.0, 2.0, False),
+])
+def test_cross_checks_catch_a_factor_of_two(monkeypatch, tmp_path, capsys, kit_scale, tlff_scale,
+                                            energy_scale, passes):
+    import os
+    own = (ROOT / kit.OWN_LIB).read_text()
+    kit_text = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.KIT_LIB).read_text()
+    kit_results = checked_results(kit_text, "sky130_fd_sc_hd__dfxtp_1", 0.04e-9, kit_scale)
+    tlff_results = checked_results(own, "egret__tlff_1", 0.2e-9, tlff_scale)
+    estimate = kit.idle_estimate(own, kit_text, VDD, 0.6 * kit.RAMP, 0.04e-9)
+    monkeypatch.setattr(kit, "characteriser_energy", lambda corner, slew, folder: 190e-15)
+    energies = {"kit": {"idle": {"total": estimate * energy_scale}},
+                "tlff": {"idle": {"cells": 190e-15}}}
+    if passes:
+        kit.cross_checks(CORNER, kit_results, tlff_results, energies, ROOT, tmp_path)
+    else:
+        with pytest.raises(kit.BenchError, match="second measurement"):
+            kit.cross_checks(CORNER, kit_results, tlff_results, energies, ROOT, tmp_path)
+    assert capsys.readouterr().out.count("check ") == 6
