@@ -14,6 +14,9 @@ from egret.template import HEIGHT, SITE, SITE_WIDTH, WELL_EDGE, WELL_OVERHANG, W
 SUPPLIES = {"VPWR": "POWER", "VGND": "GROUND"}
 BODIES = {"VPB": ("POWER", "nwell"), "VNB": ("GROUND", "pwell")}
 
+# macro classes by cell family, as the kit's LEF gives its taps and fillers
+CLASSES = {"egret__tap": "CORE WELLTAP", "egret__fill": "CORE SPACER"}
+
 
 class LefError(ValueError):
     pass
@@ -55,6 +58,11 @@ def _rects(region):
 def _fmt(box):
     return (f"{box.left * tech.DBU:.3f} {box.bottom * tech.DBU:.3f} "
             f"{box.right * tech.DBU:.3f} {box.top * tech.DBU:.3f}")
+
+
+def macro_class(name):
+    family = name.rsplit("_", 1)[0]
+    return CLASSES.get(family, "CORE")
 
 
 def cell_lef(gds_path, directions):
@@ -105,7 +113,7 @@ def cell_lef(gds_path, directions):
         used += shape
 
     lines = [f"MACRO {name}",
-             "  CLASS CORE ;",
+             f"  CLASS {macro_class(name)} ;",
              f"  FOREIGN {name} ;",
              "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;",
