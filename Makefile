@@ -6,16 +6,19 @@ PYTHON_BASE ?= python3.11
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CELLS       := egret__tlff_1 egret__inv_1 egret__tap_1
+CELLS       += egret__lutmux4_1 egret__buf_1 egret__tie_1
+CELLS       += egret__fill_1 egret__fill_2 egret__fill_4 egret__fill_8
+NO_DEVICES  := egret__tap_1 egret__fill_1 egret__fill_2 egret__fill_4 egret__fill_8
 SITE        := egret12t
 GDS         := $(CELLS:%=build/gds/%.gds)
 LEF         := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
-EXTRACTED   := $(filter-out build/extracted/egret__tap_1.spice,$(CELLS:%=build/extracted/%.spice))
+EXTRACTED   := $(filter-out $(NO_DEVICES:%=build/extracted/%.spice),$(CELLS:%=build/extracted/%.spice))
 KIT_CELLS   := sky130_fd_sc_hd__and4_1 sky130_fd_sc_hd__dfxtp_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 SOURCES     := $(wildcard egret/*.py egret/cells/*.py)
 CORNERS     := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 TYPICAL     := tt_025C_1v80
-CHAR_CELLS  := $(filter-out egret__tap_1,$(CELLS))
+CHAR_CELLS  := $(filter-out $(NO_DEVICES),$(CELLS))
 CHAR        := $(foreach corner,$(CORNERS),$(CHAR_CELLS:%=build/char/$(corner)/%.json))
 LIB         := $(CORNERS:%=build/lib/egret__%.lib)
 VERILOG     := $(CELLS:%=build/verilog/%.v)
@@ -68,7 +71,7 @@ lib: $(LIB)
 $(CHAR) &: $(EXTRACTED) egret/spice.py $(filter-out egret/char/liberty.py,$(wildcard egret/char/*.py))
 	$(PYTHON) -m egret.char $(CHAR_CELLS)
 
-# the tap has no JSON and is listed from its LEF and schematic
+# the tap and the fillers have no JSON and are listed from their LEF and schematic
 $(LIB) &: $(CHAR) $(LEF) $(CELLS:%=cells/%.spice) egret/char/liberty.py egret/char/function.py
 	$(PYTHON) -m egret.char.liberty $(CORNERS) --cells $(CELLS)
 

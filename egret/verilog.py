@@ -38,6 +38,15 @@ def one_table(group, key, where):
     return middle(found[0], key)
 
 
+def _is_constant(expression):
+    """True for an output function that reads no pin, such as a tie's 1."""
+    from egret.char import function
+    try:
+        return not function.pins(expression)
+    except function.FunctionError:
+        return False
+
+
 def specify_lines(cell):
     """Paths and timing checks of one Liberty cell."""
     delays, checks = [], []
@@ -63,7 +72,8 @@ def specify_lines(cell):
                     checks.append((pin.name, data_edge, related, clock_edge, check, limit))
             else:
                 raise VerilogError(f"{where}: no specify form for {kind}")
-        if direction == "output" and not any(kind in DELAYS for kind in kinds):
+        constant = direction == "output" and _is_constant(pin.attributes.get("function", ""))
+        if direction == "output" and not constant and not any(kind in DELAYS for kind in kinds):
             raise VerilogError(f"{cell.name} has no delay arc to {pin.name}")
         clock = pin.attributes.get("clock") == "true"
         if flop and direction == "input" and not clock:

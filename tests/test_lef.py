@@ -107,3 +107,44 @@ def test_tapless_cell_without_body_pins_fails(inverter_gds):
     ports = {name: kind for name, kind in INVERTER.items() if name not in ("VPB", "VNB")}
     with pytest.raises(lef.LefError, match="does not declare"):
         lef.cell_lef(inverter_gds, ports)
+
+
+# ==============================================================================
+# Macro classes
+# ==============================================================================
+
+BODIES_ONLY = {"VGND": "supply", "VNB": "supply", "VPB": "supply", "VPWR": "supply"}
+
+
+def macro_class_line(tmp_path_factory, frames, cell, ports):
+    text = lef.cell_lef(written(tmp_path_factory, frames, cell), ports)
+    return [line.strip() for line in text.splitlines() if line.startswith("  CLASS ")]
+
+
+def test_tap_is_a_welltap(tmp_path_factory, frames):
+    assert macro_class_line(tmp_path_factory, frames, "egret__tap_1", BODIES_ONLY) == ["CLASS CORE WELLTAP ;"]
+
+
+@pytest.mark.parametrize("cell", ["egret__fill_1", "egret__fill_2", "egret__fill_4", "egret__fill_8"])
+def test_filler_is_a_spacer(tmp_path_factory, frames, cell):
+    assert macro_class_line(tmp_path_factory, frames, cell, BODIES_ONLY) == ["CLASS CORE SPACER ;"]
+
+
+def test_tie_is_a_core_cell_as_in_the_kit(tmp_path_factory, frames):
+    ports = dict(BODIES_ONLY, HI="output", LO="output")
+    assert macro_class_line(tmp_path_factory, frames, "egret__tie_1", ports) == ["CLASS CORE ;"]
+
+
+def test_inverter_is_a_core_cell(tmp_path_factory, frames):
+    assert macro_class_line(tmp_path_factory, frames, "egret__inv_1", INVERTER) == ["CLASS CORE ;"]
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("egret__fill_16", "CORE SPACER"),
+    ("egret__tap_2", "CORE WELLTAP"),
+    ("egret__filler_1", "CORE"),
+    ("egret__taps_1", "CORE"),
+    ("egret__buf_1", "CORE"),
+])
+def test_class_follows_the_family_only(name, expected):
+    assert lef.macro_class(name) == expected

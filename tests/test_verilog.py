@@ -112,3 +112,28 @@ def test_missing_liberty_fails(tmp_path, capsys):
     assert verilog.main(["--lib", str(tmp_path / "none.lib"), "--out", str(tmp_path / "v")]) == 1
     assert "there is no Liberty" in capsys.readouterr().err
     assert not (tmp_path / "v").exists()
+
+
+# ==============================================================================
+# Constant outputs
+# ==============================================================================
+
+TIE_LIBRARY = """library (l) {
+    cell (egret__tie_1) {
+        pin (HI) { direction : output; function : "1"; }
+        pin (LO) { direction : output; function : "%s"; }
+    }
+}
+"""
+
+
+def test_tie_outputs_need_no_delay_arc():
+    cell = liberty.read(TIE_LIBRARY % "0").find("cell", "egret__tie_1")[0]
+    assert verilog.specify_lines(cell) == []
+
+
+@pytest.mark.parametrize("function", ["HI", "(("])
+def test_an_output_of_a_pin_or_a_garbled_function_without_an_arc_fails(function):
+    cell = liberty.read(TIE_LIBRARY % function).find("cell", "egret__tie_1")[0]
+    with pytest.raises(verilog.VerilogError, match="no delay arc to LO"):
+        verilog.specify_lines(cell)

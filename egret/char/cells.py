@@ -6,7 +6,7 @@ import pathlib
 
 from egret.char.deck import Bench
 from egret.char.measure import combinational, leakage
-from egret.char.ngspice import Session
+from egret.char.ngspice import CharError, Session
 
 SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]         # ns, 20-80 %
 LOADS = [0.0005, 0.003, 0.012, 0.04, 0.1]   # pF
@@ -140,3 +140,154 @@ def tlff(cell, corner, folder):
 
 
 CELLS["egret__tlff_1"] = tlff
+
+
+# ==============================================================================
+# Buffer, tie and LUT multiplexer
+# ==============================================================================
+
+LUTMUX_FUNCTION = "(!S1&!S0&A0) | (!S1&S0&A1) | (S1&!S0&A2) | (S1&S0&A3)"
+LUTMUX_INPUTS = ["A0", "A1", "A2", "A3", "S0", "S1"]
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def when(state, order):
+    return "&".join(pin if state[pin] else f"!{pin}" for pin in order)
+
+
+def every_state(pins):
+    return [{pin: (code >> index) & 1 for index, pin in enumerate(pins)} for code in range(2 ** len(pins))]
+
+
+def buffer(cell, corner, folder):
+    bench = Bench(cell, EXTRACTED / f"{cell}.spice", corner, ["A"], ["X"])
+    with Session(bench.text(), folder, cell) as session:
+        states = [{"A": 0}, {"A": 1}]
+        powers = leakage(session, bench, states, outputs=lambda state: {"X": state["A"]})
+        mean = sum(powers) / len(powers)
+        tables, capacitance = combinational(session, bench, "A", "X", False, {}, SLEWS, LOADS, mean)
+    arc = {"pin": "X", "related_pin": "A", "timing_type": "combinational",
+           "timing_sense": "positive_unate", "index_slew": SLEWS, "index_load": LOADS}
+    arc.update(tables)
+    return {
+        "pins": [{"name": "A", "direction": "input", "clock": False, "capacitance": capacitance},
+                 {"name": "X", "direction": "output", "function": "A", "max_capacitance": LOADS[-1]}],
+        "ff": None,
+        "timing": [arc],
+        "leakage": [{"when": when(state, ["A"]), "value": power * 1e9} for state, power in zip(states, powers)],
+        "cell_leakage": mean * 1e9,
+    }
+
+
+def tie(cell, corner, folder):
+    """Leakage only: the outputs have no input to time, and the operating
+    point must show HI and LO at their rails."""
+    bench = Bench(cell, EXTRACTED / f"{cell}.spice", corner, [], ["HI", "LO"])
+    with Session(bench.text(), folder, cell) as session:
+        power, = leakage(session, bench, [{}], outputs=lambda state: {"HI": 1, "LO": 0})
+    return {
+        "pins": [{"name": "HI", "direction": "output", "function": "1", "max_capacitance": LOADS[-1]},
+                 {"name": "LO", "direction": "output", "function": "0", "max_capacitance": LOADS[-1]}],
+        "ff": None,
+        "timing": [],
+        "leakage": [],
+        "cell_leakage": power * 1e9,
+    }
+
+
+def sensitising(pin):
+    """Side states of LUTMUX4 under which the output follows pin, each with
+    True where the output is inverted."""
+    from egret.char.function import evaluate
+    others = [name for name in LUTMUX_INPUTS if name != pin]
+    found = []
+    for side in every_state(others):
+        low = evaluate(LUTMUX_FUNCTION, dict(side, **{pin: 0}))
+        high = evaluate(LUTMUX_FUNCTION, dict(side, **{pin: 1}))
+        if low != high:
+            found.append((side, bool(low)))
+    if not found:
+        raise CharError(f"no side state lets {pin} reach Z")
+    return found
+
+
+def slowest_side(session, bench, pin, leak):
+    """The side states that are slowest at the middle of the grid, one for
+    each table, surveyed over every state that lets pin reach Z."""
+    middle_slew, middle_load = [SLEWS[len(SLEWS) // 2]], [LOADS[len(LOADS) // 2]]
+    survey = []
+    for side, inverting in sensitising(pin):
+        tables, _ = combinational(session, bench, pin, "Z", inverting, side, middle_slew, middle_load, leak)
+        survey.append((side, inverting, tables))
+    return worst_states(survey)
+
+
+def worst_states(survey):
+    """For each table, (value, side, inverting) of the greatest value among
+    (side, inverting, tables) entries of one grid point; the first wins a tie."""
+    worst = {}
+    for side, inverting, tables in survey:
+        for name in TABLES:
+            value = tables[name][0][0]
+            if name not in worst or value > worst[name][0]:
+                worst[name] = (value, side, inverting)
+    return worst
+
+
+def pick_greatest(runs):
+    """Each table at each grid point from the run that is greatest there;
+    energies from the run that is slowest at the middle of the grid."""
+    first = next(iter(runs.values()))[0]
+    rows, columns = len(first["cell_rise"]), len(first["cell_rise"][0])
+    merged = {}
+    for name in TABLES:
+        merged[name] = [[max(tables[name][row][column] for tables, _ in runs.values())
+                         for column in range(columns)] for row in range(rows)]
+    for name, delay in (("rise_power", "cell_rise"), ("fall_power", "cell_fall")):
+        middle = (rows // 2, columns // 2)
+        tables, _ = max(runs.values(), key=lambda run: run[0][delay][middle[0]][middle[1]])
+        merged[name] = tables[name]
+    return merged
+
+
+def lutmux(cell, corner, folder):
+    bench = Bench(cell, EXTRACTED / f"{cell}.spice", corner, LUTMUX_INPUTS, ["Z"])
+    from egret.char.function import evaluate
+    with Session(bench.text(), folder, cell) as session:
+        states = every_state(LUTMUX_INPUTS)
+        powers = leakage(session, bench, states,
+                         outputs=lambda state: {"Z": int(evaluate(LUTMUX_FUNCTION, state))})
+        mean = sum(powers) / len(powers)
+
+        arcs, pins = [], []
+        for pin in LUTMUX_INPUTS:
+            worst = slowest_side(session, bench, pin, mean)
+            runs = {}
+            for _, side, inverting in worst.values():
+                key = when(side, sorted(side)) + ("/inverting" if inverting else "")
+                if key not in runs:
+                    runs[key] = combinational(session, bench, pin, "Z", inverting, side, SLEWS, LOADS, mean)
+            senses = {inverting for _, inverting in sensitising(pin)}
+            sense = {frozenset([False]): "positive_unate", frozenset([True]): "negative_unate"}.get(
+                frozenset(senses), "non_unate")
+            arc = {"pin": "Z", "related_pin": pin, "timing_type": "combinational", "timing_sense": sense,
+                   "index_slew": SLEWS, "index_load": LOADS,
+                   "states": {name: when(side, sorted(side)) for name, (_, side, _) in worst.items()}}
+            arc.update(pick_greatest(runs))
+            arcs.append(arc)
+            capacitance = next(iter(runs.values()))[1]
+            pins.append({"name": pin, "direction": "input", "clock": False, "capacitance": capacitance})
+    pins.append({"name": "Z", "direction": "output", "function": LUTMUX_FUNCTION, "max_capacitance": LOADS[-1]})
+    return {
+        "pins": pins,
+        "ff": None,
+        "timing": arcs,
+        "leakage": [{"when": when(state, LUTMUX_INPUTS), "value": power * 1e9}
+                    for state, power in zip(states, powers)],
+        "cell_leakage": mean * 1e9,
+    }
+
+
+CELLS["egret__buf_1"] = buffer
+CELLS["egret__tie_1"] = tie
+CELLS["egret__lutmux4_1"] = lutmux

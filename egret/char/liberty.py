@@ -34,11 +34,11 @@ CONSTRAINTS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling",
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
-# The tap cell is listed as a physical cell with its area and supply pins
-# only, and dont_use. The signoff liberty check passes with or without it,
-# but only a listed tap has its pins and area compared with the LEF and the
-# schematic, and an STA of a placed netlist can link the tap instances.
-PHYSICAL_ONLY = ("egret__tap_1",)
+# The tap cell and the fillers are listed as physical cells with their area
+# and supply pins only, and dont_use. The signoff liberty check passes with
+# or without them, but only a listed cell has its pins and area compared with
+# the LEF and the schematic, and an STA of a placed netlist can link it.
+PHYSICAL_ONLY = ("egret__tap_1", "egret__fill_1", "egret__fill_2", "egret__fill_4", "egret__fill_8")
 
 
 class LibertyError(ValueError):

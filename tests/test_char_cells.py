@@ -1,0 +1,79 @@
+# ------------------------------------------------------------------------------
+# test_char_cells.py   side states and merged tables of the LUTMUX4 recipe
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from egret.char import cells
+from egret.char.function import evaluate
+from egret.char.ngspice import CharError
+
+
+def grid(value, rows=1, columns=1):
+    return [[value] * columns for _ in range(rows)]
+
+
+def tables(rise, fall=0.1, rise_slew=0.05, fall_slew=0.05, rows=1, columns=1):
+    return {"cell_rise": grid(rise, rows, columns), "cell_fall": grid(fall, rows, columns),
+            "rise_transition": grid(rise_slew, rows, columns), "fall_transition": grid(fall_slew, rows, columns),
+            "rise_power": grid(rise * 10, rows, columns), "fall_power": grid(fall * 10, rows, columns)}
+
+
+# ==============================================================================
+# Side states
+# ==============================================================================
+
+@pytest.mark.parametrize("pin, selects", [("A0", (0, 0)), ("A1", (1, 0)), ("A2", (0, 1)), ("A3", (1, 1))])
+def test_data_pin_reaches_z_only_when_selected(pin, selects):
+    found = cells.sensitising(pin)
+    assert len(found) == 8
+    assert all((side["S0"], side["S1"]) == selects and not inverting for side, inverting in found)
+
+
+@pytest.mark.parametrize("pin, pair", [("S0", (("A0", "A1"), ("A2", "A3"))), ("S1", (("A0", "A2"), ("A1", "A3")))])
+def test_select_reaches_z_in_either_sense(pin, pair):
+    found = cells.sensitising(pin)
+    assert len(found) == 16
+    assert sum(inverting for _, inverting in found) == 8
+    other = "S1" if pin == "S0" else "S0"
+    for side, inverting in found:
+        low, high = pair[side[other]]
+        assert side[low] != side[high]
+        assert inverting == bool(side[low])
+
+
+def test_sensitising_states_follow_the_function():
+    for pin in cells.LUTMUX_INPUTS:
+        for side, inverting in cells.sensitising(pin):
+            assert evaluate(cells.LUTMUX_FUNCTION, dict(side, **{pin: 1})) == (not inverting)
+
+
+def test_a_pin_that_never_reaches_z_fails(monkeypatch):
+    monkeypatch.setattr(cells, "LUTMUX_FUNCTION", "A0 & !A0")
+    with pytest.raises(CharError, match="no side state"):
+        cells.sensitising("A0")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_side_state_is_picked_in_either_order(order):
+    slow, fast = ({"S1": 0}, True, tables(0.5, fall=0.2)), ({"S1": 1}, False, tables(0.3, fall=0.4))
+    survey = [(slow, fast)[index] for index in order]
+    worst = cells.worst_states(survey)
+    assert worst["cell_rise"] == (0.5, {"S1": 0}, True)
+    assert worst["cell_fall"] == (0.4, {"S1": 1}, False)
+
+
+# ==============================================================================
+# Merged tables
+# ==============================================================================
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_each_grid_point_takes_the_greater_run_in_either_order(order):
+    first = tables(0.2, rows=3, columns=3)
+    second = tables(0.3, rows=3, columns=3)
+    first["cell_rise"][0][0] = 0.9
+    entries = [("first", (first, {})), ("second", (second, {}))]
+    merged = cells.pick_greatest(dict(entries[index] for index in order))
+    assert merged["cell_rise"][0][0] == 0.9
+    assert merged["cell_rise"][1][1] == 0.3 and merged["cell_rise"][2][2] == 0.3
+    assert merged["rise_power"] == second["rise_power"]
