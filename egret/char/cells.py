@@ -150,6 +150,10 @@ LUTMUX_FUNCTION = "(!S1&!S0&A0) | (!S1&S0&A1) | (S1&!S0&A2) | (S1&S0&A3)"
 LUTMUX_INPUTS = ["A0", "A1", "A2", "A3", "S0", "S1"]
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
+# The path from an A input to Z is four stages deep, so every edge is given
+# this much longer to settle than an inverter's.
+LUTMUX_WAIT = 2e-9
+
 
 def when(state, order):
     return "&".join(pin if state[pin] else f"!{pin}" for pin in order)
@@ -217,7 +221,8 @@ def slowest_side(session, bench, pin, leak):
     middle_slew, middle_load = [SLEWS[len(SLEWS) // 2]], [LOADS[len(LOADS) // 2]]
     survey = []
     for side, inverting in sensitising(pin):
-        tables, _ = combinational(session, bench, pin, "Z", inverting, side, middle_slew, middle_load, leak)
+        tables, _ = combinational(session, bench, pin, "Z", inverting, side, middle_slew, middle_load, leak,
+                                  LUTMUX_WAIT)
         survey.append((side, inverting, tables))
     return worst_states(survey)
 
@@ -266,7 +271,8 @@ def lutmux(cell, corner, folder):
             for _, side, inverting in worst.values():
                 key = when(side, sorted(side)) + ("/inverting" if inverting else "")
                 if key not in runs:
-                    runs[key] = combinational(session, bench, pin, "Z", inverting, side, SLEWS, LOADS, mean)
+                    runs[key] = combinational(session, bench, pin, "Z", inverting, side, SLEWS, LOADS, mean,
+                                              LUTMUX_WAIT)
             senses = {inverting for _, inverting in sensitising(pin)}
             sense = {frozenset([False]): "positive_unate", frozenset([True]): "negative_unate"}.get(
                 frozenset(senses), "non_unate")
