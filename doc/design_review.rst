@@ -364,10 +364,11 @@ holds each one until its part is built.
      - The LUTMUX4 select delay leaves out the weak CFGLAT that must charge
        the tree through the transmission gates.
      - An inverter on each of A0 to A3 inside LUTMUX4 ahead of the
-       transmission gates, with the polarity corrected in the output buffer,
-       as the issue suggests. Not built yet.
-     - LUTMUX4 and the characteriser, not built yet
-       (``unbuilt:cell:lutmux4_input_inverters``).
+       transmission gates, with the polarity corrected in the output
+       inverter, as the issue suggests. Built: each A input loads one
+       inverter gate of 1.8 fF at tt (``doc/cells.rst``, section 1).
+     - LUTMUX4's schematic and layout (lvs) and its A-to-Z and S-to-Z arcs
+       (arcs).
    * - 5
      - minor
      - No minimum pulse width is characterised for CLK or G.

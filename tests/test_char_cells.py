@@ -77,3 +77,36 @@ def test_each_grid_point_takes_the_greater_run_in_either_order(order):
     assert merged["cell_rise"][0][0] == 0.9
     assert merged["cell_rise"][1][1] == 0.3 and merged["cell_rise"][2][2] == 0.3
     assert merged["rise_power"] == second["rise_power"]
+
+
+# ==============================================================================
+# Tie leakage
+# ==============================================================================
+
+def tie_leakage(netlist, folder):
+    from egret.char.deck import CORNERS, Bench
+    from egret.char.measure import leakage
+    from egret.char.ngspice import Session
+
+    bench = Bench("egret__tie_1", netlist, CORNERS["tt_025C_1v80"], [], ["HI", "LO"])
+    with Session(bench.text(), folder) as session:
+        return leakage(session, bench, [{}], outputs=lambda state: {"HI": 1, "LO": 0})[0]
+
+
+def test_tie_leakage_is_the_hand_value_of_zero(tmp_path):
+    """Neither device has a voltage across it and every junction sits at zero
+    bias, so the supplies deliver no current; signoff does not simulate this
+    figure again."""
+    netlist = cells.EXTRACTED / "egret__tie_1.spice"
+    assert netlist.exists(), "build the extracted netlists first (make extract)"
+    assert abs(tie_leakage(netlist, tmp_path)) < 1e-15
+
+
+def test_tie_with_its_outputs_exchanged_fails(tmp_path):
+    text = (cells.EXTRACTED.parent.parent / "cells" / "egret__tie_1.spice").read_text()
+    swapped = text.replace("Xlow  LO HI", "Xlow  HI LO").replace("Xhigh HI LO", "Xhigh LO HI")
+    assert swapped.count("HI LO VGND") == 1 and swapped.count("LO HI VPWR") == 1
+    path = tmp_path / "swapped.spice"
+    path.write_text(swapped)
+    with pytest.raises(CharError, match="settled at"):
+        tie_leakage(path, tmp_path / "run")

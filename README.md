@@ -11,8 +11,12 @@ The table below lists the cells that are drawn now. The datasheet sections in `d
 | `egret__tlff_1` | threshold-logic flip-flop | 111 |
 | `egret__inv_1` | inverter | 3 |
 | `egret__tap_1` | well and substrate tap | 1 |
+| `egret__lutmux4_1` | 4-to-1 LUT multiplexer, transmission-gate tree with input inverters | 33 |
+| `egret__buf_1` | buffer | 5 |
+| `egret__tie_1` | tie-high and tie-low outputs | 4 |
+| `egret__fill_1`, `_2`, `_4`, `_8` | filler | 1, 2, 4, 8 |
 
-Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built. Liberty at the three corners of the specification is in `lib/`, and Verilog models with `specify` delays are in `verilog/` (section 6). The tap is in the Liberty as a physical cell with its area only.
+Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built. Liberty at the three corners of the specification is in `lib/`, and Verilog models with `specify` delays are in `verilog/` (section 6). The tap and the fillers are in the Liberty as physical cells with their area only.
 
 The TLFF is a StrongARM comparator whose banks are driven from inside the cell. On the netlist that `signoff extract` writes it decides all 64 codes right at the three corners, and the specification's margin rows pass, over mismatch too (`doc/tlff.rst`, section 7). Two limits stay open in `signoff/pending`. The decisions at the lowest thresholds carry up to 16.5 units of current, and under mismatch 4 of 30 samples decide the T = 0 tie wrong and 7 of 30 the sum of 0 against T = 1, so only T = 7 and T = 8 are dependable over mismatch. Its setup plus clock-to-Q is 1.71 times that of the kit's and4_1 and dfxtp_1 at tt, against the bound of 0.8 (`doc/tlff.rst`, section 8).
 
@@ -59,6 +63,7 @@ The measurements follow the definitions of the table below.
 | delay, slew | 50 % of the swing; slew 20 to 80 %, driven by a straight ramp; 5 slews (0.01 to 1.5 ns) by 5 loads (0.5 to 100 fF) |
 | TLFF capture | the clock falls, stays low for 2.5 ns and rises; the stored value and the evaluated comparator are set at the operating point before the fall |
 | TLFF side state | the largest delay and slew at each grid point over the states that were slowest at the middle of the grid, from a survey of all 64 input states |
+| LUTMUX4 side state | the largest delay and slew at each grid point over the side states that were slowest at the middle of the grid, from a survey of every state that lets the pin reach Z; each edge is given 2 ns more to settle than an inverter's |
 | setup, hold | least offset at which clock-to-Q is at most 10 % above its value with early data; a bracket narrowed by two offset copies of the cell in each transient to 2 ps, then interpolated; data and clock edges of the same slew; D0 to D2 at clock slews of 0.01, 0.2 and 1.5 ns, T0 to T2 at 0.05 ns |
 | constraint side state | first the decisive state with the slowest capture; every other decisive state is then tried at the offset found, and the one that fails there, if any, is searched instead |
 | leakage | `.op` of every held state (128 with the clock low, 64 with it high), gmin and abstol of 1e-15 |
