@@ -204,3 +204,27 @@ def test_reader_rejects_stray_text():
         liberty.read('library (x) {\n  area 3;\n}\n')
     with pytest.raises(liberty.LibertyError):
         liberty.read('library (x) {\n  cell (y) {\n}\n')
+
+
+# ==============================================================================
+# Physical cells
+# ==============================================================================
+
+@pytest.mark.parametrize("cell", ["egret__fill_1", "egret__fill_8"])
+def test_filler_is_a_physical_cell_without_result(tmp_path, cell):
+    out = tmp_path / "lib"
+    assert liberty.main([CORNER, "--cells", *CELLS, cell, "--char", str(CASES), "--lef", "lef",
+                         "--schematics", "cells", "--out", str(out)]) == 0
+    group = liberty.read((out / f"egret__{CORNER}.lib").read_text()).find("cell", cell)[0]
+    assert group.attributes["dont_use"] == "true" and not group.find("pin")
+    assert sorted(pin.name for pin in group.find("pg_pin")) == ["VGND", "VNB", "VPB", "VPWR"]
+
+
+def test_a_cell_with_no_signal_that_is_not_physical_is_left_out(tmp_path):
+    (tmp_path / "cells").mkdir()
+    shutil.copy("cells/egret__fill_1.spice", tmp_path / "cells" / "egret__spare_1.spice")
+    (tmp_path / "lef").mkdir()
+    lef_text = pathlib.Path("lef/egret__fill_1.lef").read_text().replace("egret__fill_1", "egret__spare_1")
+    (tmp_path / "lef" / "egret__spare_1.lef").write_text(lef_text)
+    text = liberty.build_library(CORNER, ["egret__spare_1"], CASES, tmp_path / "lef", tmp_path / "cells")
+    assert "egret__spare_1" not in text
