@@ -57,7 +57,7 @@ def test_lutmux_refuses_pass_devices_that_differ(device):
     size = dict(blocks.sizes("egret__lutmux4_1"))
     other = size[device]
     size[device] = blocks.Size(other.w + 0.05, other.l, other.m)
-    with pytest.raises(pcells.RuleError, match="shared diffusion"):
+    with pytest.raises(pcells.RuleError, match="differs from pass0"):
         lutmux.LutmuxDrawing(size)
 
 

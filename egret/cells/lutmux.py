@@ -57,7 +57,7 @@ class LutmuxDrawing:
                                    f"not in the schematic {missing}")
         for level in ("pass0", "pass1", "pass2", "pass3", "low", "high"):
             if size[f"{level}_n"] != size["pass0_n"] or size[f"{level}_p"] != size["pass0_p"]:
-                raise pcells.RuleError(f"{level} is drawn in a shared diffusion with pass0 and must equal it")
+                raise pcells.RuleError(f"{level} differs from pass0, whose size every pass device is drawn at")
         if any(value.m != 1 for value in size.values()):
             raise pcells.RuleError("every device of the multiplexer is one finger")
         self.size, self.kit = size, kit

@@ -48,7 +48,7 @@ The PCells in `egret/pcells.py` are built on PDKMaster 0.12.1 and c4m-pdk-sky130
 
 ## 5. Cell layout
 
-Every cell sits on the `egret12t` template of `egret/template.py`: rails of li1 and met1 on both edges, the n-well over the upper half, nsdm, psdm, hvtp and npc drawn as bands across the cell, and met1 signal pins on the vertical tracks. Gates are contacted in one poly-contact row at y = 1.90 um, except the pass pMOS of LUTMUX4, whose gates carry other selects than the nMOS below them. They are raised and contacted above their diffusion at y = 3.38 um (`doc/cells.rst`, section 1.4). Inside a cell, wiring runs in li1 and met1 and, in the TLFF, on met2 trunks along x.
+Every cell sits on the `egret12t` template of `egret/template.py`: rails of li1 and met1 on both edges, the n-well over the upper half, nsdm, psdm, hvtp and npc drawn as bands across the cell, and met1 signal pins on the vertical tracks. Gates are contacted in one poly-contact row at y = 1.90 um, except the pass pMOS of LUTMUX4, whose gates carry other selects than the nMOS below them. They are raised and contacted above their diffusion at y = 3.38 um (`doc/cells.rst`, section 1.4). Inside a cell, wiring runs in li1 and met1 and, in the TLFF and LUTMUX4, on met2 trunks along x.
 
 The TLFF is the one cell wider than the 64 sites that a tapless cell may take, because signoff's DRC places every row cell between two `egret__tap_1` and Magic's LU.2 and LU.3 allow 15 um from any diffusion to a tap. It therefore carries two columns of substrate and well taps in each half, tied to VPWR and VGND, and has no VPB or VNB pin (`Frame(bodies=False)`). The comparator is mirror-symmetric about the cell's centre, because the threshold half is drawn once as a part of the frame and placed again mirrored as the data half. The cell is 111 sites (51.06 um) wide.
 
