@@ -219,8 +219,8 @@ never by a rail wired to a pin. The pull-up pMOS drives HI with its gate on
 LO, and the pull-down nMOS drives LO with its gate on HI (both 0.42 um by
 0.15 um). With no path between the rails, the only operating point has HI
 high and LO low, and neither output is a gate tied to a rail. The cell is
-4 sites (1.84 um) wide. Its LEF follows the kit's combined tie cell
-(``sky130_fd_sc_hd__conb_1``): CLASS CORE, with HI and LO as outputs.
+4 sites (1.84 um) wide. Its LEF gives CLASS CORE, with HI and LO as
+outputs, as the kit's combined tie cell (``sky130_fd_sc_hd__conb_1``) does.
 
 The table below lists the ports in the schematic's order, which is that of
 the kit's cell.

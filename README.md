@@ -63,7 +63,7 @@ The measurements follow the definitions of the table below.
 | delay, slew | 50 % of the swing; slew 20 to 80 %, driven by a straight ramp; 5 slews (0.01 to 1.5 ns) by 5 loads (0.5 to 100 fF) |
 | TLFF capture | the clock falls, stays low for 2.5 ns and rises; the stored value and the evaluated comparator are set at the operating point before the fall |
 | TLFF side state | the largest delay and slew at each grid point over the states that were slowest at the middle of the grid, from a survey of all 64 input states |
-| LUTMUX4 side state | the largest delay and slew at each grid point over the side states that were slowest at the middle of the grid, from a survey of every state that lets the pin reach Z; each edge is given 2 ns more to settle than an inverter's |
+| LUTMUX4 side state | the largest delay and slew at each grid point over the side states that were slowest at the middle of the grid, from a survey of every state that lets the pin reach Z, and each edge is given 2 ns more to settle than an inverter's |
 | setup, hold | least offset at which clock-to-Q is at most 10 % above its value with early data; a bracket narrowed by two offset copies of the cell in each transient to 2 ps, then interpolated; data and clock edges of the same slew; D0 to D2 at clock slews of 0.01, 0.2 and 1.5 ns, T0 to T2 at 0.05 ns |
 | constraint side state | first the decisive state with the slowest capture; every other decisive state is then tried at the offset found, and the one that fails there, if any, is searched instead |
 | leakage | `.op` of every held state (128 with the clock low, 64 with it high), gmin and abstol of 1e-15 |
