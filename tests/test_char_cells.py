@@ -110,3 +110,40 @@ def test_tie_with_its_outputs_exchanged_fails(tmp_path):
     path.write_text(swapped)
     with pytest.raises(CharError, match="settled at"):
         tie_leakage(path, tmp_path / "run")
+
+
+# ==============================================================================
+# Longer wait for slow cells
+# ==============================================================================
+
+SLOW_CELL = """* a 1 kohm, 1 pF low-pass standing in for a slow cell
+.subckt slow A VGND VNB VPB VPWR Y
+r1 A Y 1k
+c1 Y VGND 1p
+.ends slow
+"""
+
+
+def slow_arc(tmp_path, extra):
+    from egret.char.deck import CORNERS, Bench
+    from egret.char.measure import combinational
+    from egret.char.ngspice import Session
+
+    netlist = tmp_path / "slow.spice"
+    netlist.write_text(SLOW_CELL)
+    bench = Bench("slow", netlist, CORNERS["tt_025C_1v80"], ["A"], ["Y"])
+    with Session(bench.text(), tmp_path / f"run{extra}") as session:
+        return combinational(session, bench, "A", "Y", False, {}, [0.01], [0.0005], 0.0, extra)
+
+
+def test_a_slow_output_fails_without_the_longer_wait(tmp_path):
+    # 0.5 ns of wait is under four time constants, so Y is still 2 % short
+    with pytest.raises(CharError, match="did not settle"):
+        slow_arc(tmp_path, 0.0)
+
+
+def test_the_longer_wait_lets_a_slow_output_settle(tmp_path):
+    tables, _ = slow_arc(tmp_path, 5e-9)
+    # a first-order step crosses 50 % after ln 2 time constants (1 ns each)
+    assert tables["cell_rise"][0][0] == pytest.approx(0.693, rel=0.02)
+    assert tables["cell_fall"][0][0] == pytest.approx(0.693, rel=0.02)
