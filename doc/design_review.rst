@@ -212,15 +212,17 @@ The minor findings of the design review are listed in the table below.
        CLK. A write inside the resolution window can flip a decision.
      - T0 to T2 have setup and hold to CLK, and the block allows
        configuration writes only while CLK is low or stopped.
-     - Setup and hold of T0 to T2 at one point in the characteriser, and the
-       constraints of the le4 block. Both are not built yet.
+     - Setup and hold of T0 to T2 at one point in the characteriser, and
+       ``block/le4.sdc``, which times every configuration write of le4 from
+       the falling edge of CLK. The routed le4 is not built yet.
    * - M4
      - minor
      - The first description of le4 held no INV, and OpenROAD-flow-scripts
        needs a buffer and tie cells for repair and synthesis.
      - INV, BUF_1 and TIE_1 are placed in the first block, and BUF_1 and
        TIE_1 belong to the first release.
-     - The le4 block. INV is built. BUF, TIE and the block are not built yet.
+     - ``block/le4.v`` places five INV, four BUF and one TIE. INV, BUF and
+       TIE are built. The routed le4 is not built yet.
    * - M5
      - minor
      - In the second level of a LUT4 the LUTMUX4 A inputs are first-level
@@ -529,8 +531,10 @@ marked schematic.
        well taps in each half. It has no VPB or VNB pin. The block's tap grid
        is to leave a gap at least as wide as the TLFF.
      - ``tests/test_cells.py`` (every diffusion within 15 um of a tap of its
-       kind); signoff's drc and lvs. The le4 block is not built yet
-       (``unbuilt:block:le4``).
+       kind); signoff's drc and lvs. ``platform/egret12t/tapcell.tcl`` sets a
+       checkerboard with a gap of 51.52 um in the inner rows, and
+       ``tests/test_platform.py`` holds it to the widest cell's LEF. The
+       routed le4 is not built yet (``unbuilt:block:le4``).
    * - S5
      - minor
      - No data sum lies one unit below T = 0, 3 or 7, so a below figure over
