@@ -238,3 +238,46 @@ include AND4, OR4 and XOR4 and one in which bits 1 and 2 of every nibble
 differ, and the thresholds cover T = 0, 1, 3, 4, 5, 7 and 8. A wrong select
 order, exchanged B or T weights, a strobe on the wrong frame or a missing
 strobe inversion each fail the check (``tests/test_blockcheck.py``).
+
+7. Results
+----------
+
+The routed le4 has not been built from this branch alone, because
+``egret__cfglat_1`` is not in its library. The figures below come from one
+run of ``make block`` on this branch at commit e117c97 merged with the
+CFGLAT branch at commit 241c5ca, in which the committed Liberty of every
+other cell was used and CFGLAT had a Liberty stand-in with its pins, area
+and latch function but no timing arcs. Paths through a CFGLAT are therefore
+not timed, and the slack covers the paths from I and B through the LUT to
+the TLFF and from the TLFF to Q and QN. The table below gives the figures of
+``build/block/report.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - die area
+     - 3903.74 um2 (119.6 by 32.64 um)
+   * - core area
+     - 2702.59 um2
+   * - cells (taps and fillers aside)
+     - 35, 1197.40 um2
+   * - taps
+     - 52.55 um2
+   * - utilisation (cells and taps over the core)
+     - 46.3 %
+   * - signal wire length
+     - 1327.7 um
+   * - worst setup and hold slack at tt_025C_1v80
+     - 6.395 ns, 0.144 ns
+   * - worst setup and hold slack at ss_100C_1v60
+     - 5.580 ns, 0.012 ns
+   * - worst setup and hold slack at ff_n40C_1v95
+     - 6.782 ns, 0.203 ns
+
+In that run the flow took 77 s, detailed routing ended with no violation,
+``check_antennas`` found no net or pin violation, and the function check
+passed all 8 configurations in 512 cycles. ``signoff run signoff/egret.toml
+--only routed`` passed every item of the routed check (every row cell as
+drawn, the kit's KLayout deck, Magic's DRC and LVS).
