@@ -126,9 +126,9 @@ $(BLOCK_DIR)/report.txt: $(BLOCK_DIR)/6_final.odb block/report.py
 $(BLOCK_DIR)/$(BLOCK).png: $(BLOCK_DIR)/6_final.gds block/picture.py
 	$(PYTHON) block/picture.py $< $@
 
-# the routed netlist, fillers and taps included, on the cells' own models
-$(BLOCK_DIR)/function.txt: $(BLOCK_DIR)/6_final.odb block/le4_tb.v egret/blockcheck.py $(CELLS:%=verilog/%.v)
-	$(PYTHON) -m egret.blockcheck $(BLOCK_DIR)/6_final.v $(CELLS:%=verilog/%.v) > $@.part \
+# the routed netlist, fillers and taps included, on the cells' functional models
+$(BLOCK_DIR)/function.txt: $(BLOCK_DIR)/6_final.odb block/le4_tb.v egret/blockcheck.py $(CELLS:%=cells/%.v)
+	$(PYTHON) -m egret.blockcheck $(BLOCK_DIR)/6_final.v $(CELLS:%=cells/%.v) > $@.part \
 	    || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@

@@ -230,7 +230,8 @@ Liberty of all three corners, and writes ``build/block/report.txt``.
 -----------------
 
 ``python -m egret.blockcheck`` simulates the routed netlist, fillers and taps
-included, with the cells' Verilog models in Icarus Verilog. The testbench
+included, with the cells' functional models (``cells/CELL.v``) in Icarus
+Verilog. The testbench
 ``block/le4_tb.v`` writes each of eight fixed configurations frame by frame
 with CLK low, then clocks the TLFF through all 64 values of I and B and
 compares Q and QN with the function of section 1. The eight truth tables

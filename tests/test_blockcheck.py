@@ -10,8 +10,9 @@ from egret import blockcheck
 
 ROOT = pathlib.Path(__file__).parent.parent
 NETLIST = ROOT / "block" / "le4.v"
-MODELS = [ROOT / "verilog" / "egret__tlff_1.v", ROOT / "verilog" / "egret__inv_1.v",
-          ROOT / "tests" / "cases" / "le4_stand_ins.v"]
+MODELS = [ROOT / "cells" / f"{cell}.v" for cell in ("egret__tlff_1", "egret__inv_1", "egret__buf_1",
+                                                     "egret__tie_1", "egret__lutmux4_1")]
+MODELS.append(ROOT / "tests" / "cases" / "le4_stand_ins.v")
 
 
 def patched(tmp_path, old, new):
