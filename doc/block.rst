@@ -185,6 +185,8 @@ writes the file. The table below lists every key that the platform sets.
      - met1, met4
    * - ``MIN_CLK_ROUTING_LAYER``
      - met3
+   * - ``VIA_IN_PIN_MIN_LAYER``, ``VIA_IN_PIN_MAX_LAYER``
+     - met1, met2 (see below)
    * - ``FASTROUTE_TCL``, ``setRC.tcl``, ``RCX_RULES``, ``KLAYOUT_TECH_FILE``
      - the flow's own sky130hd files, which describe the same kit layers
    * - ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``, ``IR_DROP_LAYER``
@@ -205,6 +207,14 @@ and bottom of the core have one neighbour only and get a tap every 26 um,
 where the TLFF does not fit. A tap also ends every row on both sides,
 because the checkerboard alone leaves the first 26 um of a row untapped.
 
+The TLFF's CLK pin and several of its D and T pins lie under the cell's own
+met2, so no via from met2 can land beside them. The platform lets the router
+place its via inside the met1 pin and on the pin's own met2, which the LEF
+gives as pin geometry. Without that, detailed routing of le4 ended with one
+short or one met1 spacing error inside the TLFF after 64 iterations. The
+cells' LEF also lists their contacts and vias as obstructions, so that a via
+of the router keeps its spacing to a via of the cell.
+
 The library has no antenna diode, so the flow's antenna repair after global
 routing runs and can only report. Every signal pin of the LEF carries the
 gate or diffusion area that ``egret.lef`` reads from the layout, so the
@@ -219,7 +229,32 @@ flow's ``check_antennas`` judges every net.
 and ``block/keep.tcl`` marks every net and instance dont_touch after the
 supplies are connected, so the resizer neither buffers nor resizes it, and
 ports are not buffered. Every tool runs on one thread, and the step prints
-its time. The die is 119.6 by 32.64 um with six rows of 240 sites.
+its time. The die is 119.6 by 32.64 um with six rows of 240 sites. The
+table below lists the keys that ``block/config.mk`` sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Value
+   * - ``DESIGN_NAME``, ``SYNTH_NETLIST_FILES``, ``SDC_FILE``
+     - le4, ``block/le4.v``, ``block/le4.sdc``
+   * - ``DIE_AREA``, ``CORE_AREA``
+     - 0 0 119.6 32.64, 4.6 4.08 115.0 28.56
+   * - ``NUM_CORES``
+     - 1
+   * - ``PLACE_DENSITY``
+     - 0.55
+   * - ``GPL_TIMING_DRIVEN``, ``GPL_ROUTABILITY_DRIVEN``
+     - 0, 0
+   * - ``SKIP_LAST_GASP``, ``SKIP_CTS_REPAIR_TIMING``, ``SKIP_INCREMENTAL_REPAIR``
+     - 1, 1, 1
+   * - ``TNS_END_PERCENT``
+     - 100
+   * - ``PRE_FLOORPLAN_TCL``
+     - ``block/keep.tcl``
+   * - ``REMOVE_ABC_BUFFERS``, ``DONT_BUFFER_PORTS``
+     - 1, 1
 
 ``block/report.py`` reads the routed database and the flow's extracted
 parasitics (``6_final.spef``, OpenRCX with the sky130hd rules) with the
