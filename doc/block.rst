@@ -207,8 +207,8 @@ and bottom of the core have one neighbour only and get a tap every 26 um,
 where the TLFF does not fit. A tap also ends every row on both sides,
 because the checkerboard alone leaves the first 26 um of a row untapped.
 
-The TLFF's CLK pin and several of its D and T pins lie under the cell's own
-met2, so no via from met2 can land beside them. The platform lets the router
+The TLFF's CLK pin lies under the cell's own met2 bars, so no via from met2
+can land beside it. The platform lets the router
 place its via inside the met1 pin and on the pin's own met2, which the LEF
 gives as pin geometry. Without that, detailed routing of le4 ended with one
 short or one met1 spacing error inside the TLFF after 64 iterations. The

@@ -59,9 +59,9 @@ export MIN_ROUTING_LAYER      ?= met1
 export MIN_CLK_ROUTING_LAYER  ?= met3
 export MAX_ROUTING_LAYER      ?= met4
 
-# The TLFF's inner pins lie under its own met2, so the router may only reach
-# them by a via inside the met1 pin; without it, detailed routing ends with a
-# short or a spacing error in the cell's met1.
+# The TLFF's CLK pin lies under the cell's own met2, so the router may reach
+# it only by a via inside the pin; without one, detailed routing of le4 ends
+# with a short or a spacing error in the cell's met1.
 export VIA_IN_PIN_MIN_LAYER   ?= met1
 export VIA_IN_PIN_MAX_LAYER   ?= met2
 export FASTROUTE_TCL          ?= $(KIT_PLATFORM)/fastroute.tcl
