@@ -96,7 +96,8 @@ BLOCK          := le4
 BLOCK_DIR      := build/block
 BLOCK_RESULTS  := $(BLOCK_DIR)/orfs/results/egret12t/$(BLOCK)/base
 PLATFORM_VIEWS := build/platform/egret12t.tlef build/platform/egret12t_cells.lef
-BLOCK_SOURCES  := $(wildcard block/* platform/egret12t/*) $(CORNERS:%=lib/egret__%.lib)
+BLOCK_SOURCES  := $(addprefix block/,$(BLOCK).v $(BLOCK).sdc config.mk keep.tcl) $(wildcard platform/egret12t/*) \
+                  lib/egret__$(TYPICAL).lib
 
 block: $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds $(BLOCK_DIR)/report.txt $(BLOCK_DIR)/function.txt \
        $(BLOCK_DIR)/$(BLOCK).png
@@ -116,7 +117,7 @@ $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds &: $(PLATFORM_VIEWS) $(GDS) $(
 	echo "block $(BLOCK) placed and routed in $$(( $$(date +%s) - start )) s"
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_DIR)/
 
-$(BLOCK_DIR)/report.txt: $(BLOCK_DIR)/6_final.odb block/report.py
+$(BLOCK_DIR)/report.txt: $(BLOCK_DIR)/6_final.odb block/report.py $(CORNERS:%=lib/egret__%.lib)
 	EGRET_ROOT=$(CURDIR) BLOCK_ODB=$< BLOCK_SDC=$(BLOCK_RESULTS)/6_final.sdc \
 	    BLOCK_SPEF=$(BLOCK_RESULTS)/6_final.spef BLOCK_REPORT=$@ \
 	    openroad -python -no_init -exit block/report.py > $(BLOCK_DIR)/report.log 2>&1 \
