@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------------------
-# test_blockcheck.py  function check of the le4 netlist
+# test_blockcheck.py  function and cells of the le4 netlist
 # ------------------------------------------------------------------------------
 
 import pathlib
+import re
+import tomllib
 
 import pytest
 
@@ -61,3 +63,35 @@ def test_main_returns_failure_on_a_wrong_netlist(tmp_path, capsys):
     path = patched(tmp_path, ".S0(I[0]), .S1(I[1]), .Z(level[0])", ".S0(I[1]), .S1(I[0]), .Z(level[0])")
     assert blockcheck.main([str(path), *map(str, MODELS)]) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+# ==============================================================================
+# Cells of the block
+# ==============================================================================
+
+def block_masters(text):
+    return set(re.findall(r"^\s*(egret__\w+)\s+\w+\s*\(", text, flags=re.M))
+
+
+def library_cells():
+    return set(tomllib.loads((ROOT / "signoff" / "egret.toml").read_text())["library"]["cells"])
+
+
+def unbuilt_cells():
+    rows = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return {row.split()[0].split(":")[2] for row in rows if row.startswith("unbuilt:cell:")}
+
+
+def test_every_row_cell_is_in_the_block():
+    # the flow places the taps and fillers itself
+    placed_by_flow = {cell for cell in library_cells() if cell.startswith(("egret__tap", "egret__fill"))}
+    assert library_cells() - placed_by_flow <= block_masters(NETLIST.read_text())
+
+
+def test_every_cell_of_the_block_is_built_or_listed():
+    assert block_masters(NETLIST.read_text()) <= library_cells() | unbuilt_cells()
+
+
+def test_masters_are_found_in_a_netlist():
+    text = "    egret__buf_1 one (.A(a), .X(b));\n    egret__inv_1  two (.A(b), .Y(c));\n"
+    assert block_masters(text) == {"egret__buf_1", "egret__inv_1"}
