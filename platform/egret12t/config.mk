@@ -34,7 +34,7 @@ export ABC_DRIVER_CELL         = egret__buf_1
 export ABC_LOAD_IN_FF          = 5
 export CTS_BUF_LIST           ?= egret__buf_1
 
-# the library has no latch, clock gate or adder for yosys to map onto
+# yosys maps latches onto the CFGLAT; the library has no clock gate or adder
 export LATCH_MAP_FILE   = $(PLATFORM_DIR)/cells_latch.v
 export CLKGATE_MAP_FILE = $(PLATFORM_DIR)/cells_clkgate.v
 export ADDER_MAP_FILE  ?=
@@ -58,15 +58,15 @@ export PLACE_DENSITY          ?= 0.60
 export MIN_ROUTING_LAYER      ?= met1
 export MIN_CLK_ROUTING_LAYER  ?= met3
 export MAX_ROUTING_LAYER      ?= met4
+export FASTROUTE_TCL          ?= $(KIT_PLATFORM)/fastroute.tcl
+export RCX_RULES               = $(KIT_PLATFORM)/rcx_patterns.rules
+export KLAYOUT_TECH_FILE       = $(KIT_PLATFORM)/sky130hd.lyt
 
 # The TLFF's CLK pin lies under the cell's own met2, so the router may reach
 # it only by a via inside the pin; without one, detailed routing of le4 ends
 # with a short or a spacing error in the cell's met1.
 export VIA_IN_PIN_MIN_LAYER   ?= met1
 export VIA_IN_PIN_MAX_LAYER   ?= met2
-export FASTROUTE_TCL          ?= $(KIT_PLATFORM)/fastroute.tcl
-export RCX_RULES               = $(KIT_PLATFORM)/rcx_patterns.rules
-export KLAYOUT_TECH_FILE       = $(KIT_PLATFORM)/sky130hd.lyt
 
 # ==============================================================================
 # Power
