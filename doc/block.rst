@@ -199,13 +199,13 @@ KLayout LVS and DRC keys are not set. DRC and LVS of the block are
 ``signoff``'s routed check.
 
 ``tapcell.tcl`` places ``egret__tap_1`` in a checkerboard with a distance of
-26 um. An inner row gets a tap every 113 sites (51.98 um), and the next row
-is shifted by half that pitch, so the gap of 51.52 um between two taps holds
-the TLFF (51.06 um), and no diffusion lies more than 13 um along the row from
-a tap in its own row or in the row that shares its well. The rows at the top
-and bottom of the core have one neighbour only and get a tap every 26 um,
-where the TLFF does not fit. A tap also ends every row on both sides,
-because the checkerboard alone leaves the first 26 um of a row untapped.
+26 um. An inner row gets a tap every 113 sites (51.98 um), and the next row is
+shifted by half that pitch, so the gap of 51.52 um between two taps holds the
+TLFF (51.06 um), and no diffusion lies more than 13.1 um along the row from a
+tap in its own row or in the row that shares its well. The rows at the top and
+bottom of the core have one neighbour only and get a tap every 26 um, where
+the TLFF does not fit. A tap also ends every row on both sides, because the
+checkerboard alone leaves the first 26 um of a row untapped.
 
 The TLFF's CLK pin lies under the cell's own met2 bars, so no via from met2
 can land beside it. The platform lets the router
