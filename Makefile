@@ -5,12 +5,12 @@
 PYTHON_BASE ?= python3.11
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
-CELLS       := egret__tlff_1 egret__inv_1 egret__tap_1
+CELLS       := egret__tlff_1 egret__inv_1 egret__tap_1 egret__cfglat_1
 SITE        := egret12t
 GDS         := $(CELLS:%=build/gds/%.gds)
 LEF         := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 EXTRACTED   := $(filter-out build/extracted/egret__tap_1.spice,$(CELLS:%=build/extracted/%.spice))
-KIT_CELLS   := sky130_fd_sc_hd__and4_1 sky130_fd_sc_hd__dfxtp_1
+KIT_CELLS   := sky130_fd_sc_hd__and4_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 SOURCES     := $(wildcard egret/*.py egret/cells/*.py)
 CORNERS     := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
