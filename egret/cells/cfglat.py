@@ -7,12 +7,16 @@ from egret.cells.blocks import LI, li_drop, mcon, sizes
 from egret.template import Frame, GATE_ROW, HEIGHT, NPC_BAND
 
 NAME = "egret__cfglat_1"
-SITES = 14
+SITES = 17
 
-# devices of the main strips, left to right, and of the QN strip
-MAIN_N = ["clock_n", "input_n_data", "input_n_clock", "feedback_n_data", "feedback_n_clock", "q_n"]
-MAIN_P = ["clock_p", "input_p_data", "input_p_clock", "feedback_p_data", "feedback_p_clock", "q_p"]
-DRAWN = set(MAIN_N + MAIN_P + ["qn_n", "qn_p"])
+# fingers of each device, left to right; a finger of a device with two lies on
+# each side of the node it drives
+N_FINGERS = ["clock_n", "clock_n", "input_n_data", "input_n_clock", "feedback_n_data",
+             "feedback_n_clock", "q_n", "q_n", "qn_n", "qn_n"]
+P_FINGERS = ["clock_p", "clock_p", "input_p_data", "input_p_clock", "feedback_p_data",
+             "feedback_p_clock", "q_p", "q_p", "qn_p", "qn_p"]
+DRAWN = set(N_FINGERS + P_FINGERS)
+UNCONTACTED = (3, 5)         # middles of the two stacks
 
 # ==============================================================================
 # Floorplan
@@ -34,7 +38,7 @@ LATCH = 2.77                 # latch_n over the pMOS
 TOP = 3.50                   # gate_n over the pMOS
 
 # pin tracks
-PIN_TRACKS = {"G": 1, "D": 3, "Q": 10, "QN": 13}
+PIN_TRACKS = {"G": 1, "D": 4, "Q": 11, "QN": 14}
 PIN_SPAN = (1.33, 1.93)
 
 
@@ -49,12 +53,14 @@ class CfglatDrawing:
             extra, missing = sorted(set(size) - DRAWN), sorted(DRAWN - set(size))
             raise pcells.RuleError(f"the schematic and the drawing differ: not drawn {extra}, "
                                    f"not in the schematic {missing}")
-        for strip in (MAIN_N + ["qn_n"], MAIN_P + ["qn_p"]):
-            if len({(size[name].w, size[name].l, size[name].m) for name in strip}) != 1:
-                raise pcells.RuleError(f"{', '.join(strip)} share one diffusion strip and one size")
+        for fingers in (N_FINGERS, P_FINGERS):
+            if len({(size[name].w, size[name].l) for name in fingers}) != 1:
+                raise pcells.RuleError(f"{', '.join(sorted(set(fingers)))} share one strip and one size")
+            for name in set(fingers):
+                if size[name].m != fingers.count(name):
+                    raise pcells.RuleError(f"{name} is drawn as {fingers.count(name)} fingers, "
+                                           f"not m = {size[name].m}")
         self.n, self.p = size["clock_n"], size["clock_p"]
-        if self.n.m != 1 or self.p.m != 1:
-            raise pcells.RuleError("every latch device is one finger")
         self.kit = kit
 
     def region(self, index):
@@ -68,53 +74,52 @@ class CfglatDrawing:
         n, p = self.n, self.p
         reach = round(N_PAD - N_TOP, 3)
 
-        # strips: regions 2 and 4 are the uncontacted middles of the stacks
-        contacts = [True, True, False, True, False, True, True]
-        nmos = frame.nfet(n.w, n.l, 6, x=self.region(0), top=N_TOP, reach=reach, pitch=PITCH,
+        # strips
+        fingers = len(N_FINGERS)
+        contacts = [index not in UNCONTACTED for index in range(fingers + 1)]
+        nmos = frame.nfet(n.w, n.l, fingers, x=self.region(0), top=N_TOP, reach=reach, pitch=PITCH,
                           contacts=contacts)
-        pmos = frame.pfet(p.w, p.l, 6, x=self.region(0), pitch=PITCH, contacts=contacts)
-        frame.nfet(n.w, n.l, 1, x=self.region(7), top=N_TOP, reach=reach, pitch=PITCH)
-        frame.pfet(p.w, p.l, 1, x=self.region(7), pitch=PITCH)
+        pmos = frame.pfet(p.w, p.l, fingers, x=self.region(0), pitch=PITCH, contacts=contacts)
         n_bottom, n_top, p_bottom, p_top = nmos.strap_bottom, nmos.top, pmos.bottom, pmos.strap_top
 
         # the nMOS contact row sits under the usual one
         frame.band("npc", N_PAD - POLY_PAD - 0.02, NPC_BAND[0])
 
         # rails
-        for index in (1, 5, 7):
+        for index in (0, 2, 6, 8, 10):
             frame.strap("li", self.region(index), 0.0, n_top)
             frame.strap("li", self.region(index), p_bottom, HEIGHT)
 
-        # nodes that join the two strips
-        crossings = {0: (LOW, TOP), 3: (n_bottom, p_top), 6: (n_bottom, p_top), 8: (n_bottom, p_top)}
+        # gate_n, latch_n, Q and QN join the two strips
+        crossings = {1: (LOW, TOP), 4: (n_bottom, p_top), 7: (n_bottom, p_top), 9: (n_bottom, p_top)}
         for index, (low, high) in crossings.items():
-            x = self.region(index)
-            li_drop(frame, x, min(low - POLY_PAD, n_bottom), max(high + POLY_PAD, p_top))
+            li_drop(frame, self.region(index), min(low - POLY_PAD, n_bottom), max(high + POLY_PAD, p_top))
 
-        # gate columns: one li from the nMOS contact to the pMOS contact, lengthened to the tracks
-        shared = {0: (MIDDLE, UPPER), 1: (N_PAD, P_PAD), 3: (MIDDLE, P_PAD), 5: (N_PAD, LATCH),
-                  7: (MIDDLE, P_PAD)}
+        # shared gates: one li from the nMOS contact to the pMOS contact, lengthened to the tracks
+        shared = {0: (MIDDLE, P_PAD), 1: (MIDDLE, UPPER), 2: (N_PAD, P_PAD), 4: (MIDDLE, P_PAD),
+                  6: (N_PAD, LATCH), 7: (N_PAD, LATCH), 8: (MIDDLE, P_PAD), 9: (MIDDLE, P_PAD)}
         for index, (low, high) in shared.items():
             li_drop(frame, self.column(index), low - POLY_PAD, high + POLY_PAD)
 
-        # split columns: the nMOS contact leads down, the pMOS contact up
-        split = {2: (MIDDLE, TOP), 4: (LOW, UPPER)}
+        # split gates: the nMOS contact leads down, the pMOS contact up
+        split = {3: (MIDDLE, TOP), 5: (LOW, UPPER)}
         for index, (low, high) in split.items():
             x = self.column(index)
             li_drop(frame, x, low - POLY_PAD, N_PAD + POLY_PAD)
             li_drop(frame, x, P_PAD - POLY_PAD, high + POLY_PAD)
 
         # met1 tracks
-        self.track(frame, LOW, [self.region(0), self.column(4)])                          # gate_n
-        self.track(frame, MIDDLE, [self.column(0), self.column(2)])                       # G
-        self.track(frame, MIDDLE, [self.column(3), self.region(6), self.column(7)])       # Q
-        self.track(frame, UPPER, [self.column(0), self.column(4)])                        # G
-        self.track(frame, LATCH, [self.region(3), self.column(5)])                        # latch_n
-        self.track(frame, TOP, [self.region(0), self.column(2)])                          # gate_n
+        self.track(frame, LOW, [self.region(1), self.column(5)])                          # gate_n
+        self.track(frame, MIDDLE, [self.column(0), self.column(1), self.column(3)])       # G
+        self.track(frame, MIDDLE, [self.column(4), self.region(7), self.column(8),
+                                   self.column(9)])                                       # Q
+        self.track(frame, UPPER, [self.column(1), self.column(5)])                        # G
+        self.track(frame, LATCH, [self.region(4), self.column(6), self.column(7)])        # latch_n
+        self.track(frame, TOP, [self.region(1), self.column(3)])                          # gate_n
 
         # pins
-        for name, x in (("G", self.column(0)), ("D", self.column(1)), ("Q", self.region(6)),
-                        ("QN", self.region(8))):
+        for name, x in (("G", self.column(0)), ("D", self.column(2)), ("Q", self.region(7)),
+                        ("QN", self.region(9))):
             mcon(frame, x, PINS)
             direction = "output" if name.startswith("Q") else "input"
             frame.pin(name, PIN_TRACKS[name], *PIN_SPAN, direction)
