@@ -28,7 +28,7 @@ def schematic_fingers(cell):
     return counts
 
 
-@pytest.mark.parametrize("cell", ["egret__inv_1", "egret__tlff_1"])
+@pytest.mark.parametrize("cell", ["egret__inv_1", "egret__tlff_1", "egret__cfglat_1"])
 def test_drawn_gates_equal_the_schematic(frames, cell):
     drawn = Counter(gates(frames[cell].top))
     assert drawn == schematic_fingers(cell)
