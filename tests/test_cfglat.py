@@ -1,0 +1,237 @@
+# ------------------------------------------------------------------------------
+# test_cfglat.py     CFGLAT drawing, leakage bench and off-current scan
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from egret import pcells, spice
+from egret.cells import blocks, cfglat
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+post = load("cfglat_post", "benches/cfglat_post.py")
+scan = load("cfglat_scan", "benches/dev/cfglat_scan.py")
+
+# ==============================================================================
+# Drawing
+# ==============================================================================
+
+
+def test_refuses_a_device_it_does_not_draw():
+    size = dict(blocks.sizes(cfglat.NAME))
+    size["spare"] = size["q_n"]
+    with pytest.raises(pcells.RuleError, match="spare"):
+        cfglat.CfglatDrawing(size)
+
+
+def test_refuses_a_strip_of_two_sizes():
+    size = dict(blocks.sizes(cfglat.NAME))
+    size["q_n"] = blocks.Size(0.64, 0.15, 2)
+    with pytest.raises(pcells.RuleError, match="one strip"):
+        cfglat.CfglatDrawing(size)
+
+
+def test_refuses_a_finger_count_it_does_not_draw():
+    size = dict(blocks.sizes(cfglat.NAME))
+    size["qn_p"] = blocks.Size(size["qn_p"].w, size["qn_p"].l, 1)
+    with pytest.raises(pcells.RuleError, match="qn_p is drawn as 2 fingers"):
+        cfglat.CfglatDrawing(size)
+
+
+# ==============================================================================
+# Leakage post-processing
+# ==============================================================================
+
+
+def bench_log(currents=None, levels=None, extra=""):
+    """A run.log as the deck prints it: every state held, CFGLAT at 1 pA and
+    the kit latch at 10 pA unless told otherwise."""
+    currents = currents or {}
+    levels = levels or {}
+    lines = ["Doing analysis at TEMP = 25.000000", extra]
+    for d, q in post.STATES:
+        state = post.state_name(d, q)
+        own, kit = currents.get(state, (1.0, 10.0))
+        lines += [f"cfg_{state}_pa = {own:e}", f"kit_{state}_pa = {kit:e}"]
+        for name, level in ((f"cfg_{state}_q", q), (f"cfg_{state}_qn", 1 - q), (f"kit_{state}_q", q)):
+            lines.append(f"{name} = {levels.get(name, float(level)):e}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("first, second", [((2.0, 10.0), (1.0, 10.0)), ((1.0, 10.0), (2.0, 10.0))])
+def test_worst_state_is_picked_in_either_order(first, second):
+    ratio, state = post.figures(bench_log({"d0_q0": first, "d1_q1": second}))
+    assert ratio == pytest.approx(0.2)
+    assert state == ("d0_q0" if first[0] > second[0] else "d1_q1")
+
+
+def test_ratio_is_taken_state_by_state():
+    # the CFGLAT's largest current is not the worst state when the kit leaks more there
+    ratio, state = post.figures(bench_log({"d0_q1": (3.0, 30.0), "d1_q0": (2.0, 4.0)}))
+    assert (ratio, state) == (pytest.approx(0.5), "d1_q0")
+
+
+def test_output_just_inside_its_band_is_held():
+    name = "cfg_d1_q1_q"
+    assert post.figures(bench_log(levels={name: 1 - post.HELD_SHARE + 0.001}))
+
+
+@pytest.mark.parametrize("name, share", [("cfg_d1_q1_q", 1 - post.HELD_SHARE - 0.001),
+                                         ("cfg_d0_q0_qn", 1 - post.HELD_SHARE - 0.001),
+                                         ("kit_d0_q0_q", post.HELD_SHARE + 0.001)])
+def test_output_just_past_its_band_fails(name, share):
+    with pytest.raises(post.BenchError, match="not held"):
+        post.figures(bench_log(levels={name: share}))
+
+
+def test_missing_value_fails():
+    text = bench_log().replace("kit_d1_q0_pa", "kit_d1_q0_pb")
+    with pytest.raises(post.BenchError, match="kit_d1_q0_pa"):
+        post.figures(text)
+
+
+def test_repeated_value_fails():
+    with pytest.raises(post.BenchError, match="found 2"):
+        post.figures(bench_log() + "cfg_d0_q0_pa = 1.0\n")
+
+
+def test_garbled_value_fails():
+    text = re.sub(r"cfg_d0_q1_pa = \S+", "cfg_d0_q1_pa = 1.0e-1x", bench_log())
+    with pytest.raises(post.BenchError, match="not a number"):
+        post.figures(text)
+
+
+def test_current_that_is_no_leakage_fails():
+    with pytest.raises(post.BenchError, match="no leakage"):
+        post.figures(bench_log({"d1_q0": (1.0, -10.0)}))
+
+
+@pytest.mark.parametrize("line", ["Warning: source stepping failed", "Note: Transient op started"])
+def test_operating_point_by_a_fallback_fails(line):
+    with pytest.raises(post.BenchError, match="not found directly"):
+        post.figures(bench_log(extra=line))
+
+
+def test_main_fails_without_a_log(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() == 1
+
+
+def test_main_prints_the_ratio(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(bench_log({"d0_q1": (4.0, 10.0)}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() == 0
+    assert capsys.readouterr().out == "ratio = 0.4\n"
+
+
+# ==============================================================================
+# Off-current scan
+# ==============================================================================
+
+
+@pytest.mark.parametrize("currents, least", [((1e-12, 2e-12), 0.15), ((2e-12, 1e-12), 0.25)])
+def test_scan_picks_the_least_length_in_either_order(currents, least):
+    table = {("nfet_01v8", 0.42, 0.15): currents[0], ("nfet_01v8", 0.42, 0.25): currents[1],
+             ("nfet_01v8", 0.64, 0.15): 1e-15}
+    assert scan.least(table, "nfet_01v8", 0.42) == least
+
+
+def test_scan_of_an_unscanned_width_fails():
+    with pytest.raises(ValueError):
+        scan.least({("nfet_01v8", 0.42, 0.15): 1e-12}, "nfet_01v8", 0.52)
+
+
+def test_scan_refuses_a_current_of_the_wrong_sign():
+    devices = [("nfet_01v8", 0.42, 0.15)]
+    with pytest.raises(spice.SimulationError, match="no leakage"):
+        scan.currents("off0 = 1e-12\n", devices)
+
+
+def test_scan_refuses_a_garbled_current():
+    with pytest.raises(spice.SimulationError):
+        scan.currents("off0 = -1e-12x\n", [("nfet_01v8", 0.42, 0.15)])
+
+
+def test_scan_never_lists_the_refused_pmos():
+    assert ("pfet_01v8_hvt", 0.42, 0.5) not in scan.sizes()
+
+
+# ==============================================================================
+# Leakage against a second simulation
+# ==============================================================================
+
+# State d1_q0 at tt, the bench's largest CFGLAT figure there. The transient
+# starts from every node at a rail and runs 20 ms, so the floating stack nodes
+# settle, and the mean current of its last 5 ms is compared with the .op.
+TRANSIENT = ".option reltol=1e-5 vntol=1e-9 chgtol=1e-19 method=gear"
+CFGLAT_RAILS = {"latch_n": 1, "gate_n": 1, "input_up": 1, "input_down": 0, "feedback_up": 1,
+                "feedback_down": 0}
+KIT_RAILS = {"a_560_47": 0, "a_713_21": 1, "a_27_47": 1, "a_193_47": 0, "a_299_47": 0,
+             "a_465_47": 0, "a_659_47": 0, "a_465_369": 1, "a_644_413": 1}
+
+
+def held_deck(corner, transient):
+    vdd = corner.vdd
+    levels = {f"x1.{net}": level for net, level in CFGLAT_RAILS.items()}
+    levels.update({f"x2.{net}": level for net, level in KIT_RAILS.items()})
+    levels.update({"q": 0, "qn": 1, "kq": 0})
+    if not transient:
+        levels = {net: levels[net] for net in ("x1.latch_n", "x1.gate_n", "q", "qn", "kq", "x2.a_560_47",
+                                               "x2.a_713_21", "x2.a_27_47", "x2.a_193_47", "x2.a_299_47")}
+    card = ".ic" if transient else ".nodeset"
+    lines = [f"* cfglat leakage at {corner.name}", spice.models(corner.process),
+             f".include {EXTRACTED / 'egret__cfglat_1.spice'}",
+             f".include {EXTRACTED / 'sky130_fd_sc_hd__dlxtp_1.spice'}",
+             spice.OPTIONS, TRANSIENT if transient else "", f".temp {corner.temp}",
+             f"vpwr pwr 0 {vdd}", f"vkit kpwr 0 {vdd}", f"vd d 0 {vdd}", "vg g 0 0",
+             "x1 d g 0 0 pwr pwr q qn egret__cfglat_1",
+             "x2 d g 0 0 kpwr kpwr kq sky130_fd_sc_hd__dlxtp_1",
+             card + " " + " ".join(f"v({net})={vdd * level}" for net, level in levels.items()),
+             ".control"]
+    if transient:
+        lines += ["tran 1u 20m 0 100u uic",
+                  "meas tran cfg avg i(vpwr) from=15m to=20m",
+                  "meas tran kit avg i(vkit) from=15m to=20m",
+                  "meas tran q_end find v(q) at=20m"]
+    else:
+        lines += ["op", "echo cfg = $&i(vpwr)", "echo kit = $&i(vkit)", "echo q_end = $&v(q)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def held_currents(corner, transient, folder):
+    output = spice.run(held_deck(corner, transient), folder)
+    found = {}
+    for name in ("cfg", "kit", "q_end"):
+        matches = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.M)
+        assert len(matches) == 1, (name, matches)
+        found[name] = float(matches[0])
+    return found
+
+
+def test_operating_point_leakage_agrees_with_a_long_transient(tmp_path):
+    for name in ("egret__cfglat_1", "sky130_fd_sc_hd__dlxtp_1"):
+        assert (EXTRACTED / f"{name}.spice").exists(), "build the extracted netlists first (make extract)"
+    corner = next(corner for corner in spice.CORNERS if corner.process == "tt")
+    operating = held_currents(corner, False, tmp_path / "op")
+    settled = held_currents(corner, True, tmp_path / "tran")
+    for found in (operating, settled):
+        assert abs(found["q_end"]) < 0.1 * corner.vdd
+        assert math.isfinite(found["cfg"]) and found["cfg"] < 0
+    assert operating["cfg"] == pytest.approx(settled["cfg"], rel=0.05)
+    assert operating["kit"] == pytest.approx(settled["kit"], rel=0.05)
+    assert operating["cfg"] / operating["kit"] == pytest.approx(settled["cfg"] / settled["kit"], rel=0.05)
