@@ -235,3 +235,95 @@ def test_operating_point_leakage_agrees_with_a_long_transient(tmp_path):
     assert operating["cfg"] == pytest.approx(settled["cfg"], rel=0.05)
     assert operating["kit"] == pytest.approx(settled["kit"], rel=0.05)
     assert operating["cfg"] / operating["kit"] == pytest.approx(settled["cfg"] / settled["kit"], rel=0.05)
+
+
+# ==============================================================================
+# Write timing
+# ==============================================================================
+
+timing = load("cfglat_timing", "benches/cfglat_timing.py")
+
+
+def test_edges_step_through_each_level():
+    points = timing.edges(0, [(2e-9, 1), (1e-9, 0), (3e-9, 1)], 1.8, 0.2e-9)
+    assert points == pytest.approx([0.0, 0.0, 1.9e-9, 0.0, 2.1e-9, 1.8])
+
+
+def test_edges_that_overlap_fail():
+    with pytest.raises(timing.TimingError, match="overlaps"):
+        timing.edges(0, [(1e-9, 1), (1.1e-9, 0)], 1.8, 0.2e-9)
+
+
+@pytest.mark.parametrize("failing, passing", [(0.0, 1e-9), (1e-9, 0.0)])
+def test_bisection_closes_on_the_boundary_in_either_sense(failing, passing):
+    boundary = 0.37e-9
+    if passing > failing:
+        found = timing.bisect(lambda value: value >= boundary, failing, passing)
+        assert boundary <= found <= boundary + timing.RESOLUTION
+    else:
+        found = timing.bisect(lambda value: value <= boundary, failing, passing)
+        assert boundary - timing.RESOLUTION <= found <= boundary
+
+
+def test_bisection_with_a_failing_passing_end_fails():
+    with pytest.raises(timing.TimingError, match="passing end"):
+        timing.bisect(lambda value: value >= 2e-9, 0.0, 1e-9)
+
+
+def test_bisection_with_a_passing_failing_end_fails():
+    with pytest.raises(timing.TimingError, match="failing end"):
+        timing.bisect(lambda value: True, 0.0, 1e-9)
+
+
+def test_bisection_that_cannot_close_in_its_rounds_fails():
+    with pytest.raises(timing.TimingError, match="rounds"):
+        timing.bisect(lambda value: value >= 0.37e-9, 0.0, 1e-9, rounds=5)
+
+
+def write_deck(corner, width, g_rise, full, delay):
+    """A plain batch deck, apart from the script's own: Q stores 0, D is 1,
+    and G pulses high for width from g_rise (50 % points)."""
+    vdd = corner.vdd
+    g = [0, vdd, timing.PRESET - full / 2, vdd, timing.PRESET + full / 2, 0,
+         g_rise - full / 2, 0, g_rise + full / 2, vdd,
+         g_rise + width - full / 2, vdd, g_rise + width + full / 2, 0, 1, 0]
+    d = [0, 0, timing.CHANGE - full / 2, 0, timing.CHANGE + full / 2, vdd, 1, vdd]
+    stop = g_rise + width + timing.AFTER
+    lines = [f"* cfglat write at {corner.name}", spice.models(corner.process),
+             f".include {EXTRACTED / 'egret__cfglat_1.spice'}", spice.OPTIONS, f".temp {corner.temp}",
+             f"vpwr pwr 0 {vdd}", "vg g 0 pwl(" + " ".join(f"{value:.6g}" for value in g) + ")",
+             "vd d 0 pwl(" + " ".join(f"{value:.6g}" for value in d) + ")",
+             "x1 d g 0 0 pwr pwr q qn egret__cfglat_1", f"cq q 0 {timing.LOAD}", f"cqn qn 0 {timing.LOAD}",
+             ".control", f"tran 1p {stop:.6g} 0 5p", f"meas tran q_end find v(q) at={stop - 10e-12:.6g}"]
+    if delay:
+        lines.append(f"meas tran delay trig v(g) val={vdd / 2} rise=1 targ v(q) val={vdd / 2} rise=1")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_write_timing_agrees_with_a_plain_deck(tmp_path):
+    from egret.char.deck import CORNERS, Bench
+    from egret.char.ngspice import Session
+
+    assert timing.NETLIST.exists(), "build the extracted netlists first (make extract)"
+    corner = CORNERS["tt_025C_1v80"]
+    bench = Bench(timing.CELL, timing.NETLIST, corner, ["D", "G"], ["Q", "QN"])
+    with Session(bench.text(), tmp_path / "script", timing.CELL) as session:
+        latch = timing.Latch(session, corner)
+        delay = latch.delays(1)["g_to_q"]
+        width = latch.least_width(1)
+    full = timing.full_ramp(timing.SLEW)
+
+    def plain(pulse, name, delay=False):
+        output = spice.run(write_deck(corner, pulse, timing.OPEN, full, delay), tmp_path / name)
+        found = {}
+        for key in ("delay", "q_end")[0 if delay else 1:]:
+            matches = re.findall(rf"^{key}\s*=\s*(\S+)", output, re.M)
+            assert len(matches) == 1, (key, output[-500:])
+            found[key] = float(matches[0])
+        return found
+
+    long = plain(2e-9, "long", delay=True)
+    assert long["delay"] == pytest.approx(delay, rel=0.05)
+    assert plain(1.1 * width, "wide")["q_end"] > (1 - timing.HELD) * corner.vdd
+    assert plain(0.9 * width, "narrow")["q_end"] < timing.HELD * corner.vdd
