@@ -37,14 +37,17 @@ def sizes():
 # Deck
 # ==============================================================================
 
-def deck(devices, corner):
+def deck(devices, corner, junctions=True):
     """Every device off with the full supply across it: an nMOS with its drain
     high, a pMOS with its drain low. Each device has its own supply source, so
-    its current includes junction and gate-induced drain leakage."""
+    its current includes gate-induced drain leakage, and junction leakage
+    unless told otherwise."""
     lines = [f"* egret off-current scan at {corner.name}", spice.models(corner.process),
              spice.OPTIONS, f".temp {corner.temp}"]
     for index, (model, w, l) in enumerate(devices):
         area, perimeter = round(w * SD_LENGTH, 5), round(2 * (w + SD_LENGTH), 4)
+        if not junctions:
+            area, perimeter = 0, 0
         geometry = f"w={w} l={l} ad={area} as={area} pd={perimeter} ps={perimeter}"
         lines.append(f"vs{index} s{index} 0 {corner.vdd}")
         if model == "nfet_01v8":
@@ -87,12 +90,13 @@ def main():
     parser = argparse.ArgumentParser(description="off current of single devices per corner")
     parser.add_argument("--corners", nargs="+", default=[corner.name for corner in spice.CORNERS])
     parser.add_argument("--folder", default="build/dev/cfglat_scan")
+    parser.add_argument("--bare", action="store_true", help="no source or drain junctions")
     args = parser.parse_args()
     devices = sizes()
     for corner in spice.CORNERS:
         if corner.name not in args.corners:
             continue
-        output = spice.run(deck(devices, corner), pathlib.Path(args.folder) / corner.name)
+        output = spice.run(deck(devices, corner, not args.bare), pathlib.Path(args.folder) / corner.name)
         table = currents(output, devices)
         print(f"{corner.name}: off current in pA")
         for model, widths, lengths in (("nfet_01v8", N_WIDTHS, N_LENGTHS),
