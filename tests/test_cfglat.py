@@ -327,3 +327,98 @@ def test_write_timing_agrees_with_a_plain_deck(tmp_path):
     assert long["delay"] == pytest.approx(delay, rel=0.05)
     assert plain(1.1 * width, "wide")["q_end"] > (1 - timing.HELD) * corner.vdd
     assert plain(0.9 * width, "narrow")["q_end"] < timing.HELD * corner.vdd
+
+
+# ==============================================================================
+# TLFF driven by CFGLATs
+# ==============================================================================
+
+drive = load("tlff_cfglat_drive", "benches/tlff_cfglat_drive.py")
+SUPPLY = 1.8
+
+
+def test_committed_deck_is_the_generated_one():
+    assert drive.DECK.read_text() == drive.deck()
+
+
+def test_every_code_alternates_a_lower_sum_with_its_tie():
+    for threshold in range(8):
+        codes = drive.data_codes(threshold)
+        assert codes[1::2] == [threshold] * (drive.CYCLES // 2)
+        assert all(drive.expected_q(data, threshold) == (threshold == 0) for data in codes[0::2])
+
+
+def drive_waves(wrong=None, t_level=None):
+    """Waves of a TLFF that decides 300 ps after each rising edge and of
+    latches that take each code as G opens. wrong names a judged cycle whose
+    Q and QN stay as they were; t_level gives (cycle, bit, volts) for T."""
+    signals, judged = drive.schedule()
+    step = 10e-12
+    time = [index * step for index in range(int(drive.stop_time() * 1e-9 / step) + 1)]
+
+    def level(changes, moment, delay=0.0):
+        value = changes[0][1]
+        for at, new in changes:
+            if at * 1e-9 + delay <= moment:
+                value = new
+        return value
+
+    decisions = [(drive.WARM_RISE * 1e-9, 1)]
+    for index, (rise, threshold, data) in enumerate(judged):
+        value = drive.expected_q(data, threshold)
+        if index == wrong:
+            value = decisions[-1][1]
+        decisions.append((rise * 1e-9, value))
+    waves = {name: [] for name in drive.COLUMNS}
+    for moment in time:
+        waves["clk"].append(SUPPLY * level(signals["clk"], moment))
+        q = 0
+        for at, value in decisions:
+            if at + 300e-12 <= moment:
+                q = value
+        waves["q"].append(SUPPLY * q)
+        waves["qn"].append(SUPPLY * (1 - q))
+        waves["vpwr"].append(SUPPLY)
+        for bit in range(3):
+            waves[f"t{bit}"].append(SUPPLY * level(signals[f"c{bit}"], moment, 0.6e-9))
+    if t_level:
+        cycle, bit, volts = t_level
+        rise = judged[cycle][0] * 1e-9
+        for position, moment in enumerate(time):
+            if rise <= moment <= rise + 0.2e-9:
+                waves[f"t{bit}"][position] = volts
+    return time, waves
+
+
+def test_ideal_run_has_no_error():
+    found, excursion = drive.errors(*drive_waves())
+    assert found == [] and excursion == pytest.approx(0.0)
+
+
+def test_a_missed_decision_is_one_error():
+    found, _ = drive.errors(*drive_waves(wrong=9))
+    assert [entry[0] for entry in found] == [9]
+
+
+def test_threshold_bit_just_inside_its_band_passes():
+    # cycle 9 runs at code 2, so T0 is low and T1 high
+    found, excursion = drive.errors(*drive_waves(t_level=(9, 1, SUPPLY * (1 - drive.SETTLE_BAND) + 0.001)))
+    assert found == [] and excursion == pytest.approx(SUPPLY * drive.SETTLE_BAND - 0.001)
+
+
+def test_threshold_bit_just_past_its_band_fails():
+    found, _ = drive.errors(*drive_waves(t_level=(9, 0, SUPPLY * drive.SETTLE_BAND + 0.001)))
+    assert [entry[0] for entry in found] == [9] and "T0 strays" in found[0][3]
+
+
+def test_a_missing_clock_edge_fails():
+    time, waves = drive_waves()
+    waves["clk"] = [0.0] * len(time)
+    with pytest.raises(drive.BenchError, match="rising CLK edges"):
+        drive.errors(time, waves)
+
+
+def test_garbled_wave_file_fails(tmp_path):
+    (tmp_path / drive.WAVE_FILE).write_text("0 1.8 0 0 0 1.8 0 0 0 1.8 0 0 0 x\n")
+    with pytest.raises(drive.BenchError):
+        drive.post(tmp_path)
