@@ -88,8 +88,12 @@ The serious findings of the design review are listed in the table below.
        or more, the nMOS devices stay near minimum length and the off paths
        are stacked. Sizes come from a per-corner scan of off current over the
        sizes actually drawn.
-     - The specification bench ``cfglat_leakage`` on CFGLAT. Both are not
-       built yet.
+     - The specification bench ``cfglat_leakage`` on the extracted CFGLAT,
+       which meets the row at every corner (worst ratios 0.069 at tt, 0.455
+       at ss and 0.028 at ff). As built, the binned models made
+       pfet_01v8_hvt 1.00 / 0.25 the quietest pMOS, and at ss the junctions
+       of the nodes held off their rails dominate, so those nodes are drawn
+       between two gates (``doc/cfglat.rst``, sections 4 and 5).
    * - R5
      - serious
      - Leakage read with the simulator's defaults measures the simulator. For
@@ -100,8 +104,12 @@ The serious findings of the design review are listed in the table below.
        kit cell is taken from ``signoff extract``. Every simulation of the
        project uses gmin and abstol of 1e-15. ``egret/spice.py`` holds that
        option line for the project's decks and runs each deck on one thread.
-     - The bench ``cfglat_leakage``, with a tight-tolerance transient as a
-       second simulation at one point, is not built yet. The characteriser
+     - The bench ``cfglat_leakage``. At tt a 20 ms transient from rail-level
+       initial conditions agrees with its ``.op`` within 0.1 %
+       (``tests/test_cfglat.py``). Its post-processing refuses an operating
+       point that ngspice found only by stepping or by its transient
+       fallback, because with reltol of 1e-6 that fallback printed latches
+       that had lost their states, with no error line. The characteriser
        ``egret.char`` takes the TLFF's 192 held states by ``.op`` with the
        latch (and, with the clock high, the comparator) held at its rails by
        sources whose power is counted, because ``.nodeset`` alone left the
@@ -152,8 +160,8 @@ The serious findings of the design review are listed in the table below.
      - The CI step times. The sweep and margin benches are built, and the
        replay and tie benches and the faults are not built yet. The signed
        tie and below figures of case 2 of Section 3 come from the same
-       margin runs, and the CFGLAT-driven benches of case 1 are not built
-       yet.
+       margin runs, and the CFGLAT-driven bench of case 1
+       (``tlff_cfglat_drive``) takes about 40 CPU s a corner.
    * - R9
      - serious
      - The tie row might not catch the fault ``half_weight_removed``. Without
@@ -325,10 +333,11 @@ holds each one until its part is built.
        no longer sets a weight. With each of T0 to T2 driven from a rail
        through 50 kohm, the least locked margin of the extracted cell at tt
        is 0.495 unit, against 0.495 unit with ``egret__inv_1`` drivers
-       (row ``tlff_margin_weak``). Benches driven by extracted CFGLATs wait
-       for CFGLAT.
-     - The project's row ``tlff_margin_weak``. The TLFF benches driven by
-       extracted CFGLATs, not built yet (``unbuilt:bench:tlff_cfglat_drive``).
+       (row ``tlff_margin_weak``). With three extracted CFGLATs writing
+       every threshold code, the extracted TLFF decides all 32 ties and sums
+       below right at each corner, and T moves by at most 10.1 mV.
+     - The project's rows ``tlff_margin_weak`` and ``tlff_cfglat_drive``
+       (``doc/cfglat.rst``, section 7).
    * - 2
      - serious
      - The row ``tlff_margin_mismatch`` bounds 3 sigma of a folded figure,
@@ -378,8 +387,11 @@ holds each one until its part is built.
        about 0.40 ns, where X and Y are still unequal at the edge. The minimum
        high and low widths of CLK at the half-unit decisions and the minimum
        high width of G, at each corner, are to be written to the Liberty as
-       ``min_pulse_width``. G belongs to CFGLAT, which is not built yet.
-     - The characteriser, not built yet (``unbuilt:char:min_pulse_width``).
+       ``min_pulse_width``. The least G high width of the extracted CFGLAT
+       is 182 to 581 ps over the corners (``doc/cfglat.rst``, section 6),
+       and stands there until the characteriser has a latch recipe.
+     - The characteriser, not built yet (``unbuilt:char:min_pulse_width``,
+       ``unbuilt:char:egret__cfglat_1``).
 
 
 4. Findings of the project's own work

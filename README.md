@@ -9,10 +9,11 @@ The table below lists the cells that are drawn now. The datasheet sections in `d
 | cell | function | width (sites) |
 |---|---|---|
 | `egret__tlff_1` | threshold-logic flip-flop | 111 |
+| `egret__cfglat_1` | configuration latch, transparent while G is high | 17 |
 | `egret__inv_1` | inverter | 3 |
 | `egret__tap_1` | well and substrate tap | 1 |
 
-Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built. Liberty at the three corners of the specification is in `lib/`, and Verilog models with `specify` delays are in `verilog/` (section 6). The tap is in the Liberty as a physical cell with its area only.
+The CFGLAT leaks at most 0.455 times as much as the kit's `sky130_fd_sc_hd__dlxtp_1` in any held state, the worst case being at ss. It is not characterised yet, so the Liberty leaves it out (`doc/cfglat.rst`). Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built. Liberty at the three corners of the specification is in `lib/`, and Verilog models with `specify` delays are in `verilog/` (section 6). The tap is in the Liberty as a physical cell with its area only.
 
 The TLFF is a StrongARM comparator whose banks are driven from inside the cell. On the netlist that `signoff extract` writes it decides all 64 codes right at the three corners, and the specification's margin rows pass, over mismatch too (`doc/tlff.rst`, section 7). Two limits stay open in `signoff/pending`. The decisions at the lowest thresholds carry up to 16.5 units of current, and under mismatch 4 of 30 samples decide the T = 0 tie wrong and 7 of 30 the sum of 0 against T = 1, so only T = 7 and T = 8 are dependable over mismatch. Its setup plus clock-to-Q is 1.71 times that of the kit's and4_1 and dfxtp_1 at tt, against the bound of 0.8 (`doc/tlff.rst`, section 8).
 
@@ -44,7 +45,7 @@ The PCells in `egret/pcells.py` are built on PDKMaster 0.12.1 and c4m-pdk-sky130
 
 ## 5. Cell layout
 
-Every cell sits on the `egret12t` template of `egret/template.py`: rails of li1 and met1 on both edges, the n-well over the upper half, nsdm, psdm, hvtp and npc drawn as bands across the cell, and met1 signal pins on the vertical tracks. Gates are contacted in one poly-contact row at y = 1.90 um. Inside a cell, wiring runs in li1 and met1 and, in the TLFF, on met2 trunks along x.
+Every cell sits on the `egret12t` template of `egret/template.py`: rails of li1 and met1 on both edges, the n-well over the upper half, nsdm, psdm, hvtp and npc drawn as bands across the cell, and met1 signal pins on the vertical tracks. Gates are contacted in one poly-contact row at y = 1.90 um. The CFGLAT adds a second row at y = 1.35 um for its nMOS, so that a gate column can carry a different gate on each strip (`doc/cfglat.rst`, section 8). Inside a cell, wiring runs in li1 and met1 and, in the TLFF, on met2 trunks along x.
 
 The TLFF is the one cell wider than the 64 sites that a tapless cell may take, because signoff's DRC places every row cell between two `egret__tap_1` and Magic's LU.2 and LU.3 allow 15 um from any diffusion to a tap. It therefore carries two columns of substrate and well taps in each half, tied to VPWR and VGND, and has no VPB or VNB pin (`Frame(bodies=False)`). The comparator is mirror-symmetric about the cell's centre, because the threshold half is drawn once as a part of the frame and placed again mirrored as the data half. The cell is 111 sites (51.06 um) wide.
 
@@ -81,5 +82,5 @@ The repository is arranged as the table below shows.
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `doc/` | datasheet sections and the design review table |
 | `tests/` | unit tests of the PCells, the template, the LEF, Liberty and Verilog writers, the characteriser, the device sizes and the benches' post-processing |
-| `benches/` | the sign-off's benches (`tlff_sweep`, `tlff_margin`) with their post-processing, and the TLFF timing bench |
+| `benches/` | the sign-off's benches (`tlff_sweep`, `tlff_margin`, `cfglat_leakage`, `tlff_cfglat_drive`) with their post-processing, and the TLFF and CFGLAT timing benches |
 | `benches/dev/` | design aids, not part of the sign-off |
