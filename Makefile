@@ -15,12 +15,10 @@ KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 SOURCES     := $(wildcard egret/*.py egret/cells/*.py)
 CORNERS     := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 TYPICAL     := tt_025C_1v80
-UNCHARACTERISED := egret__cfglat_1
-LIB_CELLS   := $(filter-out $(UNCHARACTERISED),$(CELLS))
-CHAR_CELLS  := $(filter-out egret__tap_1,$(LIB_CELLS))
+CHAR_CELLS  := $(filter-out egret__tap_1,$(CELLS))
 CHAR        := $(foreach corner,$(CORNERS),$(CHAR_CELLS:%=build/char/$(corner)/%.json))
 LIB         := $(CORNERS:%=build/lib/egret__%.lib)
-VERILOG     := $(LIB_CELLS:%=build/verilog/%.v)
+VERILOG     := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all install cells lef extract lib verilog views test unit signoff clean
 
@@ -70,15 +68,14 @@ lib: $(LIB)
 $(CHAR) &: $(EXTRACTED) egret/spice.py $(filter-out egret/char/liberty.py,$(wildcard egret/char/*.py))
 	$(PYTHON) -m egret.char $(CHAR_CELLS)
 
-# the tap has no JSON and is listed from its LEF and schematic; cells with no
-# recipe in egret.char yet stay out of the Liberty (signoff/pending)
+# the tap has no JSON and is listed from its LEF and schematic
 $(LIB) &: $(CHAR) $(LEF) $(CELLS:%=cells/%.spice) egret/char/liberty.py egret/char/function.py
-	$(PYTHON) -m egret.char.liberty $(CORNERS) --cells $(LIB_CELLS)
+	$(PYTHON) -m egret.char.liberty $(CORNERS) --cells $(CELLS)
 
 verilog: $(VERILOG)
 
-$(VERILOG) &: build/lib/egret__$(TYPICAL).lib $(LIB_CELLS:%=cells/%.v) egret/verilog.py egret/char/liberty.py
-	$(PYTHON) -m egret.verilog --cells $(LIB_CELLS) --lib build/lib/egret__$(TYPICAL).lib
+$(VERILOG) &: build/lib/egret__$(TYPICAL).lib $(CELLS:%=cells/%.v) egret/verilog.py egret/char/liberty.py
+	$(PYTHON) -m egret.verilog --cells $(CELLS) --lib build/lib/egret__$(TYPICAL).lib
 
 # committed copies; CI never runs this
 views: lef lib verilog

@@ -347,10 +347,42 @@ At tt, ``tests/test_cfglat.py`` repeats G to Q of a write of 1 in a plain
 batch deck with ``.meas`` (within 5 %), and checks that a G pulse 10 % wider
 than the least width writes the latch while one 10 % narrower does not.
 
-These figures stand in for the characterisation. ``egret.char`` has no
-latch recipe yet, so the Liberty files leave CFGLAT out and carry no
-``min_pulse_width`` on G (``unbuilt:char:egret__cfglat_1`` in
-``signoff/pending``).
+``egret.char`` characterises the cell for the Liberty files (the recipe
+``cfglat`` in ``egret/char/cells.py``, with the runs of
+``egret/char/latch.py``). D to Q and QN with G high, and G to Q and QN of a
+write, are tables over 5 G or D slews by 5 loads. The setup and hold of D to
+G falling and the ``min_pulse_width`` of G high are found by the rules above
+at one G slew of 0.05 ns with 3 fF on each output, and the pulse width is the
+larger of the widths that write 1 and 0. Leakage is taken in six held states
+(G low with each D and Q, and G high with each D), with latch_n held at its
+rail by a source whose power is counted. The table below gives the one-point
+figures of ``.venv/bin/python -m egret.char egret__cfglat_1``, on branch
+work/cfglat at commit 6e2d6b8, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - ``min_pulse_width`` of G high
+     - 335.4
+     - 547.4
+     - 218.6
+   * - setup of D rising (falling)
+     - 210.2 (347.3)
+     - 359.6 (560.5)
+     - 142.8 (233.0)
+   * - hold of D rising (falling)
+     - -168.8 (-286.7)
+     - -288.3 (-468.0)
+     - -114.8 (-186.7)
+
+At tt the clamped leakage of the state with D = 1 and Q = 0 agrees with the
+bench's ``.nodeset`` operating point within 5 % (``tests/test_cfglat.py``).
+The Liberty puts the enable and data in a ``latch`` group, and the Verilog
+model turns the pulse width into a ``$width`` check on the rising edge of G.
 
 7. Threshold bits of the TLFF
 ------------------------------

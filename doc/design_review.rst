@@ -387,11 +387,11 @@ holds each one until its part is built.
        about 0.40 ns, where X and Y are still unequal at the edge. The minimum
        high and low widths of CLK at the half-unit decisions and the minimum
        high width of G, at each corner, are to be written to the Liberty as
-       ``min_pulse_width``. The least G high width of the extracted CFGLAT
-       is 182 to 581 ps over the corners (``doc/cfglat.rst``, section 6),
-       and stands there until the characteriser has a latch recipe.
-     - The characteriser, not built yet (``unbuilt:char:min_pulse_width``,
-       ``unbuilt:char:egret__cfglat_1``).
+       ``min_pulse_width``. The characteriser writes the high width of G
+       for CFGLAT (219 to 547 ps over the corners, ``doc/cfglat.rst``,
+       section 6), and the widths of CLK are not characterised yet.
+     - The characteriser for G. For CLK, not built yet
+       (``unbuilt:char:min_pulse_width``).
 
 
 4. Findings of the project's own work

@@ -56,6 +56,11 @@ def specify_lines(cell):
                 rise = one_table(timing, "cell_rise", where)
                 fall = one_table(timing, "cell_fall", where)
                 delays.append(f"        ({related} => {pin.name}) = ({rise}, {fall});")
+            elif kind == "min_pulse_width":
+                for key, edge in EDGES.items():
+                    if timing.find(key):
+                        limit = one_table(timing, key, where)
+                        delays.append(f"        $width({edge} {related}, {limit});")
             elif kind in CONSTRAINTS:
                 check, clock_edge = CONSTRAINTS[kind]
                 for key, data_edge in EDGES.items():

@@ -232,8 +232,8 @@ def test_operating_point_leakage_agrees_with_a_long_transient(tmp_path):
     for found in (operating, settled):
         assert abs(found["q_end"]) < 0.1 * corner.vdd
         assert math.isfinite(found["cfg"]) and found["cfg"] < 0
-    assert operating["cfg"] == pytest.approx(settled["cfg"], rel=0.05)
-    assert operating["kit"] == pytest.approx(settled["kit"], rel=0.05)
+    assert operating["cfg"] == pytest.approx(settled["cfg"], rel=0.05, abs=0)
+    assert operating["kit"] == pytest.approx(settled["kit"], rel=0.05, abs=0)
     assert operating["cfg"] / operating["kit"] == pytest.approx(settled["cfg"] / settled["kit"], rel=0.05)
 
 
@@ -246,7 +246,7 @@ timing = load("cfglat_timing", "benches/cfglat_timing.py")
 
 def test_edges_step_through_each_level():
     points = timing.edges(0, [(2e-9, 1), (1e-9, 0), (3e-9, 1)], 1.8, 0.2e-9)
-    assert points == pytest.approx([0.0, 0.0, 1.9e-9, 0.0, 2.1e-9, 1.8])
+    assert points == pytest.approx([0.0, 0.0, 1.9e-9, 0.0, 2.1e-9, 1.8], abs=1e-15)
 
 
 def test_edges_that_overlap_fail():
@@ -309,7 +309,7 @@ def test_write_timing_agrees_with_a_plain_deck(tmp_path):
     corner = CORNERS["tt_025C_1v80"]
     bench = Bench(timing.CELL, timing.NETLIST, corner, ["D", "G"], ["Q", "QN"])
     with Session(bench.text(), tmp_path / "script", timing.CELL) as session:
-        latch = timing.Latch(session, corner)
+        latch = timing.Latch(session, bench)
         delay = latch.delays(1)["g_to_q"]
         width = latch.least_width(1)
     full = timing.full_ramp(timing.SLEW)
@@ -422,3 +422,89 @@ def test_garbled_wave_file_fails(tmp_path):
     (tmp_path / drive.WAVE_FILE).write_text("0 1.8 0 0 0 1.8 0 0 0 1.8 0 0 0 x\n")
     with pytest.raises(drive.BenchError):
         drive.post(tmp_path)
+
+
+# ==============================================================================
+# Liberty and Verilog of the latch
+# ==============================================================================
+
+CHAR_CASES = ROOT / "tests" / "cases" / "char"
+LATCH_CELLS = ["egret__inv_1", "egret__tap_1", "egret__cfglat_1"]
+
+
+def latch_library(tmp_path, change=None):
+    import json
+    import shutil
+    from egret.char import liberty
+
+    folder = tmp_path / "char"
+    shutil.copytree(CHAR_CASES, folder)
+    if change:
+        path = folder / "tt_025C_1v80" / "egret__cfglat_1.json"
+        data = json.loads(path.read_text())
+        change(data)
+        path.write_text(json.dumps(data))
+    code = liberty.main(["tt_025C_1v80", "--cells", *LATCH_CELLS, "--char", str(folder), "--lef", "lef",
+                         "--schematics", "cells", "--out", str(tmp_path / "lib")])
+    return code, tmp_path / "lib" / "egret__tt_025C_1v80.lib"
+
+
+def test_latch_group_names_enable_and_data(tmp_path):
+    from egret.char import liberty
+
+    code, path = latch_library(tmp_path)
+    assert code == 0
+    cell = liberty.read(path.read_text()).find("cell", "egret__cfglat_1")[0]
+    group = cell.find("latch")[0]
+    assert group.arguments == ["IQ", "IQN"] and not cell.find("ff")
+    assert (group.attributes["enable"], group.attributes["data_in"]) == ("G", "D")
+    width = cell.find("pin", "G")[0].find("timing")[0]
+    assert width.attributes["timing_type"] == "min_pulse_width"
+    assert width.find("rise_constraint") and not width.find("fall_constraint")
+    kinds = [timing.attributes["timing_type"] for timing in cell.find("pin", "D")[0].find("timing")]
+    assert kinds == ["setup_falling", "hold_falling"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.update(ff={"clocked_on": "G", "next_state": "D", "state": ["IQ", "IQN"]}),
+     "both a flip-flop and a latch"),
+    (lambda data: data["timing"][-1].pop("rise_constraint"), "no constraint table"),
+    (lambda data: data["timing"][-2].pop("fall_constraint"), "no field 'fall_constraint'"),
+    (lambda data: data["latch"].update(enable="G &"), "'enable' cannot be read"),
+])
+def test_bad_latch_result_fails(tmp_path, capsys, change, message):
+    code, path = latch_library(tmp_path, change)
+    assert code == 1 and not path.exists()
+    assert message in capsys.readouterr().err
+
+
+def test_pulse_width_becomes_a_width_check(tmp_path):
+    from egret import verilog
+
+    code, path = latch_library(tmp_path)
+    assert code == 0
+    text = verilog.build(["egret__cfglat_1"], path, "cells")["egret__cfglat_1"]
+    assert re.search(r"^\s+\$width\(posedge G, 0\.\d+\);$", text, re.M)
+    assert "$width(negedge G" not in text
+    assert len(re.findall(r"\$setuphold\(negedge G, (posedge|negedge) D, ", text)) == 2
+
+
+def test_clamped_latch_leakage_agrees_with_the_bench_operating_point(tmp_path):
+    """The characteriser holds latch_n at its rail; the bench sets it by .nodeset."""
+    from egret.char import cells
+    from egret.char.deck import CORNERS, Bench
+    from egret.char.measure import leakage
+    from egret.char.ngspice import Session
+
+    netlist = cells.EXTRACTED / "egret__cfglat_1.spice"
+    assert netlist.exists(), "build the extracted netlists first (make extract)"
+    corner = CORNERS["tt_025C_1v80"]
+    bench = Bench("egret__cfglat_1", netlist, corner, ["D", "G"], ["Q", "QN"], clamps=cells.CFGLAT_LATCHED)
+    states = [dict(G=0, D=1, Q=0), dict(G=0, D=0, Q=1)]
+    with Session(bench.text(), tmp_path / "clamped") as session:
+        powers = leakage(session, bench, states, lambda state: {"latch_n": 1 - state["Q"]},
+                         lambda state: {"Q": state["Q"], "QN": 1 - state["Q"]})
+    operating = held_currents(next(each for each in spice.CORNERS if each.name == corner.name), False,
+                              tmp_path / "op")
+    assert powers[0] == pytest.approx(-operating["cfg"] * corner.vdd, rel=0.05, abs=0)
+    assert powers[0] != pytest.approx(powers[1], rel=0.02, abs=0)

@@ -140,3 +140,83 @@ def tlff(cell, corner, folder):
 
 
 CELLS["egret__tlff_1"] = tlff
+
+
+# ==============================================================================
+# CFGLAT
+# ==============================================================================
+
+CFGLAT_LATCHED = ("latch_n",)
+
+
+def cfglat(cell, corner, folder):
+    from egret.char import latch
+
+    netlist = EXTRACTED / f"{cell}.spice"
+    vdd = corner.vdd
+
+    # held states: G low with either D and either stored value, G high with either D
+    states = [dict(G=0, D=data, Q=stored) for data in (0, 1) for stored in (0, 1)]
+    states += [dict(G=1, D=data, Q=data) for data in (0, 1)]
+    held = Bench(cell, netlist, corner, ["D", "G"], ["Q", "QN"], clamps=CFGLAT_LATCHED)
+    with Session(held.text(), folder, f"{cell}_held") as session:
+        powers = leakage(session, held, states, lambda state: {"latch_n": 1 - state["Q"]},
+                         lambda state: {"Q": state["Q"], "QN": 1 - state["Q"]})
+    mean = sum(powers) / len(powers)
+
+    bench = Bench(cell, netlist, corner, ["D", "G"], ["Q", "QN"])
+    with Session(bench.text(), folder, cell) as session:
+        # D to Q and QN while G is high; both outputs move on each edge, so
+        # each edge's energy is taken from the arc whose output rises, and split
+        through_q, d_capacitance = combinational(session, bench, "D", "Q", False, {"G": 1}, SLEWS, LOADS,
+                                                 mean, extra=latch.AFTER)
+        through_qn, _ = combinational(session, bench, "D", "QN", True, {"G": 1}, SLEWS, LOADS, mean,
+                                      extra=latch.AFTER)
+        rising = [[value / 2 for value in line] for line in through_q["rise_power"]]
+        falling = [[value / 2 for value in line] for line in through_qn["rise_power"]]
+        through_q.update(rise_power=rising, fall_power=falling)
+        through_qn.update(rise_power=falling, fall_power=rising)
+
+        written, charge = latch.write_tables(session, bench, SLEWS, LOADS, mean)
+
+        # constraints and the least G width at one G slew
+        check = latch.Latch(session, bench, THRESHOLD_SLEW * 1e-9, LOADS[1] * 1e-12)
+        setup = {"rise_constraint": check.setup(1), "fall_constraint": check.setup(0)}
+        hold = {"rise_constraint": check.hold(0), "fall_constraint": check.hold(1)}
+        width = max(check.least_width(1), check.least_width(0))
+
+    timing = []
+    for port, sense, through in (("Q", "positive_unate", through_q), ("QN", "negative_unate", through_qn)):
+        arc = {"pin": port, "related_pin": "D", "timing_type": "combinational", "timing_sense": sense,
+               "index_slew": SLEWS, "index_load": LOADS}
+        arc.update(through)
+        timing.append(arc)
+        arc = {"pin": port, "related_pin": "G", "timing_type": "rising_edge", "timing_sense": "non_unate",
+               "index_slew": SLEWS, "index_load": LOADS}
+        arc.update(written[port])
+        timing.append(arc)
+    for kind, values in (("setup_falling", setup), ("hold_falling", hold)):
+        arc = {"pin": "D", "related_pin": "G", "timing_type": kind, "index_clock_slew": [THRESHOLD_SLEW]}
+        arc.update({key: [value * 1e9] for key, value in values.items()})
+        timing.append(arc)
+    timing.append({"pin": "G", "related_pin": "G", "timing_type": "min_pulse_width",
+                   "index_clock_slew": [THRESHOLD_SLEW], "rise_constraint": [width * 1e9]})
+
+    pins = [{"name": "D", "direction": "input", "clock": False, "capacitance": d_capacitance},
+            {"name": "G", "direction": "input", "clock": True,
+             "capacitance": {edge: value / vdd * 1e12 for edge, value in charge.items()}},
+            {"name": "Q", "direction": "output", "function": "IQ", "max_capacitance": LOADS[-1]},
+            {"name": "QN", "direction": "output", "function": "IQN", "max_capacitance": LOADS[-1]}]
+    order = ["G", "D", "Q"]
+    return {
+        "pins": pins,
+        "ff": None,
+        "latch": {"enable": "G", "data_in": "D", "state": ["IQ", "IQN"]},
+        "timing": timing,
+        "leakage": [{"when": "&".join(pin if state[pin] else f"!{pin}" for pin in order), "value": power * 1e9}
+                    for state, power in zip(states, powers)],
+        "cell_leakage": mean * 1e9,
+    }
+
+
+CELLS["egret__cfglat_1"] = cfglat

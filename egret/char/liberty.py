@@ -30,7 +30,9 @@ PG_PINS = {
 }
 
 CONSTRAINTS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling",
-               "recovery_rising", "removal_rising", "recovery_falling", "removal_falling")
+               "recovery_rising", "removal_rising", "recovery_falling", "removal_falling",
+               "min_pulse_width")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
@@ -209,6 +211,15 @@ def check_result(data, cell, corner, where):
         state = require(flop, "state", f"{where} ff", list)
         if len(state) != 2 or not all(isinstance(name, str) for name in state):
             raise LibertyError(f"{where} ff: 'state' is not two names")
+    latch = data.get("latch")
+    if latch is not None:
+        if flop is not None:
+            raise LibertyError(f"{where} is both a flip-flop and a latch")
+        require_expression(latch, "enable", f"{where} latch")
+        require_expression(latch, "data_in", f"{where} latch")
+        state = require(latch, "state", f"{where} latch", list)
+        if len(state) != 2 or not all(isinstance(name, str) for name in state):
+            raise LibertyError(f"{where} latch: 'state' is not two names")
 
     for index, arc in enumerate(require(data, "timing", where, list)):
         place = f"{where} timing {index}"
@@ -218,7 +229,12 @@ def check_result(data, cell, corner, where):
         place = f"{where} timing {related} to {pin} ({kind})"
         if kind in CONSTRAINTS:
             slews = require_index(arc, "index_clock_slew", place)
-            for key in ("rise_constraint", "fall_constraint"):
+            # a pulse width may be given for one level only
+            keys = [key for key in CONSTRAINT_TABLES if key in arc] if kind == "min_pulse_width" \
+                else CONSTRAINT_TABLES
+            if not keys:
+                raise LibertyError(f"{place} has no constraint table")
+            for key in keys:
                 if len(require_numbers(arc, key, place)) != len(slews):
                     raise LibertyError(f"{place}: {key!r} does not match index_clock_slew")
             continue
@@ -381,8 +397,9 @@ def constraint_group(arc):
              f"                timing_type : {arc['timing_type']};"]
     if template == "scalar":
         lines.append(f"                /* related_pin_transition {number(arc['index_clock_slew'][0])} */")
-    for key in ("rise_constraint", "fall_constraint"):
-        lines += table(key, template, (arc["index_clock_slew"],), arc[key], 16)
+    for key in CONSTRAINT_TABLES:
+        if key in arc:
+            lines += table(key, template, (arc["index_clock_slew"],), arc[key], 16)
     lines.append("            }")
     return lines
 
@@ -431,6 +448,12 @@ def cell_group(data, ports, area, where):
         lines += [f'        ff ("{first}", "{second}") {{',
                   f'            clocked_on : "{data["ff"]["clocked_on"]}";',
                   f'            next_state : "{next_state(data, cell, where)}";',
+                  "        }"]
+    if data.get("latch") is not None:
+        first, second = data["latch"]["state"]
+        lines += [f'        latch ("{first}", "{second}") {{',
+                  f'            enable : "{data["latch"]["enable"]}";',
+                  f'            data_in : "{data["latch"]["data_in"]}";',
                   "        }"]
 
     for pin in data["pins"]:

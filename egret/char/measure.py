@@ -83,11 +83,12 @@ def settle_time(load, vdd):
     return 0.5e-9 + 30e-9 * (load / 1e-12) * (1.8 / vdd)
 
 
-def combinational(session, bench, pin, output, inverting, side, slews, loads, leak):
+def combinational(session, bench, pin, output, inverting, side, slews, loads, leak, extra=0.0):
     """Delay, slew and energy tables of one arc, and the pin's capacitance.
 
     The input rises then falls in one transient for every grid point. leak is
-    the mean leakage power (W), taken out of each edge's energy."""
+    the mean leakage power (W), taken out of each edge's energy. extra (s)
+    lengthens the wait after each edge for a cell slower than a gate."""
     vdd = bench.corner.vdd
     tables = {name: [[0.0] * len(loads) for _ in slews]
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -99,7 +100,7 @@ def combinational(session, bench, pin, output, inverting, side, slews, loads, le
     for row, slew in enumerate(slews):
         for column, load in enumerate(loads):
             full = full_ramp(slew * 1e-9)
-            wait = settle_time(load * 1e-12, vdd) + 2 * full
+            wait = settle_time(load * 1e-12, vdd) + 2 * full + extra
             first = 0.1e-9
             second = first + full + wait
             end = second + full + wait

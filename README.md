@@ -13,7 +13,7 @@ The table below lists the cells that are drawn now. The datasheet sections in `d
 | `egret__inv_1` | inverter | 3 |
 | `egret__tap_1` | well and substrate tap | 1 |
 
-The CFGLAT leaks at most 0.455 times as much as the kit's `sky130_fd_sc_hd__dlxtp_1` in any held state, the worst case being at ss. It is not characterised yet, so the Liberty leaves it out (`doc/cfglat.rst`). Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built. Liberty at the three corners of the specification is in `lib/`, and Verilog models with `specify` delays are in `verilog/` (section 6). The tap is in the Liberty as a physical cell with its area only.
+The CFGLAT leaks at most 0.455 times as much as the kit's `sky130_fd_sc_hd__dlxtp_1` in any held state, the worst case being at ss. Its datasheet is `doc/cfglat.rst`. Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built. Liberty at the three corners of the specification is in `lib/`, and Verilog models with `specify` delays are in `verilog/` (section 6). The tap is in the Liberty as a physical cell with its area only.
 
 The TLFF is a StrongARM comparator whose banks are driven from inside the cell. On the netlist that `signoff extract` writes it decides all 64 codes right at the three corners, and the specification's margin rows pass, over mismatch too (`doc/tlff.rst`, section 7). Two limits stay open in `signoff/pending`. The decisions at the lowest thresholds carry up to 16.5 units of current, and under mismatch 4 of 30 samples decide the T = 0 tie wrong and 7 of 30 the sum of 0 against T = 1, so only T = 7 and T = 8 are dependable over mismatch. Its setup plus clock-to-Q is 1.71 times that of the kit's and4_1 and dfxtp_1 at tt, against the bound of 0.8 (`doc/tlff.rst`, section 8).
 
@@ -66,6 +66,7 @@ The measurements follow the definitions of the table below.
 | output energy | supply energy over the clock edge, less the same edge with no change, leakage and the load's C V^2, split evenly between Q and QN |
 | input energy | supply energy of each input edge with the clock held low, and with it held high, as two tables (`when` !CLK and CLK) |
 | pin capacitance | charge into the pin over the swing, at the middle slew |
+| CFGLAT | G to Q and QN on a write and D to Q and QN with G high, on the grid above; setup and hold of D to G falling and the high width of G at one point (0.05 ns, 3 fF), by bisection to 1 ps; held states with latch_n clamped at its rail |
 
 Two points differ from the plain method, because ngspice left the TLFF's NOR latch at its metastable point. A capture starts from the stored value set by `.ic` on the latch and comparator nets, which hold through the operating point, instead of a `.nodeset` and a preset clock edge. A held state's leakage is taken with its bistable nets (the latch, and with the clock high the comparator) held at their rails by sources whose power is counted, which at tt agrees with a `.nodeset` operating point within 2 % (`tests/test_char.py`). With `.nodeset` alone the operating point at ff put the latch at mid-rail.
 
