@@ -357,7 +357,7 @@ larger of the widths that write 1 and 0. Leakage is taken in six held states
 (G low with each D and Q, and G high with each D), with latch_n held at its
 rail by a source whose power is counted. The table below gives the one-point
 figures of ``.venv/bin/python -m egret.char egret__cfglat_1``, on branch
-work/cfglat at commit 6e2d6b8, in ps.
+work/cfglat at commit 8c90c0a, in ps.
 
 .. list-table::
    :header-rows: 1
