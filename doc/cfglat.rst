@@ -383,6 +383,11 @@ At tt the clamped leakage of the state with D = 1 and Q = 0 agrees with the
 bench's ``.nodeset`` operating point within 5 % (``tests/test_cfglat.py``).
 The Liberty puts the enable and data in a ``latch`` group, and the Verilog
 model turns the pulse width into a ``$width`` check on the rising edge of G.
+A Liberty of ``egret__inv_1``, ``egret__tap_1`` and CFGLAT was written from
+these results into ``lib/`` for one run of ``signoff run signoff/egret.toml
+--only liberty,logic,arcs -j 2`` and not committed. Every CFGLAT item of the
+three checks passed at the three corners, among them the setup, hold and
+pulse width, which signoff found to work and to fail 30 % short.
 
 7. Threshold bits of the TLFF
 ------------------------------
