@@ -508,3 +508,54 @@ def test_clamped_latch_leakage_agrees_with_the_bench_operating_point(tmp_path):
                               tmp_path / "op")
     assert powers[0] == pytest.approx(-operating["cfg"] * corner.vdd, rel=0.05, abs=0)
     assert powers[0] != pytest.approx(powers[1], rel=0.02, abs=0)
+
+
+# ==============================================================================
+# Latch measurements without a simulator
+# ==============================================================================
+
+
+class StubLatch(timing.Latch):
+    """A latch whose D-to-Q pushes out by 1 % for every 10 ps of setup under
+    0.3 ns, and which loses the value below no setup at all."""
+
+    def __init__(self, vdd=1.8):
+        self.vdd = vdd
+
+    def setup_delay(self, value, setup):
+        if setup < 0:
+            return None
+        return 300e-12 * (1 + max(0.0, 0.3e-9 - setup) / 1e-9)
+
+
+def test_setup_is_where_the_pushout_reaches_ten_percent():
+    found = StubLatch().setup(1)
+    assert 0.2e-9 <= found <= 0.2e-9 + timing.RESOLUTION
+
+
+def test_setup_fails_when_even_early_data_is_lost():
+    stub = StubLatch()
+    stub.setup_delay = lambda value, setup: None
+    with pytest.raises(timing.TimingError, match="does not take"):
+        stub.setup(0)
+
+
+def held_wave(q, qn):
+    from egret.char.wave import Wave
+    return Wave([0.0, 1e-9, 2e-9], {"v(q)": q, "v(qn)": qn})
+
+
+@pytest.mark.parametrize("stray, kept", [(timing.HELD - 0.01, True), (timing.HELD + 0.01, False)])
+def test_an_output_may_stray_up_to_its_band(stray, kept):
+    vdd = 1.8
+    wave = held_wave([vdd, vdd * (1 - stray), vdd], [0.0, 0.0, 0.0])
+    assert StubLatch(vdd).holds(wave, 1, 0.0) is kept
+    wave = held_wave([vdd, vdd, vdd], [0.0, vdd * stray, 0.0])
+    assert StubLatch(vdd).holds(wave, 1, 0.0) is kept
+
+
+def test_a_stray_before_the_window_is_not_judged():
+    vdd = 1.8
+    wave = held_wave([0.0, vdd, vdd], [vdd, 0.0, 0.0])
+    assert StubLatch(vdd).holds(wave, 1, 1e-9)
+    assert not StubLatch(vdd).holds(wave, 1, 0.0)
