@@ -12,8 +12,8 @@ from pathlib import Path
 STATES = [(d, q) for d in (0, 1) for q in (0, 1)]
 HELD_SHARE = 0.1
 
-# ngspice's fallbacks when Newton fails from the nodesets; their operating
-# point leaves floating stack nodes short of equilibrium
+# What ngspice prints when Newton fails from the nodesets. The operating point
+# it then finds leaves floating stack nodes short of equilibrium.
 FALLBACKS = ("stepping failed", "transient op")
 
 

@@ -3,14 +3,14 @@
 # ------------------------------------------------------------------------------
 
 from egret import pcells
-from egret.cells.blocks import LI, li_drop, mcon, sizes
+from egret.cells.blocks import li_drop, mcon, sizes
 from egret.template import Frame, GATE_ROW, HEIGHT, NPC_BAND
 
 NAME = "egret__cfglat_1"
 SITES = 17
 
-# fingers of each device, left to right; a finger of a device with two lies on
-# each side of the node it drives
+# Fingers left to right. A device of two fingers has one on each side of the
+# node it drives.
 N_FINGERS = ["clock_n", "clock_n", "input_n_data", "input_n_clock", "feedback_n_data",
              "feedback_n_clock", "q_n", "q_n", "qn_n", "qn_n"]
 P_FINGERS = ["clock_p", "clock_p", "input_p_data", "input_p_clock", "feedback_p_data",

@@ -166,8 +166,8 @@ def cfglat(cell, corner, folder):
 
     bench = Bench(cell, netlist, corner, ["D", "G"], ["Q", "QN"])
     with Session(bench.text(), folder, cell) as session:
-        # D to Q and QN while G is high; both outputs move on each edge, so
-        # each edge's energy is taken from the arc whose output rises, and split
+        # D to Q and QN while G is high. Both outputs move on each edge, so the
+        # energy of an edge is taken from the arc whose output rises and split.
         through_q, d_capacitance = combinational(session, bench, "D", "Q", False, {"G": 1}, SLEWS, LOADS,
                                                  mean, extra=latch.AFTER)
         through_qn, _ = combinational(session, bench, "D", "QN", True, {"G": 1}, SLEWS, LOADS, mean,

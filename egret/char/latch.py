@@ -26,7 +26,7 @@ PUSHOUT    = 0.10        # D-to-Q push-out that still counts as a setup pass
 RESOLUTION = 1e-12
 ROUNDS     = 40
 
-WIDTH_BRACKET = (None, 1.5e-9)       # least G width: (failing, passing); None is one ramp
+WIDTH_BRACKET = (None, 1.5e-9)       # failing and passing G width, None for one ramp
 SETUP_BRACKET = (-0.2e-9, 1.0e-9)
 HOLD_BRACKET  = (-1.0e-9, 0.6e-9)
 
