@@ -64,6 +64,11 @@ gates, because at ss the sidewall of a free diffusion edge leaks more than
 the channels do (Section 4.2). gate_n, Q and QN are therefore driven by two
 fingers each.
 
+The pull-ups and pull-downs of the Q and QN inverters are not stacked. An off
+pfet_01v8_hvt of 1.00 / 0.25 um leaks 0.024 pA at tt, so a stack has little
+channel current to save there, and at ss a stack adds a middle node whose
+junction leaks whenever that node sits away from its rail.
+
 4. Devices
 ----------
 
