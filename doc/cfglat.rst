@@ -232,7 +232,9 @@ CORNER``, with CORNER the column's corner, on branch work/cfglat at commit
      - 0.455
      - 0.028
 
-The row ``cfglat_leakage`` (at most 0.5) is met at every corner. The stretch
+The row ``cfglat_leakage`` (at most 0.5) is met at every corner, and
+``signoff run signoff/egret.toml --only spec -j 2`` on the same commit gave
+the same worst ratio of 0.45471 at ss. The stretch
 row ``cfglat_leakage_goal`` (at most 0.1) is met at tt and ff and missed at
 ss, where the junctions of gate_n, latch_n, Q and QN carry most of the
 current. The kit latch reads 4.57 pA with Q = 1 at tt, the figure of the
@@ -412,7 +414,8 @@ supply from its written level between the rising and the falling CLK edge.
 The table below gives the result of ``signoff sim signoff/egret.toml
 tlff_cfglat_drive --corner CORNER``, on branch work/cfglat at commit
 26c6ba1, where the excursion is the largest of T0 to T2 over all 32
-decisions. The project's row ``tlff_cfglat_drive`` bounds the errors at 0.
+decisions. The project's row ``tlff_cfglat_drive`` bounds the errors at 0, and it was
+met at every corner in the ``--only spec`` run of Section 5.
 
 .. list-table::
    :header-rows: 1
@@ -436,9 +439,10 @@ sees only that inverter's gate and the clock edge moves T by about 10 mV.
 8. Layout
 ---------
 
-The cell is 17 sites wide (7.82 by 4.08 um, 31.9 um2) and tapless. It is more
-than twice the area of the kit latch (15.01 um2), so the stretch row
-``cfglat_area_goal`` is missed. Both strips run the full width of the cell at
+The cell is 17 sites wide (7.82 by 4.08 um, 31.9 um2) and tapless. The
+stretch row ``cfglat_area_goal`` asks for no more than the kit latch's
+15.01 um2 and is missed, at 37.4 um2 by the bounding box that signoff takes
+(the n-well overhang included). Both strips run the full width of the cell at
 one gate pitch of 0.69 um, so that every gate column of the nMOS strip lies
 under the same column of the pMOS strip. The nMOS strip is lowered and
 contacts its gates in a row of its own at y = 1.35 um, under the template's
