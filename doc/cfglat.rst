@@ -233,8 +233,9 @@ CORNER``, with CORNER the column's corner, on branch work/cfglat at commit
      - 0.028
 
 The row ``cfglat_leakage`` (at most 0.5) is met at every corner, and
-``signoff run signoff/egret.toml --only spec -j 2`` on the same commit gave
-the same worst ratio of 0.45471 at ss. The stretch
+``signoff run signoff/egret.toml --only spec -j 2`` at commit 1b11aa1,
+whose cell and bench are those of 1b1f28b, gave the same worst ratio of
+0.45471 at ss. The stretch
 row ``cfglat_leakage_goal`` (at most 0.1) is met at tt and ff and missed at
 ss, where the junctions of gate_n, latch_n, Q and QN carry most of the
 current. The kit latch reads 4.57 pA with Q = 1 at tt, the figure of the
