@@ -659,9 +659,8 @@ in 2 of the 20 cycles (10 % activity), with the TLFF at T = 8 and the and4_1's
 fourth input high, so both paths compute the AND of the three bits.
 
 The table below gives the figures of the three corners from ``signoff sim
-signoff/egret.toml tlff_kit`` at the commit that added the bench (the tt
-column repeats in the run of ``--corner tt_025C_1v80`` after a fix to the
-bench's checks).
+signoff/egret.toml tlff_kit --corner CORNER``, one corner a run, on the
+netlists of ``make extract`` at the commit that added the bench's checks.
 
 .. list-table::
    :header-rows: 1
@@ -672,8 +671,8 @@ bench's checks).
      - ff_n40C_1v95
    * - TLFF setup plus clock-to-Q (ps)
      - 1113.8 (D2 falling, T = 1)
-     -
-     -
+     - 1725.9 (D2 falling, T = 1)
+     - 820.9 (D2 falling, T = 1)
    * - kit path setup plus clock-to-Q (ps)
      - 635.6 (D falling)
      - 1081.6 (D falling)
@@ -684,12 +683,12 @@ bench's checks).
      - 1.857
    * - TLFF energy per cycle, cells and drivers (fJ)
      - 315.9
-     -
-     -
+     - 256.2
+     - 360.0
    * - kit path energy per cycle, cells and drivers (fJ)
      - 76.6
-     -
-     -
+     - 61.1
+     - 89.9
    * - ``energy_ratio`` (stretch goal 1.0)
      - 4.13
      - 4.19
