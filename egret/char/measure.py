@@ -88,7 +88,7 @@ def combinational(session, bench, pin, output, inverting, side, slews, loads, le
 
     The input rises then falls in one transient for every grid point. leak is
     the mean leakage power (W), taken out of each edge's energy. extra (s)
-    lengthens the wait after each edge for a cell slower than a gate."""
+    lengthens the wait after each edge, for cells of several stages."""
     vdd = bench.corner.vdd
     tables = {name: [[0.0] * len(loads) for _ in slews]
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
