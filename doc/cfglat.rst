@@ -101,10 +101,9 @@ each kind has a single size.
    * - q_n, q_p
      - as above
      - 2
-     - Q drives the T inputs of the TLFF (4.5, 6.9 and 7.4 fF at tt in the
-       committed Liberty) and the A inputs of LUTMUX4, which are gates of
-       the same order. Into 10 fF, G to Q is at most 779 ps at ss
-       (Section 6).
+     - Q drives the T inputs of the TLFF (4.5, 6.9 and 7.4 fF) or the A
+       inputs of LUTMUX4 (1.8 fF), at tt in the committed Liberty. Into
+       10 fF, G to Q is at most 779 ps at ss (Section 6).
 
 4.2 Off-current scan
 ~~~~~~~~~~~~~~~~~~~~
