@@ -9,6 +9,7 @@ The table below lists the cells that are drawn now. The datasheet sections in `d
 | cell | function | width (sites) |
 |---|---|---|
 | `egret__tlff_1` | threshold-logic flip-flop | 111 |
+| `egret__cfglat_1` | configuration latch, transparent while G is high | 17 |
 | `egret__inv_1` | inverter | 3 |
 | `egret__tap_1` | well and substrate tap | 1 |
 | `egret__lutmux4_1` | 4-to-1 LUT multiplexer, transmission-gate tree with input inverters | 33 |
@@ -16,7 +17,7 @@ The table below lists the cells that are drawn now. The datasheet sections in `d
 | `egret__tie_1` | tie-high and tie-low outputs | 4 |
 | `egret__fill_1`, `_2`, `_4`, `_8` | filler | 1, 2, 4, 8 |
 
-Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built. Liberty at the three corners of the specification is in `lib/`, and Verilog models with `specify` delays are in `verilog/` (section 6). The tap and the fillers are in the Liberty as physical cells with their area only.
+The CFGLAT leaks at most 0.455 times as much as the kit's `sky130_fd_sc_hd__dlxtp_1` in any held state, the worst case being at ss. Its datasheet is `doc/cfglat.rst`. Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built. Liberty at the three corners of the specification is in `lib/`, and Verilog models with `specify` delays are in `verilog/` (section 6). The tap and the fillers are in the Liberty as physical cells with their area only.
 
 The TLFF is a StrongARM comparator whose banks are driven from inside the cell. On the netlist that `signoff extract` writes it decides all 64 codes right at the three corners, and the specification's margin rows pass, over mismatch too (`doc/tlff.rst`, section 7). Two limits stay open in `signoff/pending`. The decisions at the lowest thresholds carry up to 16.5 units of current, and under mismatch 4 of 30 samples decide the T = 0 tie wrong and 7 of 30 the sum of 0 against T = 1, so only T = 7 and T = 8 are dependable over mismatch. Its setup plus clock-to-Q is 1.75 times that of the kit's and4_1 and dfxtp_1 at tt (bench `tlff_kit`), against the bound of 0.8, and it draws 4.1 times their energy per cycle at 10 % data activity (`doc/tlff.rst`, section 8).
 
@@ -48,7 +49,7 @@ The PCells in `egret/pcells.py` are built on PDKMaster 0.12.1 and c4m-pdk-sky130
 
 ## 5. Cell layout
 
-Every cell sits on the `egret12t` template of `egret/template.py`: rails of li1 and met1 on both edges, the n-well over the upper half, nsdm, psdm, hvtp and npc drawn as bands across the cell, and met1 signal pins on the vertical tracks. Gates are contacted in one poly-contact row at y = 1.90 um, except the pass pMOS of LUTMUX4, whose gates carry other selects than the nMOS below them. They are raised and contacted above their diffusion at y = 3.38 um (`doc/cells.rst`, section 1.4). Inside a cell, wiring runs in li1 and met1 and, in the TLFF and LUTMUX4, on met2 trunks along x.
+Every cell sits on the `egret12t` template of `egret/template.py`: rails of li1 and met1 on both edges, the n-well over the upper half, nsdm, psdm, hvtp and npc drawn as bands across the cell, and met1 signal pins on the vertical tracks. Gates are contacted in one poly-contact row at y = 1.90 um, except the pass pMOS of LUTMUX4, whose gates carry other selects than the nMOS below them. They are raised and contacted above their diffusion at y = 3.38 um (`doc/cells.rst`, section 1.4). The CFGLAT adds a second row at y = 1.35 um for its nMOS, so that a gate column can carry a different gate on each strip (`doc/cfglat.rst`, section 8). Inside a cell, wiring runs in li1 and met1 and, in the TLFF and LUTMUX4, on met2 trunks along x.
 
 The TLFF is the one cell wider than the 64 sites that a tapless cell may take, because signoff's DRC places every row cell between two `egret__tap_1` and Magic's LU.2 and LU.3 allow 15 um from any diffusion to a tap. It therefore carries two columns of substrate and well taps in each half, tied to VPWR and VGND, and has no VPB or VNB pin (`Frame(bodies=False)`). The comparator is mirror-symmetric about the cell's centre, because the threshold half is drawn once as a part of the frame and placed again mirrored as the data half. The cell is 111 sites (51.06 um) wide.
 
@@ -70,6 +71,7 @@ The measurements follow the definitions of the table below.
 | output energy | supply energy over the clock edge, less the same edge with no change, leakage and the load's C V^2, split evenly between Q and QN |
 | input energy | supply energy of each input edge with the clock held low, and with it held high, as two tables (`when` !CLK and CLK) |
 | pin capacitance | charge into the pin over the swing, at the middle slew |
+| CFGLAT | G to Q and QN on a write and D to Q and QN with G high, on the grid above; setup and hold of D to G falling and the high width of G at one point (0.05 ns, 3 fF), by bisection to 1 ps; held states with latch_n clamped at its rail |
 
 Two points differ from the plain method, because ngspice left the TLFF's NOR latch at its metastable point. A capture starts from the stored value set by `.ic` on the latch and comparator nets, which hold through the operating point, instead of a `.nodeset` and a preset clock edge. A held state's leakage is taken with its bistable nets (the latch, and with the clock high the comparator) held at their rails by sources whose power is counted, which at tt agrees with a `.nodeset` operating point within 2 % (`tests/test_char.py`). With `.nodeset` alone the operating point at ff put the latch at mid-rail.
 
@@ -86,7 +88,7 @@ The repository is arranged as the table below shows.
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `doc/` | datasheet sections and the design review table |
 | `tests/` | the PCell gallery's parameter list (`tests/cases/gallery.toml`), unit tests of the PCells, the gallery, the template, the LEF, Liberty and Verilog writers, the characteriser, the device sizes and the benches' post-processing |
-| `benches/` | the sign-off's benches (`tlff_sweep`, `tlff_replay`, `tlff_tie`, `tlff_margin`, `tlff_kit`) with their post-processing and the generator of the replay and tie decks |
+| `benches/` | the sign-off's benches (`tlff_sweep`, `tlff_replay`, `tlff_tie`, `tlff_margin`, `tlff_kit`, `cfglat_leakage`, `tlff_cfglat_drive`) with their post-processing, the generators of the replay, tie and CFGLAT drive decks, and the TLFF and CFGLAT timing benches |
 | `tests/faults/` | the planted faults of the TLFF (`half_weight_removed`, `data_weights_swapped`), as patches that signoff's fault run applies to a copy |
 | `benches/dev/` | design aids, not part of the sign-off |
 | `block/` | the le4 netlist, constraints, flow settings, testbench, report and picture scripts |
