@@ -278,15 +278,12 @@ strobe inversion each fail the check (``tests/test_blockcheck.py``).
 7. Results
 ----------
 
-The routed le4 has not been built from this branch alone, because
-``egret__cfglat_1`` is not in its library. The figures below come from one
-run of ``make block`` on this branch at commit e117c97 merged with the
-CFGLAT branch at commit 241c5ca, in which the committed Liberty of every
-other cell was used and CFGLAT had a Liberty stand-in with its pins, area
-and latch function but no timing arcs. Paths through a CFGLAT are therefore
-not timed, and the slack covers the paths from I and B through the LUT to
-the TLFF and from the TLFF to Q and QN. The table below gives the figures of
-``build/block/report.txt``.
+The figures below come from ``make block`` at commit 7117671 of this branch.
+The committed Liberty holds no ``egret__cfglat_1`` yet, so the flow placed
+and routed the CFGLATs from their LEF alone, and paths through a CFGLAT are
+not timed. The slack therefore covers the paths from I and B through the LUT
+to the TLFF and from the TLFF to Q and QN. The table below gives the figures
+of ``build/block/report.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -312,8 +309,9 @@ the TLFF and from the TLFF to Q and QN. The table below gives the figures of
    * - worst setup and hold slack at ff_n40C_1v95
      - 6.782 ns, 0.203 ns
 
-In that run the flow took 77 s, detailed routing ended with no violation,
-``check_antennas`` found no net or pin violation, and the function check
-passed all 8 configurations in 512 cycles. ``signoff run signoff/egret.toml
---only routed`` passed every item of the routed check (every row cell as
-drawn, the kit's KLayout deck, Magic's DRC and LVS).
+The flow took 78 s, detailed routing ended with no violation, and
+``check_antennas`` found no net or pin violation. The function check passed
+all 8 configurations in 512 cycles. ``signoff run signoff/egret.toml --only
+routed`` passed every item of the routed check: every row cell is placed as
+drawn, and the GDS is clean in the kit's KLayout deck and in Magic's DRC and
+matches in LVS. ``build/block/le4.png`` is the picture of that run.

@@ -222,15 +222,16 @@ The minor findings of the design review are listed in the table below.
        configuration writes only while CLK is low or stopped.
      - Setup and hold of T0 to T2 at one point in the characteriser, and
        ``block/le4.sdc``, which times every configuration write of le4 from
-       the falling edge of CLK. The routed le4 is not built yet.
+       the falling edge of CLK. Paths through a CFGLAT are timed once the
+       committed Liberty carries the CFGLAT.
    * - M4
      - minor
      - The first description of le4 held no INV, and OpenROAD-flow-scripts
        needs a buffer and tie cells for repair and synthesis.
      - INV, BUF_1 and TIE_1 are placed in the first block, and BUF_1 and
        TIE_1 belong to the first release.
-     - ``block/le4.v`` places five INV, four BUF and one TIE. INV, BUF and
-       TIE are built. The routed le4 is not built yet.
+     - ``block/le4.v`` places five INV, four BUF and one TIE, and signoff's
+       routed check passes on le4.
    * - M5
      - minor
      - In the second level of a LUT4 the LUTMUX4 A inputs are first-level
@@ -545,8 +546,9 @@ marked schematic.
      - ``tests/test_cells.py`` (every diffusion within 15 um of a tap of its
        kind); signoff's drc and lvs. ``platform/egret12t/tapcell.tcl`` sets a
        checkerboard with a gap of 51.52 um in the inner rows, and
-       ``tests/test_platform.py`` holds it to the widest cell's LEF. The
-       routed le4 is not built yet (``unbuilt:block:le4``).
+       ``tests/test_platform.py`` holds it to the widest cell's LEF.
+       signoff's routed check passes on le4, whose TLFF sits in an inner
+       row between two taps.
    * - S5
      - minor
      - No data sum lies one unit below T = 0, 3 or 7, so a below figure over
