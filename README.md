@@ -81,7 +81,7 @@ The repository is arranged as the table below shows.
 
 | path | contents |
 |---|---|
-| `egret/` | technology rules, PCells, template, cell generators, the PCell gallery, LEF writer, Verilog generator |
+| `egret/` | technology rules, PCells, template, cell generators, the PCell gallery, LEF writer, Verilog generator, the block flow's technology and cell LEF, the block's function check |
 | `egret/char/` | the characteriser and the Liberty writer |
 | `cells/` | hand-written schematics (`CELL.spice`) and functional models (`CELL.v`) |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog models with delays, made by `make views` |
