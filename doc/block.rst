@@ -96,8 +96,8 @@ The latches form five frames of four columns. Frame f (f = 0 to 3) holds
 table bits 4 f to 4 f + 3 in columns 0 to 3, and frame 4 holds T0 to T2 in
 columns 0 to 2. Its column 3 has no latch. A frame is written by driving
 CD[3:0] and asserting CSN[f] low, which opens the frame's latches through an
-inverter. Each data line passes through one BUF to the five latches of its
-column.
+inverter. Each data line passes through one BUF to the latches of its
+column, five in columns 0 to 2 and four in column 3.
 
 T0 to T2 have setup and hold to CLK like any data input of the TLFF, and a
 table bit reaches D2 through the LUT. Writes are therefore allowed only while
