@@ -11,9 +11,95 @@ import pytest
 from egret import platform
 
 ROOT = pathlib.Path(__file__).parent.parent
-CASE = ROOT / "tests" / "cases" / "block_report"
 CELLS = ("egret__inv_1", "egret__tap_1", "egret__tlff_1")
 
+# ==============================================================================
+# Case
+# ==============================================================================
+
+# two rows of 23 sites, one inverter between P and Z, and A wired straight to Y
+TINY_DEF = """\
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN tiny ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 10580 8160 ) ;
+ROW ROW_0 egret12t 0 0 N DO 23 BY 1 STEP 460 0 ;
+ROW ROW_1 egret12t 0 4080 FS DO 23 BY 1 STEP 460 0 ;
+COMPONENTS 1 ;
+    - inverter egret__inv_1 + PLACED ( 4600 0 ) N ;
+END COMPONENTS
+PINS 4 ;
+    - A + NET A + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER met2 ( -70 -70 ) ( 70 70 )
+        + PLACED ( 230 8090 ) N ;
+    - Y + NET A + DIRECTION OUTPUT + USE SIGNAL
+      + PORT
+        + LAYER met2 ( -70 -70 ) ( 70 70 )
+        + PLACED ( 10350 70 ) N ;
+    - P + NET P + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER met2 ( -70 -70 ) ( 70 70 )
+        + PLACED ( 5290 8090 ) N ;
+    - Z + NET Z + DIRECTION OUTPUT + USE SIGNAL
+      + PORT
+        + LAYER met2 ( -70 -70 ) ( 70 70 )
+        + PLACED ( 5750 70 ) N ;
+END PINS
+NETS 3 ;
+    - A ( PIN A ) ( PIN Y ) + USE SIGNAL
+      + ROUTED met2 ( 230 8090 ) ( * 2890 )
+      NEW met3 ( 230 2890 ) ( 10350 * )
+      NEW met2 ( 10350 2890 ) ( * 70 ) ;
+    - P ( PIN P ) ( inverter A ) + USE SIGNAL ;
+    - Z ( PIN Z ) ( inverter Y ) + USE SIGNAL ;
+END NETS
+END DESIGN
+"""
+
+TINY_SDC = """\
+create_clock -name CLK -period 10.0
+set_input_delay  -clock CLK -max 2.0 [get_ports {A P}]
+set_input_delay  -clock CLK -min 0.5 [get_ports {A P}]
+set_output_delay -clock CLK -max 2.0 [get_ports {Y Z}]
+set_output_delay -clock CLK -min 0.0 [get_ports {Y Z}]
+"""
+
+TINY_SPEF = """\
+*SPEF "IEEE 1481-1998"
+*DESIGN "tiny"
+*DATE "0"
+*VENDOR "egret"
+*PROGRAM "hand"
+*VERSION "1"
+*DESIGN_FLOW "NAME_SCOPE LOCAL"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*PORTS
+A I
+Y O
+P I
+Z O
+
+*D_NET A 0.001
+*CONN
+*P A I
+*P Y O
+*END
+"""
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
 
 def openroad(*arguments, environment=None):
     return subprocess.run(["openroad", "-no_init", "-exit", *arguments], capture_output=True,
@@ -23,19 +109,23 @@ def openroad(*arguments, environment=None):
 @pytest.fixture(scope="module")
 def database(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tiny")
+    for suffix, text in (("def", TINY_DEF), ("sdc", TINY_SDC), ("spef", TINY_SPEF)):
+        (folder / f"tiny.{suffix}").write_text(text)
     (folder / "egret12t.tlef").write_text(platform.tech_lef(platform.kit_tlef().read_text()))
     (folder / "cells.lef").write_text(platform.merged_cells(ROOT / "lef" / f"{cell}.lef" for cell in CELLS))
     script = folder / "load.tcl"
     script.write_text(f"read_lef {folder}/egret12t.tlef\nread_lef {folder}/cells.lef\n"
-                      f"read_def {CASE}/tiny.def\nwrite_db {folder}/tiny.odb\n")
+                      f"read_def {folder}/tiny.def\nwrite_db {folder}/tiny.odb\n")
     assert openroad(str(script)).returncode == 0
     return folder / "tiny.odb"
 
 
-def report(tmp_path, database, spef=CASE / "tiny.spef"):
+def report(tmp_path, database, spef=None):
     out = tmp_path / "report.txt"
+    case = database.parent
     environment = dict(os.environ, EGRET_ROOT=str(ROOT), BLOCK_ODB=str(database),
-                       BLOCK_SDC=str(CASE / "tiny.sdc"), BLOCK_SPEF=str(spef), BLOCK_REPORT=str(out))
+                       BLOCK_SDC=str(case / "tiny.sdc"), BLOCK_SPEF=str(spef or case / "tiny.spef"),
+                       BLOCK_REPORT=str(out))
     run = openroad("-python", str(ROOT / "block" / "report.py"), environment=environment)
     figures = {}
     if out.exists():
@@ -70,7 +160,7 @@ def test_slack_is_the_worst_path_at_each_corner(tmp_path, database):
 
 def test_garbled_parasitics_fail(tmp_path, database):
     spef = tmp_path / "garbled.spef"
-    spef.write_text((CASE / "tiny.spef").read_text().replace("*D_NET A 0.001", "*D_NET A"))
+    spef.write_text(TINY_SPEF.replace("*D_NET A 0.001", "*D_NET A"))
     run, figures = report(tmp_path, database, spef)
     assert run.returncode != 0
     assert not figures
