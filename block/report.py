@@ -82,4 +82,3 @@ for corner in CORNERS:
 with open(os.environ["BLOCK_REPORT"], "w") as report:
     for name, value in rows:
         report.write(f"{name:<28} {value}\n")
-sys.exit(0)
