@@ -7,6 +7,9 @@ import sys
 
 from openroad import Design, Tech
 
+sys.path.insert(0, os.environ["EGRET_ROOT"])
+from egret import tapreach  # noqa: E402
+
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 root = os.environ["EGRET_ROOT"]
@@ -35,18 +38,27 @@ def area(box):
 
 
 cells, cell_area, tap_area = 0, 0.0, 0.0
+tapless, taps = [], []
 for inst in block.getInsts():
     master = inst.getMaster()
     kind = master.getType()
     size = master.getWidth() * master.getHeight() / units / units
+    x, y = (value / units for value in inst.getLocation())
+    width = master.getWidth() / units
     if kind == "CORE_SPACER":
         continue
     if kind == "CORE_WELLTAP":
         tap_area += size
+        taps.append((x + width / 2, y))
         continue
     cells += 1
     cell_area += size
+    # a cell with body pins has no taps of its own
+    if master.findMTerm("VPB"):
+        tapless.append((x, x + width, y))
 core_area = area(block.getCoreArea())
+row_height = block.getRows()[0].getSite().getHeight() / units
+tap_reach = tapreach.worst_reach(tapless, taps, row_height)
 
 # ==============================================================================
 # Wires
@@ -73,6 +85,7 @@ rows = [("design", block.getName()),
         ("cell_area_um2", f"{cell_area:.2f}"),
         ("tap_area_um2", f"{tap_area:.2f}"),
         ("utilisation_pct", f"{100 * (cell_area + tap_area) / core_area:.1f}"),
+        ("tap_reach_um", f"{tap_reach:.2f}"),
         ("wire_length_um", f"{wire_length:.1f}")]
 for corner in CORNERS:
     for check, sense in (("setup", "max"), ("hold", "min")):
@@ -82,3 +95,6 @@ for corner in CORNERS:
 with open(os.environ["BLOCK_REPORT"], "w") as report:
     for name, value in rows:
         report.write(f"{name:<28} {value}\n")
+
+if tap_reach > tapreach.LIMIT:
+    sys.exit(f"report.py: a cell lies {tap_reach:.2f} um along its row from a tap, over {tapreach.LIMIT}")

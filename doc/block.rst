@@ -258,7 +258,10 @@ table below lists the keys that ``block/config.mk`` sets.
 
 ``block/report.py`` reads the routed database and the flow's extracted
 parasitics (``6_final.spef``, OpenRCX with the sky130hd rules) with the
-Liberty of all three corners, and writes ``build/block/report.txt``.
+Liberty of all three corners, and writes ``build/block/report.txt``. It also
+measures, for every cell with body pins, the largest distance along the row
+from the cell to a tap of its own row or of the row that shares each of its
+wells, and fails the step above 15 um.
 ``block/picture.py`` draws ``build/block/le4.png`` with KLayout.
 
 6. Function check
@@ -300,6 +303,8 @@ of ``build/block/report.txt``.
      - 52.55 um2
    * - utilisation (cells and taps over the core)
      - 46.3 %
+   * - tap reach along the row
+     - 13.11 um
    * - signal wire length
      - 1327.7 um
    * - worst setup and hold slack at tt_025C_1v80

@@ -17,18 +17,19 @@ CELLS = ("egret__inv_1", "egret__tap_1", "egret__tlff_1")
 # Case
 # ==============================================================================
 
-# two rows of 23 sites, one inverter between P and Z, and A wired straight to Y
+# two rows of 46 sites, a tap, one inverter between P and Z, and A wired straight to Y
 TINY_DEF = """\
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 DESIGN tiny ;
 UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 10580 8160 ) ;
-ROW ROW_0 egret12t 0 0 N DO 23 BY 1 STEP 460 0 ;
-ROW ROW_1 egret12t 0 4080 FS DO 23 BY 1 STEP 460 0 ;
-COMPONENTS 1 ;
+DIEAREA ( 0 0 ) ( 21160 8160 ) ;
+ROW ROW_0 egret12t 0 0 N DO 46 BY 1 STEP 460 0 ;
+ROW ROW_1 egret12t 0 4080 FS DO 46 BY 1 STEP 460 0 ;
+COMPONENTS 2 ;
     - inverter egret__inv_1 + PLACED ( 4600 0 ) N ;
+    - tap egret__tap_1 + FIXED ( 0 0 ) N ;
 END COMPONENTS
 PINS 4 ;
     - A + NET A + DIRECTION INPUT + USE SIGNAL
@@ -106,10 +107,8 @@ def openroad(*arguments, environment=None):
                            text=True, env=environment, timeout=300)
 
 
-@pytest.fixture(scope="module")
-def database(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tiny")
-    for suffix, text in (("def", TINY_DEF), ("sdc", TINY_SDC), ("spef", TINY_SPEF)):
+def load(folder, placement=TINY_DEF):
+    for suffix, text in (("def", placement), ("sdc", TINY_SDC), ("spef", TINY_SPEF)):
         (folder / f"tiny.{suffix}").write_text(text)
     (folder / "egret12t.tlef").write_text(platform.tech_lef(platform.kit_tlef().read_text()))
     (folder / "cells.lef").write_text(platform.merged_cells(ROOT / "lef" / f"{cell}.lef" for cell in CELLS))
@@ -118,6 +117,11 @@ def database(tmp_path_factory):
                       f"read_def {folder}/tiny.def\nwrite_db {folder}/tiny.odb\n")
     assert openroad(str(script)).returncode == 0
     return folder / "tiny.odb"
+
+
+@pytest.fixture(scope="module")
+def database(tmp_path_factory):
+    return load(tmp_path_factory.mktemp("tiny"))
 
 
 def report(tmp_path, database, spef=None):
@@ -136,11 +140,14 @@ def report(tmp_path, database, spef=None):
 def test_figures_match_a_hand_count(tmp_path, database):
     run, figures = report(tmp_path, database)
     assert run.returncode == 0, run.stdout + run.stderr
-    # two rows of 23 sites: 10.58 by 8.16 um; one inverter of 3 sites
-    assert figures["core_area_um2"] == "86.33"
+    # two rows of 46 sites: 21.16 by 8.16 um; an inverter of 3 sites and a tap of 1
+    assert figures["core_area_um2"] == "172.67"
     assert figures["cells"] == "1"
     assert figures["cell_area_um2"] == "5.63"
-    assert figures["utilisation_pct"] == "6.5"
+    assert figures["tap_area_um2"] == "1.88"
+    assert figures["utilisation_pct"] == "4.3"
+    # the inverter ends at 5.98 um, the tap's centre is at 0.23 um
+    assert figures["tap_reach_um"] == "5.75"
     # net A: 5.20 um of met2 down, 10.12 um of met3 across, 2.82 um of met2 down
     assert figures["wire_length_um"] == "18.1"
 
@@ -156,6 +163,14 @@ def test_slack_is_the_worst_path_at_each_corner(tmp_path, database):
     # hold: the feedthrough arrives 0.5 ns after the edge, earlier than through the inverter
     for corner in setup:
         assert figures[f"hold_slack_ns.{corner}"] == "0.500"
+
+
+def test_cell_out_of_tap_reach_fails(tmp_path):
+    # the inverter moved to end at 17.48 um, 17.25 um from the tap
+    database = load(tmp_path, TINY_DEF.replace("PLACED ( 4600 0 )", "PLACED ( 16100 0 )"))
+    run, figures = report(tmp_path, database)
+    assert run.returncode != 0
+    assert figures["tap_reach_um"] == "17.25"
 
 
 def test_garbled_parasitics_fail(tmp_path, database):
