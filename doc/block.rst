@@ -281,7 +281,7 @@ strobe inversion each fail the check (``tests/test_blockcheck.py``).
 7. Results
 ----------
 
-The figures below come from ``make block`` at commit 7117671 of this branch.
+The figures below come from ``make block`` at commit 5418993 of this branch.
 The committed Liberty holds no ``egret__cfglat_1`` yet, so the flow placed
 and routed the CFGLATs from their LEF alone, and paths through a CFGLAT are
 not timed. The slack therefore covers the paths from I and B through the LUT
@@ -314,7 +314,7 @@ of ``build/block/report.txt``.
    * - worst setup and hold slack at ff_n40C_1v95
      - 6.782 ns, 0.203 ns
 
-The flow took 78 s, detailed routing ended with no violation, and
+The flow took 77 s, detailed routing ended with no violation, and
 ``check_antennas`` found no net or pin violation. The function check passed
 all 8 configurations in 512 cycles. ``signoff run signoff/egret.toml --only
 routed`` passed every item of the routed check: every row cell is placed as
