@@ -208,12 +208,12 @@ the TLFF does not fit. A tap also ends every row on both sides, because the
 checkerboard alone leaves the first 26 um of a row untapped.
 
 The TLFF's CLK pin lies under the cell's own met2 bars, so no via from met2
-can land beside it. The platform lets the router
-place its via inside the met1 pin and on the pin's own met2, which the LEF
-gives as pin geometry. Without that, detailed routing of le4 ended with one
-short or one met1 spacing error inside the TLFF after 64 iterations. The
-cells' LEF also lists their contacts and vias as obstructions, so that a via
-of the router keeps its spacing to a via of the cell.
+can land beside it. The platform lets the router place its via inside the met1
+pin and on the pin's own met2, which the LEF gives as pin geometry. Without
+that, detailed routing of le4 ended with one short or one met1 spacing error
+inside the TLFF after 64 iterations. The cells' LEF also lists their contacts
+and vias as obstructions, so that a via of the router keeps its spacing to a
+via of the cell.
 
 The library has no antenna diode, so the flow's antenna repair after global
 routing runs and can only report. Every signal pin of the LEF carries the
@@ -261,22 +261,21 @@ parasitics (``6_final.spef``, OpenRCX with the sky130hd rules) with the
 Liberty of all three corners, and writes ``build/block/report.txt``. It also
 measures, for every cell with body pins, the largest distance along the row
 from the cell to a tap of its own row or of the row that shares each of its
-wells, and fails the step above 15 um.
-``block/picture.py`` draws ``build/block/le4.png`` with KLayout.
+wells, and fails the step above 15 um. ``block/picture.py`` draws
+``build/block/le4.png`` with KLayout.
 
 6. Function check
 -----------------
 
 ``python -m egret.blockcheck`` simulates the routed netlist, fillers and taps
 included, with the cells' functional models (``cells/CELL.v``) in Icarus
-Verilog. The testbench
-``block/le4_tb.v`` writes each of eight fixed configurations frame by frame
-with CLK low, then clocks the TLFF through all 64 values of I and B and
-compares Q and QN with the function of section 1. The eight truth tables
-include AND4, OR4 and XOR4 and one in which bits 1 and 2 of every nibble
-differ, and the thresholds cover T = 0, 1, 3, 4, 5, 7 and 8. A wrong select
-order, exchanged B or T weights, a strobe on the wrong frame or a missing
-strobe inversion each fail the check (``tests/test_blockcheck.py``).
+Verilog. The testbench ``block/le4_tb.v`` writes each of eight fixed
+configurations frame by frame with CLK low, then clocks the TLFF through all
+64 values of I and B and compares Q and QN with the function of section 1. The
+eight truth tables include AND4, OR4 and XOR4 and one in which bits 1 and 2 of
+every nibble differ, and the thresholds cover T = 0, 1, 3, 4, 5, 7 and 8. A
+wrong select order, exchanged B or T weights, a strobe on the wrong frame or a
+missing strobe inversion each fail the check (``tests/test_blockcheck.py``).
 
 7. Results
 ----------
