@@ -31,6 +31,10 @@ export SKIP_LAST_GASP         = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export TNS_END_PERCENT        = 100
 
+# CTS builds a tree for CLK only; the frame strobes are clocks for timing,
+# and their inverters stay as written.
+export CTS_ARGS = -clk_nets CLK -buf_list egret__buf_1 -sink_clustering_enable -repair_clock_nets
+
 # ==============================================================================
 # Netlist kept as written
 # ==============================================================================

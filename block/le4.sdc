@@ -3,7 +3,13 @@
 # ------------------------------------------------------------------------------
 
 create_clock -name CLK -period 10.0 [get_ports CLK]
-set_clock_uncertainty 0.1 [get_clocks CLK]
+
+# Configuration writes happen while CLK is low: CD settles within 1 ns of the
+# falling edge, and each frame strobe opens its latches from 7 to 9 ns of the
+# cycle. The strobe is a clock at the inverter outputs, so that a write is
+# timed into the latches and on through them to the TLFF's rising edge.
+create_clock -name strobe -period 10.0 -waveform {7.0 9.0} [get_pins {strobe_inverter_*/Y}]
+set_clock_uncertainty 0.1 [all_clocks]
 
 # ==============================================================================
 # Fabric inputs and outputs
@@ -18,15 +24,11 @@ set_output_delay -clock CLK -max 2.0 [get_ports {Q QN}]
 set_output_delay -clock CLK -min 0.0 [get_ports {Q QN}]
 
 # ==============================================================================
-# Configuration writes
+# Configuration data
 # ==============================================================================
 
-# Data lines and strobes change only after CLK falls and settle before it
-# rises, so every write through a latch to the TLFF's T and D inputs is timed
-# as a half-cycle path from the falling edge.
-set configuration [get_ports {CD[*] CSN[*]}]
-set_input_delay -clock CLK -clock_fall -max 1.0 $configuration
-set_input_delay -clock CLK -clock_fall -min 0.2 $configuration
+set_input_delay -clock CLK -clock_fall -max 1.0 [get_ports {CD[*]}]
+set_input_delay -clock CLK -clock_fall -min 0.2 [get_ports {CD[*]}]
 
 set_driving_cell -lib_cell egret__buf_1 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
