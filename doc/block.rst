@@ -101,9 +101,13 @@ column, five in columns 0 to 2 and four in column 3.
 
 T0 to T2 have setup and hold to CLK like any data input of the TLFF, and a
 table bit reaches D2 through the LUT. Writes are therefore allowed only while
-CLK is low or stopped. ``block/le4.sdc`` states this as input delays on CD
-and CSN from the falling edge of CLK, so every write path to the TLFF is
-timed as a half cycle. The table below gives the constraints.
+CLK is low or stopped. ``block/le4.sdc`` states this with a second clock,
+``strobe``, defined at the outputs of the strobe inverters and high from 7 to
+9 ns of the 10 ns cycle, while CLK is low from 5 to 10 ns. CD settles within
+1 ns of the falling edge of CLK, so a write is timed into the latches before
+they open and on through them to the next rising edge of CLK. CSN carries no
+input delay of its own, because the strobe clock starts at its inverters. The
+table below gives the constraints.
 
 .. list-table::
    :header-rows: 1
@@ -112,17 +116,20 @@ timed as a half cycle. The table below gives the constraints.
      - Value
    * - CLK period
      - 10 ns, uncertainty 0.1 ns
+   * - strobe (at ``strobe_inverter_*/Y``)
+     - 10 ns, high from 7 to 9 ns, uncertainty 0.1 ns
    * - I, B input delay
-     - 0.5 to 2.0 ns after the rising edge
-   * - CD, CSN input delay
-     - 0.2 to 1.0 ns after the falling edge
+     - 0.5 to 2.0 ns after the rising edge of CLK
+   * - CD input delay
+     - 0.2 to 1.0 ns after the falling edge of CLK
    * - Q, QN output delay
      - 0 to 2.0 ns
    * - input driver, output load
      - ``egret__buf_1``, 5 fF
 
 The minimum delay of I and B stands for the clock-to-Q of the TLFF of another
-logic element.
+logic element. The testbench of section 6 writes in the same order, CD first
+and the strobe 2 ns later.
 
 4. Platform
 -----------
@@ -251,6 +258,8 @@ table below lists the keys that ``block/config.mk`` sets.
      - 1, 1, 1
    * - ``TNS_END_PERCENT``
      - 100
+   * - ``CTS_ARGS``
+     - a tree for CLK only, so the strobe inverters stay as written
    * - ``PRE_FLOORPLAN_TCL``
      - ``block/keep.tcl``
    * - ``REMOVE_ABC_BUFFERS``, ``DONT_BUFFER_PORTS``
@@ -280,12 +289,9 @@ missing strobe inversion each fail the check (``tests/test_blockcheck.py``).
 7. Results
 ----------
 
-The figures below come from ``make block`` at commit 5418993 of this branch.
-The committed Liberty holds no ``egret__cfglat_1`` yet, so the flow placed
-and routed the CFGLATs from their LEF alone, and paths through a CFGLAT are
-not timed. The slack therefore covers the paths from I and B through the LUT
-to the TLFF and from the TLFF to Q and QN. The table below gives the figures
-of ``build/block/report.txt``.
+The figures below come from ``make block`` at commit aa3bb44 of this branch,
+with the committed Liberty of every cell. The table below gives the figures of
+``build/block/report.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -305,17 +311,23 @@ of ``build/block/report.txt``.
    * - tap reach along the row
      - 13.11 um
    * - signal wire length
-     - 1327.7 um
+     - 1335.3 um
    * - worst setup and hold slack at tt_025C_1v80
-     - 6.395 ns, 0.144 ns
+     - 0.557 ns, 0.142 ns
    * - worst setup and hold slack at ss_100C_1v60
-     - 5.580 ns, 0.012 ns
+     - 0.330 ns, 0.008 ns
    * - worst setup and hold slack at ff_n40C_1v95
-     - 6.782 ns, 0.203 ns
+     - 0.605 ns, 0.201 ns
 
-The flow took 77 s, detailed routing ended with no violation, and
+The flow took 81 s, detailed routing ended with no violation, and
 ``check_antennas`` found no net or pin violation. The function check passed
 all 8 configurations in 512 cycles. ``signoff run signoff/egret.toml --only
 routed`` passed every item of the routed check: every row cell is placed as
 drawn, and the GDS is clean in the kit's KLayout deck and in Magic's DRC and
 matches in LVS. ``build/block/le4.png`` is the picture of that run.
+
+At tt and ff the worst setup path is a write of CD into a table latch, which
+arrives 0.56 ns (tt) and 0.60 ns (ff) before the latch opens. At ss it is the
+path from a table latch through both LUT levels to D2 of the TLFF (0.33 ns),
+which has 1.36 ns at tt. The worst hold path runs from B[0] to the TLFF, with
+8 ps at ss.
