@@ -221,9 +221,9 @@ The minor findings of the design review are listed in the table below.
      - T0 to T2 have setup and hold to CLK, and the block allows
        configuration writes only while CLK is low or stopped.
      - Setup and hold of T0 to T2 at one point in the characteriser, and
-       ``block/le4.sdc``, which times every configuration write of le4 from
-       the falling edge of CLK. Paths through a CFGLAT are timed once the
-       committed Liberty carries the CFGLAT.
+       ``block/le4.sdc``, whose frame strobes are a clock high from 7 to 9 ns
+       while CLK is low, so every write of le4 is timed into its latches and
+       on to the TLFF (worst setup slack 0.33 ns at ss).
    * - M4
      - minor
      - The first description of le4 held no INV, and OpenROAD-flow-scripts
