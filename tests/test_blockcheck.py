@@ -13,8 +13,7 @@ from egret import blockcheck
 ROOT = pathlib.Path(__file__).parent.parent
 NETLIST = ROOT / "block" / "le4.v"
 MODELS = [ROOT / "cells" / f"{cell}.v" for cell in ("egret__tlff_1", "egret__inv_1", "egret__buf_1",
-                                                     "egret__tie_1", "egret__lutmux4_1")]
-MODELS.append(ROOT / "tests" / "cases" / "le4_stand_ins.v")
+                                                     "egret__tie_1", "egret__lutmux4_1", "egret__cfglat_1")]
 
 
 def patched(tmp_path, old, new):
