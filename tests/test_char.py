@@ -176,6 +176,22 @@ def test_an_error_line_fails_the_command(tmp_path):
             session.command("alter nothing_here = 1")
 
 
+def test_an_operating_point_from_the_transient_fallback_fails(tmp_path):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "while read line; do\n"
+                      "  case \"$line\" in\n"
+                      "    op) echo 'Note: Transient op started' ;;\n"
+                      "    echo*) echo \"${line#echo }\" ;;\n"
+                      "    quit) exit 0 ;;\n"
+                      "  esac\n"
+                      "done\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    with Session(RC, tmp_path / "run", program=str(script)) as session:
+        with pytest.raises(CharError, match="Transient op started"):
+            session.command("op")
+
+
 def fake_ngspice(folder, reply):
     """An ngspice stand-in that answers every echo but prints 'reply' for wrdata."""
     script = folder / "ngspice"

@@ -9,11 +9,13 @@ import subprocess
 
 from egret.spice import OPTIONS
 
+# An operating point that ngspice finds only through its transient fallback
+# can leave a latch off its held state with no error line, so it fails too.
 ERRORS = re.compile(r"^\s*(error\b|.*\bfatal\b|.*no such command|.*timestep too small"
                     r"|.*simulation interrupted|.*simulation\(s\) aborted|.*singular matrix"
                     r"|.*dsub is negative|.*could not find a valid modelname|.*undefined parameter"
                     r"|.*cannot compute substitute|.*numparam expansion errors|.*unknown subckt"
-                    r"|.*unknown model)", re.I)
+                    r"|.*unknown model|.*transient op started)", re.I)
 PRIMER = "n: no such command available in ngspice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
