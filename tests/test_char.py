@@ -46,7 +46,7 @@ def test_rc_charge_is_c_times_swing(tmp_path):
         session.tran(1e-12, 12e-9, 0, 5e-12)
         wave = session.wave(["v(out)", "i(vin)"])
     # the source delivers C V into the capacitor, through the resistor
-    assert -wave.charge("i(vin)", 0.5e-9, 12e-9) == pytest.approx(1e-12, rel=0.01)
+    assert -wave.charge("i(vin)", 0.5e-9, 12e-9) == pytest.approx(1e-12, rel=0.01, abs=0)
 
 
 def test_a_falling_crossing_is_not_taken_for_a_rising_one():
@@ -281,8 +281,8 @@ def test_clamped_latch_leakage_agrees_with_a_nodeset_operating_point(tmp_path):
         extra = ".nodeset " + " ".join(f"v(x0.{net})={corner.vdd * level}" for net, level in levels.items())
         with Session(plain.text(extra), tmp_path / f"nodeset{index}") as session:
             found += leakage(session, plain, [state], outputs=lambda state: {"Q": state["Q"], "QN": 1 - state["Q"]})
-    assert held == pytest.approx(found, rel=0.02)
-    assert held[0] != pytest.approx(held[1], rel=0.05)
+    assert held == pytest.approx(found, rel=0.02, abs=0)
+    assert held[0] != pytest.approx(held[1], rel=0.05, abs=0)
 
 
 def test_committed_qn_rise_holds_the_slowest_state_at_600_ps_and_12_ff(tmp_path):

@@ -27,7 +27,7 @@ INVERTER = (CASES / "timing_inverter.spice").read_text()
 
 
 def test_each_data_bit_changes_in_a_tenth_of_the_cycles():
-    assert kit.activity(True) == pytest.approx(0.10)
+    assert kit.activity(True) == pytest.approx(0.10, rel=1e-6, abs=0)
     assert kit.activity(False) == 0.0
     for bit in range(3):
         levels = kit.data_levels(bit, True)
@@ -80,9 +80,9 @@ def measures(dut, drv, q_end=VDD):
 def test_energy_per_cycle_by_hand(monkeypatch, tmp_path):
     monkeypatch.setattr(timing, "simulate", fake(measures(-2e-12, -0.5e-12)))
     figures = kit.energy(CORNER, path("tlff"), INVERTER, True, tmp_path)
-    assert figures["cells"] == pytest.approx(2e-12 * VDD / 20)
-    assert figures["drivers"] == pytest.approx(0.5e-12 * VDD / 20)
-    assert figures["total"] == pytest.approx(2.5e-12 * VDD / 20)
+    assert figures["cells"] == pytest.approx(2e-12 * VDD / 20, rel=1e-6, abs=0)
+    assert figures["drivers"] == pytest.approx(0.5e-12 * VDD / 20, rel=1e-6, abs=0)
+    assert figures["total"] == pytest.approx(2.5e-12 * VDD / 20, rel=1e-6, abs=0)
 
 
 def test_charge_into_a_supply_fails(monkeypatch, tmp_path):
@@ -109,18 +109,18 @@ def test_missing_measure_fails(monkeypatch, tmp_path):
 
 def test_clock_pin_energy_by_hand():
     energy, capacitance = kit.input_energy(LIBERTY, "sky130_fd_sc_hd__dfxtp_1", "CLK", 0.06e-9)
-    assert energy == pytest.approx((0.015 + 0.025) * 1e-12)
-    assert capacitance == pytest.approx(2e-15)
+    assert energy == pytest.approx((0.015 + 0.025) * 1e-12, rel=1e-6, abs=0)
+    assert capacitance == pytest.approx(2e-15, rel=1e-6, abs=0)
 
 
 def test_driver_energy_by_hand():
-    assert kit.driver_energy(LIBERTY, 0.06e-9, 2e-15) == pytest.approx((0.007 + 0.002) * 1e-12)
+    assert kit.driver_energy(LIBERTY, 0.06e-9, 2e-15) == pytest.approx((0.007 + 0.002) * 1e-12, rel=1e-6, abs=0)
 
 
 def test_idle_estimate_by_hand():
     # clock pin 0.020 pJ at 0.01 ns, C V^2 of 2 fF, driver 0.004 + 0.002 pJ at 2 fF
     estimate = kit.idle_estimate(LIBERTY, LIBERTY, VDD, 0.01e-9, 0.01e-9)
-    assert estimate == pytest.approx(0.030e-12 + 2e-15 * VDD ** 2 + 0.006e-12)
+    assert estimate == pytest.approx(0.030e-12 + 2e-15 * VDD ** 2 + 0.006e-12, rel=1e-6, abs=0)
 
 
 def test_pin_without_power_fails():
