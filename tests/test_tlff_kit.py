@@ -118,9 +118,9 @@ def test_driver_energy_by_hand():
 
 
 def test_idle_estimate_by_hand():
-    # clock pin 0.020 pJ at 0.01 ns, C V^2 of 2 fF, driver 0.004 + 0.002 pJ at 2 fF
+    # clock pin 0.010 + 0.020 pJ at 0.01 ns, C V^2 of 2 fF, driver 0.005 + 0.002 pJ at 2 fF
     estimate = kit.idle_estimate(LIBERTY, LIBERTY, VDD, 0.01e-9, 0.01e-9)
-    assert estimate == pytest.approx(0.030e-12 + 2e-15 * VDD ** 2 + 0.006e-12, rel=1e-6, abs=0)
+    assert estimate == pytest.approx(0.030e-12 + 2e-15 * VDD ** 2 + 0.007e-12, rel=1e-6, abs=0)
 
 
 def test_pin_without_power_fails():
