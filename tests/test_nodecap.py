@@ -31,7 +31,7 @@ def rows(path, *pairs):
     (".5f",       0.5e-15),
 ])
 def test_each_accepted_suffix(text, farads):
-    assert nodecap.capacitance(text) == pytest.approx(farads, rel=1e-12)
+    assert nodecap.capacitance(text) == pytest.approx(farads, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["1meg", "1u", "1m", "1.2.3f", "f", "", "1ff", "-1f", "1e-15f2"])

@@ -168,7 +168,7 @@ def test_search_finds_the_limit_within_two_ps(monkeypatch, tmp_path):
     assert len(calls) == 1 + timing.steps(timing.EARLY - timing.LATE)
     for result in results:
         assert 123.4e-12 - 7e-12 <= result["setup"] <= 123.4e-12 - 7e-12 + timing.RESOLUTION
-        assert result["clock_to_q"] == pytest.approx(300e-12)
+        assert result["clock_to_q"] == pytest.approx(300e-12, rel=1e-9, abs=0)
 
 
 def test_search_whose_late_end_passes_fails(monkeypatch, tmp_path):
@@ -266,7 +266,7 @@ def test_report_takes_the_worsts_in_either_order():
     slow_clock = {"case": FALL, "setup": 20e-12, "clock_to_q": 540e-12}
     for results in ([slow_setup, slow_clock], [slow_clock, slow_setup]):
         lines, figures = timing.report("case", results)
-        assert figures["separate"] == pytest.approx(660e-12)
-        assert figures["case"] == pytest.approx(560e-12)
+        assert figures["separate"] == pytest.approx(660e-12, rel=1e-9, abs=0)
+        assert figures["case"] == pytest.approx(560e-12, rel=1e-9, abs=0)
         assert "worst setup 120.0 ps (D0 rise)" in lines[-2]
         assert "(D0 fall)" in lines[-1]
