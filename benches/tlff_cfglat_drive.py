@@ -10,8 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from tlff_post import (BenchError, below_case, crossings, expected_q, read_waves,  # noqa: E402
-                       value_at, weight)
+from tlff_post import (SETTLE_BAND, BenchError, below_case, crossings, expected_q,  # noqa: E402
+                       output_reasons, read_waves, weight)
 
 DECK = Path(__file__).resolve().parent / "tlff_cfglat_drive.sp"
 WAVE_FILE = "drive.txt"
@@ -38,7 +38,6 @@ DATA_MOVE   = 0.5      # TLFF data move, from the cycle's start
 CLOCK_RISE  = 2.0      # from the cycle's start, and CLK falls as the next one starts
 CYCLES      = 4
 BLOCK       = WRITE_TIME + CYCLES * CYCLE
-SETTLE_BAND = 0.1
 
 
 def data_codes(threshold):
@@ -150,17 +149,7 @@ def errors(time, waves):
             raise BenchError(f"cycle {index} has no falling CLK edge after its rising edge")
         sample = after[0]
         end = rises[index + 2] if index + 2 < len(rises) else time[-1]
-        expected = expected_q(data, threshold)
-        reasons = []
-        for name, level in (("Q", expected), ("QN", 1 - expected)):
-            wave = waves[name.lower()]
-            settled = value_at(time, wave, sample)
-            if abs(settled - level * supply) > SETTLE_BAND * supply:
-                reasons.append(f"{name} {settled:.3f} V at the falling edge, expected {level}")
-            allowed = int((value_at(time, wave, rise) >= half) != bool(level))
-            count = len(crossings(time, wave, half, rise, end))
-            if count > allowed:
-                reasons.append(f"{name} crosses half the swing {count} times")
+        reasons = output_reasons(time, waves, expected_q(data, threshold), rise, sample, end)
         window = range(bisect.bisect_left(time, rise - 0.5e-9), bisect.bisect_right(time, sample))
         for bit in range(3):
             level = (threshold >> bit & 1) * supply

@@ -96,6 +96,26 @@ def value_at(time, wave, at):
     return wave[index - 1] + fraction * (wave[index] - wave[index - 1])
 
 
+def output_reasons(time, waves, expected, rise, sample, end):
+    """Why Q and QN fail one cycle: off their levels by more than the band at
+    the sampling edge, or crossing half the swing more often than the change
+    from the rising edge to the cycle's end needs."""
+    supply = waves["vpwr"][0]
+    half = supply / 2
+    reasons = []
+    for name, level in (("Q", expected), ("QN", 1 - expected)):
+        wave = waves[name.lower()]
+        settled = value_at(time, wave, sample)
+        if abs(settled - level * supply) > SETTLE_BAND * supply:
+            reasons.append(f"{name} {settled:.3f} V at the falling edge, expected {level}")
+        start_high = value_at(time, wave, rise) >= half
+        allowed = int(start_high != bool(level))
+        count = len(crossings(time, wave, half, rise, end))
+        if count > allowed:
+            reasons.append(f"{name} crosses half the swing {count} times")
+    return reasons
+
+
 def sweep_errors(time, waves, schedule=SCHEDULES["sweep"]):
     """Cycles of the schedule, (data code, threshold code) each, in which Q or
     QN is wrong, unsettled at the next falling CLK edge or glitching, with the
@@ -122,17 +142,7 @@ def sweep_errors(time, waves, schedule=SCHEDULES["sweep"]):
             raise BenchError(f"cycle {cycle} has no falling CLK edge after its rising edge")
         sample = after[0]
         end = judged[cycle + 1] if cycle + 1 < len(judged) else time[-1]
-        reasons = []
-        for name, level in (("Q", expected), ("QN", 1 - expected)):
-            wave = waves[name.lower()]
-            settled = value_at(time, wave, sample)
-            if abs(settled - level * supply) > SETTLE_BAND * supply:
-                reasons.append(f"{name} {settled:.3f} V at the falling edge, expected {level}")
-            start_high = value_at(time, wave, rise) >= half
-            allowed = int(start_high != bool(level))
-            count = len(crossings(time, wave, half, rise, end))
-            if count > allowed:
-                reasons.append(f"{name} crosses half the swing {count} times")
+        reasons = output_reasons(time, waves, expected, rise, sample, end)
         if reasons:
             errors.append((cycle, data, threshold, "; ".join(reasons)))
     return errors
