@@ -13,25 +13,35 @@ LOADS = [0.0005, 0.003, 0.012, 0.04, 0.1]   # pF
 EXTRACTED = pathlib.Path("build/extracted")
 
 
-def inverter(cell, corner, folder):
-    bench = Bench(cell, EXTRACTED / f"{cell}.spice", corner, ["A"], ["Y"])
+def when(state, order):
+    return "&".join(pin if state[pin] else f"!{pin}" for pin in order)
+
+
+def single_input(cell, corner, folder, output, inverting):
+    """An inverter or buffer: input A to one output."""
+    bench = Bench(cell, EXTRACTED / f"{cell}.spice", corner, ["A"], [output])
     with Session(bench.text(), folder, cell) as session:
         states = [{"A": 0}, {"A": 1}]
-        powers = leakage(session, bench, states)
+        powers = leakage(session, bench, states, outputs=lambda state: {output: state["A"] ^ inverting})
         mean = sum(powers) / len(powers)
-        tables, capacitance = combinational(session, bench, "A", "Y", True, {}, SLEWS, LOADS, mean)
-    arc = {"pin": "Y", "related_pin": "A", "timing_type": "combinational",
-           "timing_sense": "negative_unate", "index_slew": SLEWS, "index_load": LOADS}
+        tables, capacitance = combinational(session, bench, "A", output, inverting, {}, SLEWS, LOADS, mean)
+    arc = {"pin": output, "related_pin": "A", "timing_type": "combinational",
+           "timing_sense": "negative_unate" if inverting else "positive_unate",
+           "index_slew": SLEWS, "index_load": LOADS}
     arc.update(tables)
     return {
         "pins": [{"name": "A", "direction": "input", "clock": False, "capacitance": capacitance},
-                 {"name": "Y", "direction": "output", "function": "(!A)", "max_capacitance": LOADS[-1]}],
+                 {"name": output, "direction": "output", "function": "(!A)" if inverting else "A",
+                  "max_capacitance": LOADS[-1]}],
         "ff": None,
         "timing": [arc],
-        "leakage": [{"when": "!A" if state["A"] == 0 else "A", "value": power * 1e9}
-                    for state, power in zip(states, powers)],
+        "leakage": [{"when": when(state, ["A"]), "value": power * 1e9} for state, power in zip(states, powers)],
         "cell_leakage": mean * 1e9,
     }
+
+
+def inverter(cell, corner, folder):
+    return single_input(cell, corner, folder, "Y", True)
 
 
 CELLS = {"egret__inv_1": inverter}
@@ -155,32 +165,12 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 LUTMUX_WAIT = 2e-9
 
 
-def when(state, order):
-    return "&".join(pin if state[pin] else f"!{pin}" for pin in order)
-
-
 def every_state(pins):
     return [{pin: (code >> index) & 1 for index, pin in enumerate(pins)} for code in range(2 ** len(pins))]
 
 
 def buffer(cell, corner, folder):
-    bench = Bench(cell, EXTRACTED / f"{cell}.spice", corner, ["A"], ["X"])
-    with Session(bench.text(), folder, cell) as session:
-        states = [{"A": 0}, {"A": 1}]
-        powers = leakage(session, bench, states, outputs=lambda state: {"X": state["A"]})
-        mean = sum(powers) / len(powers)
-        tables, capacitance = combinational(session, bench, "A", "X", False, {}, SLEWS, LOADS, mean)
-    arc = {"pin": "X", "related_pin": "A", "timing_type": "combinational",
-           "timing_sense": "positive_unate", "index_slew": SLEWS, "index_load": LOADS}
-    arc.update(tables)
-    return {
-        "pins": [{"name": "A", "direction": "input", "clock": False, "capacitance": capacitance},
-                 {"name": "X", "direction": "output", "function": "A", "max_capacitance": LOADS[-1]}],
-        "ff": None,
-        "timing": [arc],
-        "leakage": [{"when": when(state, ["A"]), "value": power * 1e9} for state, power in zip(states, powers)],
-        "cell_leakage": mean * 1e9,
-    }
+    return single_input(cell, corner, folder, "X", False)
 
 
 def tie(cell, corner, folder):
