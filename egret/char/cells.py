@@ -65,14 +65,22 @@ def tlff_held(value, clock=0):
     return levels
 
 
-def tlff(cell, corner, folder):
+def tlff_flop(cell, corner, netlist=None):
     from egret.char import sequential
     from egret.char.function import evaluate, tlff_next_state
 
     expression = tlff_next_state()
-    flop = sequential.Flop(cell, EXTRACTED / f"{cell}.spice", corner, "CLK",
+    return sequential.Flop(cell, netlist or EXTRACTED / f"{cell}.spice", corner, "CLK",
                            ["D0", "D1", "D2", "T0", "T1", "T2"], ["Q", "QN"],
                            lambda state: evaluate(expression, state), tlff_held)
+
+
+def tlff(cell, corner, folder):
+    from egret.char import sequential
+    from egret.char.function import tlff_next_state
+
+    expression = tlff_next_state()
+    flop = tlff_flop(cell, corner)
     result = {}
 
     # held states: either stored value with the clock low, the stored one with it high

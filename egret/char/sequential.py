@@ -346,6 +346,79 @@ def most_pushed(pushouts):
     return max(range(len(rank)), key=lambda index: rank[index])
 
 
+class Constraint:
+    """Setup or hold of one edge of one pin, searched state by state.
+
+    Each copy of 'copies' takes one state and offset in a run; a state's
+    reference clock-to-Q is a single capture on 'session' with the pin moved
+    early. The data edge has the clock's slew. Setup offsets count from the
+    data edge to the clock edge, hold offsets from the clock edge to the data
+    edge, both at half the swing."""
+
+    def __init__(self, session, copies, bench, flop, pin, kind, rising, load, references):
+        self.session = session
+        self.copies = copies
+        self.bench = bench
+        self.flop = flop
+        self.pin = pin
+        self.kind = kind
+        self.load = load
+        self.references = references
+        self.captured = int(rising) if kind == "setup" else int(not rising)
+        self.states = list(decisive(flop, pin, self.captured))
+        if not self.states:
+            raise CharError(f"{pin} never decides the next state of {flop.cell}")
+
+    def other(self, state):
+        return dict(state, **{self.pin: 1 - self.captured})
+
+    def reference(self, state, slew):
+        key = (tuple(state.items()), self.pin, slew)
+        if key not in self.references:
+            result, _, _, _ = capture(self.session, self.flop, slew, self.load, self.other(state), state,
+                                      data_slew=slew)
+            if result is None:
+                raise CharError(f"{self.flop.cell} did not store {state_text(state)} with {self.pin} early")
+            self.references[key] = result
+        return self.references[key]
+
+    def evaluate(self, runs, slew):
+        """Push-out of each (state, offset) run over its reference, None where
+        the output is wrong."""
+        flop, bench = self.flop, self.bench
+        pushouts = []
+        for first in range(0, len(runs), bench.copies):
+            batch = runs[first:first + bench.copies]
+            padded = batch + [batch[-1]] * (bench.copies - len(batch))
+            run = Capture(flop, slew, self.load, data_slew=slew)
+            store(self.copies, flop, [flop.next(self.other(state)) for state, _ in padded])
+            for copy, (state, offset) in enumerate(padded):
+                if self.kind == "setup":
+                    run.apply(self.copies, bench, copy, self.other(state), state, {self.pin: -offset})
+                else:
+                    run.apply(self.copies, bench, copy, self.other(state), state,
+                              {self.pin: (self.captured, offset)})
+            self.copies.tran(STEP, run.end, 0, TMAX)
+            wave = self.copies.wave(vectors(flop, bench, bench.copies))
+            for copy, (state, _) in enumerate(batch):
+                result = run.judge(wave, bench, copy, flop.next(state))
+                base = self.reference(state, slew)
+                pushouts.append(None if result is None else
+                                max(result[out][0] / base[out][0] for out in flop.outputs) - 1)
+        return pushouts
+
+    def search(self, state, slew):
+        """Setup or hold (s) of one state at one clock slew (s)."""
+        # bracket ends: data well after the decision, or well ahead of the edge
+        late = self.reference(state, slew)[self.flop.outputs[0]][0] + 0.3e-9
+        if self.kind == "setup":
+            failing, passing = -late, LOW - 0.2e-9
+        else:
+            failing, passing = -0.5 * LOW, late
+        return narrow(lambda offsets: self.evaluate([(state, offset) for offset in offsets], slew),
+                      failing, passing, self.bench.copies, RESOLUTION, ROUNDS)
+
+
 def constraint(session, copies, bench, flop, pin, kind, rising, clock_slews, load, found, references):
     """Setup or hold (s) of one edge of one pin at each clock slew (s), and the
     side state it was searched at.
@@ -353,69 +426,19 @@ def constraint(session, copies, bench, flop, pin, kind, rising, clock_slews, loa
     The search starts at the decisive state whose capture was slowest in the
     survey, at the middle clock slew; every other decisive state is then tried
     at the offset found, and the one that pushes out most, if any fails
-    there, is searched instead. Each copy of 'copies' takes one state and
-    offset in a run; a state's reference clock-to-Q is a single capture on
-    'session' with the pin moved early. The data edge has the clock's slew.
-    Setup offsets count from the data edge to the clock edge, hold offsets
-    from the clock edge to the data edge, both at half the swing."""
-    captured = int(rising) if kind == "setup" else int(not rising)
-    states = list(decisive(flop, pin, captured))
-    if not states:
-        raise CharError(f"{pin} never decides the next state of {flop.cell}")
+    there, is searched instead."""
+    search = Constraint(session, copies, bench, flop, pin, kind, rising, load, references)
+    states = search.states
     port = flop.outputs[0]
-
-    def other(state):
-        return dict(state, **{pin: 1 - captured})
-
-    def reference(state, slew):
-        key = (tuple(state.items()), pin, slew)
-        if key not in references:
-            result, _, _, _ = capture(session, flop, slew, load, other(state), state, data_slew=slew)
-            if result is None:
-                raise CharError(f"{flop.cell} did not store {state_text(state)} with {pin} early")
-            references[key] = result
-        return references[key]
-
-    def evaluate(runs, slew):
-        pushouts = []
-        for first in range(0, len(runs), bench.copies):
-            batch = runs[first:first + bench.copies]
-            padded = batch + [batch[-1]] * (bench.copies - len(batch))
-            run = Capture(flop, slew, load, data_slew=slew)
-            store(copies, flop, [flop.next(other(state)) for state, _ in padded])
-            for copy, (state, offset) in enumerate(padded):
-                if kind == "setup":
-                    run.apply(copies, bench, copy, other(state), state, {pin: -offset})
-                else:
-                    run.apply(copies, bench, copy, other(state), state, {pin: (captured, offset)})
-            copies.tran(STEP, run.end, 0, TMAX)
-            wave = copies.wave(vectors(flop, bench, bench.copies))
-            for copy, (state, _) in enumerate(batch):
-                result = run.judge(wave, bench, copy, flop.next(state))
-                base = reference(state, slew)
-                pushouts.append(None if result is None else
-                                max(result[out][0] / base[out][0] for out in flop.outputs) - 1)
-        return pushouts
-
-    def search(state, slew):
-        # bracket ends: data well after the decision, or well ahead of the edge
-        late = reference(state, slew)[port][0] + 0.3e-9
-        if kind == "setup":
-            failing, passing = -late, LOW - 0.2e-9
-        else:
-            failing, passing = -0.5 * LOW, late
-        return narrow(lambda offsets: evaluate([(state, offset) for offset in offsets], slew),
-                      failing, passing, bench.copies, RESOLUTION, ROUNDS)
-
     middle = clock_slews[len(clock_slews) // 2]
     state = max(states, key=lambda candidate: found[tuple(candidate.items())][port][0])
-    value = search(state, middle)
+    value = search.search(state, middle)
     others = [candidate for candidate in states if candidate != state]
     if others:
-        pushouts = evaluate([(candidate, value) for candidate in others], middle)
+        pushouts = search.evaluate([(candidate, value) for candidate in others], middle)
         worst = most_pushed(pushouts)
         if pushouts[worst] is None or pushouts[worst] > 0.10:
             state = others[worst]
-            value = search(state, middle)
-    values = [value if slew == middle else search(state, slew) for slew in clock_slews]
+            value = search.search(state, middle)
+    values = [value if slew == middle else search.search(state, slew) for slew in clock_slews]
     return values, state_text(state)
