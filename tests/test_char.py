@@ -90,6 +90,19 @@ def test_search_fails_when_the_answer_lies_past_either_end():
         narrow(toy(-600e-12), -500e-12, 800e-12, 2, 2e-12, 12)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the search finds a failing pocket above a passing "
+                                        "range only where one of its samples lands in it (signoff/pending)")
+def test_search_finds_the_top_of_a_failing_pocket():
+    """Shaped as D0 rising with T = 1 at ss and a 1.5 ns clock slew: it passes
+    from -0.19 to 0.5 ns and fails again up to 0.8 ns."""
+
+    def pocket(offsets):
+        return [None if offset < -190e-12 else 0.145 if 500e-12 <= offset < 800e-12 else 0.03
+                for offset in offsets]
+
+    assert narrow(pocket, -1300e-12, 2300e-12, 2, 2e-12, 12) == pytest.approx(800e-12, abs=2e-12)
+
+
 def test_search_runs_with_the_bracket_in_either_sense():
     # a hold search counts its offset the other way
     def hold(offsets):
@@ -133,15 +146,60 @@ def test_slowest_state_is_picked_in_either_order(first, second):
     assert sequential.slowest(Majority(), found, "Q", 0, 1) == key(A=0, B=1)
 
 
-@pytest.mark.parametrize("pushouts, worst", [([0.05, 0.20], 1), ([0.20, 0.05], 0), ([0.30, None], 1),
-                                             ([None, 0.30], 0), ([0.08, 0.08], 0)])
-def test_the_state_that_pushes_out_most_is_picked_in_either_order(pushouts, worst):
-    assert sequential.most_pushed(pushouts) == worst
-
-
 def test_decisive_states_are_those_in_which_the_pin_flips_the_next_state():
     assert list(sequential.decisive(Majority(), "A", 1)) == [{"A": 1, "B": 1}]
     assert list(sequential.decisive(Majority(), "A", 0)) == [{"A": 0, "B": 1}]
+
+
+# ==============================================================================
+# Worst decisive state at one clock slew
+# ==============================================================================
+
+
+class Toy:
+    """Decisive states named by letter, each with its own setup (ps) at each
+    clock slew; it records what was searched."""
+
+    def __init__(self, setups):
+        self.setups = setups
+        self.states = [{"name": name} for name in setups]
+        self.searched = []
+
+    def search(self, state, slew):
+        self.searched.append(state["name"])
+        if slew not in self.setups[state["name"]]:
+            raise CharError(f"the failing end of the bracket passes for {state['name']}")
+        return self.setups[state["name"]][slew]
+
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_the_greatest_setup_is_taken_in_either_order(order):
+    values = dict(a=-187, b=300, c=811)
+    toy = Toy({name: {0: values[name]} for name in order})
+    assert sequential.worst(toy, 0) == (811, {"name": "c"})
+    assert toy.searched == list(order)
+
+
+def test_a_state_just_over_another_is_taken():
+    toy = Toy({"a": {0: 400.0}, "b": {0: 400.001}})
+    assert sequential.worst(toy, 0) == (400.001, {"name": "b"})
+
+
+def test_the_first_state_wins_a_tie():
+    toy = Toy({"a": {0: 400.0}, "b": {0: 400.0}})
+    assert sequential.worst(toy, 0) == (400.0, {"name": "a"})
+
+
+def test_each_clock_slew_takes_its_own_worst_state():
+    toy = Toy({"a": {0: 300, 1: 500}, "b": {0: 250, 1: 600}})
+    assert sequential.worst(toy, 0) == (300, {"name": "a"})
+    assert sequential.worst(toy, 1) == (600, {"name": "b"})
+
+
+def test_a_state_whose_search_fails_fails_the_constraint():
+    toy = Toy({"a": {0: 300}, "b": {}})
+    with pytest.raises(CharError, match="failing end"):
+        sequential.worst(toy, 0)
 
 
 # ==============================================================================
@@ -190,6 +248,51 @@ def test_an_operating_point_from_the_transient_fallback_fails(tmp_path):
     with Session(RC, tmp_path / "run", program=str(script)) as session:
         with pytest.raises(CharError, match="Transient op started"):
             session.command("op")
+
+
+def stalling_ngspice(folder, stall):
+    """An ngspice stand-in whose transients to a stop time in 'stall' end on a
+    vanishing step at time 'at' (given with each stop), and whose others end
+    with their data; every tran line is kept in trans.txt."""
+    script = folder / "ngspice"
+    cases = "".join(f"      {stop}) echo 'doAnalyses: TRAN:  Timestep too small; time = {at}, "
+                    f"timestep = 6.25e-23: trouble with node \"vt2_1#branch\"' ;;\n" for stop, at in stall.items())
+    script.write_text("#!/bin/sh\n"
+                      "while read line; do\n"
+                      "  case \"$line\" in\n"
+                      "    tran*) echo \"$line\" >> trans.txt; set -- $line\n"
+                      "      case \"$3\" in\n" + cases +
+                      "      *) echo 'No. of Data Rows : 398' ;;\n"
+                      "      esac ;;\n"
+                      "    echo*) echo \"${line#echo }\" ;;\n"
+                      "    quit) exit 0 ;;\n"
+                      "  esac\n"
+                      "done\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return str(script)
+
+
+def test_a_run_that_stalls_at_its_stop_time_is_stopped_1_ps_later(tmp_path):
+    # as seen at ff, time 4.71641e-09, on a TLFF constraint run
+    program = stalling_ngspice(tmp_path, {"4.71641025641e-09": "4.71641e-09"})
+    with Session(RC, tmp_path / "run", program=program) as session:
+        session.tran(1e-12, 4.71641025641e-09, 0, 5e-11)
+    stops = [line.split()[2] for line in (tmp_path / "run" / "trans.txt").read_text().splitlines()]
+    assert [float(stop) for stop in stops] == [4.71641025641e-09, pytest.approx(4.71741025641e-09, rel=1e-9)]
+
+
+def test_a_run_that_stalls_before_its_stop_time_fails(tmp_path):
+    program = stalling_ngspice(tmp_path, {"4.71641025641e-09": "4.71631e-09"})
+    with Session(RC, tmp_path / "run", program=program) as session:
+        with pytest.raises(CharError, match="Timestep too small"):
+            session.tran(1e-12, 4.71641025641e-09, 0, 5e-11)
+
+
+def test_a_run_that_stalls_again_1_ps_later_fails(tmp_path):
+    program = stalling_ngspice(tmp_path, {"4.71641025641e-09": "4.71641e-09", "4.71741025641e-09": "4.71741e-09"})
+    with Session(RC, tmp_path / "run", program=program) as session:
+        with pytest.raises(CharError, match="Timestep too small; time = 4.71741e-09"):
+            session.tran(1e-12, 4.71641025641e-09, 0, 5e-11)
 
 
 def fake_ngspice(folder, reply):

@@ -54,29 +54,35 @@ def test_a_pin_that_never_reaches_z_fails(monkeypatch):
         cells.sensitising("A0")
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_slowest_side_state_is_picked_in_either_order(order):
-    slow, fast = ({"S1": 0}, True, tables(0.5, fall=0.2)), ({"S1": 1}, False, tables(0.3, fall=0.4))
-    survey = [(slow, fast)[index] for index in order]
-    worst = cells.worst_states(survey)
-    assert worst["cell_rise"] == (0.5, {"S1": 0}, True)
-    assert worst["cell_fall"] == (0.4, {"S1": 1}, False)
-
-
 # ==============================================================================
 # Merged tables
 # ==============================================================================
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_each_grid_point_takes_the_greater_run_in_either_order(order):
-    first = tables(0.2, rows=3, columns=3)
-    second = tables(0.3, rows=3, columns=3)
+    first = tables(0.2, fall=0.1, rows=3, columns=3)
+    second = tables(0.3, fall=0.2, rows=3, columns=3)
     first["cell_rise"][0][0] = 0.9
     entries = [("first", (first, {})), ("second", (second, {}))]
-    merged = cells.pick_greatest(dict(entries[index] for index in order))
+    merged, winners = cells.pick_greatest(dict(entries[index] for index in order))
     assert merged["cell_rise"][0][0] == 0.9
     assert merged["cell_rise"][1][1] == 0.3 and merged["cell_rise"][2][2] == 0.3
     assert merged["rise_power"] == second["rise_power"]
+    assert winners["cell_rise"] == ["first", "second"] and winners["cell_fall"] == ["second"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_state_slower_only_at_a_corner_of_the_grid_gives_that_entry(order):
+    # the grid's middle favours 'middle'; the slowest slew and least load favour 'corner'
+    middle = tables(0.3, fall=0.33, rows=5, columns=5)
+    corner = tables(0.25, fall=0.31, rows=5, columns=5)
+    corner["cell_fall"][4][0] = 0.61
+    middle["cell_fall"][4][0] = 0.376
+    entries = [("middle", (middle, {})), ("corner", (corner, {}))]
+    merged, winners = cells.pick_greatest(dict(entries[index] for index in order))
+    assert merged["cell_fall"][4][0] == 0.61
+    assert merged["cell_rise"][2][2] == 0.3 and merged["rise_power"] == middle["rise_power"]
+    assert winners["cell_fall"] == ["corner", "middle"] and winners["cell_rise"] == ["middle"]
 
 
 # ==============================================================================

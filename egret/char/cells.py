@@ -132,7 +132,7 @@ def tlff(cell, corner, folder):
                     for rising in (True, False):
                         values, state = sequential.constraint(
                             session, search, copies, flop, pin, kind, rising,
-                            [slew * 1e-9 for slew in slews], LOADS[1] * 1e-12, found, references)
+                            [slew * 1e-9 for slew in slews], LOADS[1] * 1e-12, references)
                         table = "rise_constraint" if rising else "fall_constraint"
                         arc[table] = [value * 1e9 for value in values]
                         arc["states"][table] = state
@@ -213,44 +213,26 @@ def sensitising(pin):
     return found
 
 
-def slowest_side(session, bench, pin, leak):
-    """The side states that are slowest at the middle of the grid, one for
-    each table, surveyed over every state that lets pin reach Z."""
-    middle_slew, middle_load = [SLEWS[len(SLEWS) // 2]], [LOADS[len(LOADS) // 2]]
-    survey = []
-    for side, inverting in sensitising(pin):
-        tables, _ = combinational(session, bench, pin, "Z", inverting, side, middle_slew, middle_load, leak,
-                                  LUTMUX_WAIT)
-        survey.append((side, inverting, tables))
-    return worst_states(survey)
-
-
-def worst_states(survey):
-    """For each table, (value, side, inverting) of the greatest value among
-    (side, inverting, tables) entries of one grid point; the first wins a tie."""
-    worst = {}
-    for side, inverting, tables in survey:
-        for name in TABLES:
-            value = tables[name][0][0]
-            if name not in worst or value > worst[name][0]:
-                worst[name] = (value, side, inverting)
-    return worst
-
-
 def pick_greatest(runs):
-    """Each table at each grid point from the run that is greatest there;
-    energies from the run that is slowest at the middle of the grid."""
+    """Each table at each grid point from the run that is greatest there, and
+    for each table the runs that give one of its entries; energies from the
+    run that is slowest at the middle of the grid. The first run wins a tie."""
     first = next(iter(runs.values()))[0]
     rows, columns = len(first["cell_rise"]), len(first["cell_rise"][0])
-    merged = {}
+    merged, winners = {}, {}
     for name in TABLES:
-        merged[name] = [[max(tables[name][row][column] for tables, _ in runs.values())
-                         for column in range(columns)] for row in range(rows)]
+        merged[name] = [[None] * columns for _ in range(rows)]
+        found = set()
+        for row in range(rows):
+            for column in range(columns):
+                key = max(runs, key=lambda run: runs[run][0][name][row][column])
+                merged[name][row][column] = runs[key][0][name][row][column]
+                found.add(key)
+        winners[name] = sorted(found)
     for name, delay in (("rise_power", "cell_rise"), ("fall_power", "cell_fall")):
-        middle = (rows // 2, columns // 2)
-        tables, _ = max(runs.values(), key=lambda run: run[0][delay][middle[0]][middle[1]])
+        tables, _ = max(runs.values(), key=lambda run: run[0][delay][rows // 2][columns // 2])
         merged[name] = tables[name]
-    return merged
+    return merged, winners
 
 
 def lutmux(cell, corner, folder):
@@ -264,22 +246,24 @@ def lutmux(cell, corner, folder):
 
         arcs, pins = [], []
         for pin in LUTMUX_INPUTS:
-            worst = slowest_side(session, bench, pin, mean)
+            # every state that lets the pin reach Z, over the whole grid
             runs = {}
-            for _, side, inverting in worst.values():
-                key = when(side, sorted(side)) + ("/inverting" if inverting else "")
-                if key not in runs:
-                    runs[key] = combinational(session, bench, pin, "Z", inverting, side, SLEWS, LOADS, mean,
-                                              LUTMUX_WAIT)
+            for side, inverting in sensitising(pin):
+                runs[when(side, sorted(side))] = combinational(session, bench, pin, "Z", inverting, side,
+                                                               SLEWS, LOADS, mean, LUTMUX_WAIT)
             senses = {inverting for _, inverting in sensitising(pin)}
             sense = {frozenset([False]): "positive_unate", frozenset([True]): "negative_unate"}.get(
                 frozenset(senses), "non_unate")
+            tables, winners = pick_greatest(runs)
             arc = {"pin": "Z", "related_pin": pin, "timing_type": "combinational", "timing_sense": sense,
                    "index_slew": SLEWS, "index_load": LOADS,
-                   "states": {name: when(side, sorted(side)) for name, (_, side, _) in worst.items()}}
-            arc.update(pick_greatest(runs))
+                   "states": {name: "; ".join(keys) for name, keys in winners.items()}}
+            arc.update(tables)
             arcs.append(arc)
-            capacitance = next(iter(runs.values()))[1]
+
+            # the pin's charge in the state slowest to rise at the middle of the grid
+            middle = (len(SLEWS) // 2, len(LOADS) // 2)
+            _, capacitance = max(runs.values(), key=lambda run: run[0]["cell_rise"][middle[0]][middle[1]])
             pins.append({"name": pin, "direction": "input", "clock": False, "capacitance": capacitance})
     pins.append({"name": "Z", "direction": "output", "function": LUTMUX_FUNCTION, "max_capacitance": LOADS[-1]})
     return {

@@ -17,6 +17,8 @@ ERRORS = re.compile(r"^\s*(error\b|.*\bfatal\b|.*no such command|.*timestep too 
                     r"|.*cannot compute substitute|.*numparam expansion errors|.*unknown subckt"
                     r"|.*unknown model|.*transient op started)", re.I)
 PRIMER = "n: no such command available in ngspice"
+LAST_STEP = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+LATER = 1e-12
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -84,6 +86,17 @@ class Session:
 
     def tran(self, step, stop, start=0.0, tmax=None):
         tmax = tmax or step
+        try:
+            self.run_tran(step, stop, start, tmax)
+        except CharError as error:
+            # ngspice can end a run on a vanishing last step just short of its
+            # stop time; the same run stopped 1 ps later gets past it
+            found = LAST_STEP.search(str(error))
+            if not found or abs(float(found.group(1)) - stop) > 1e-5 * stop:
+                raise
+            self.run_tran(step, stop + LATER, start, tmax)
+
+    def run_tran(self, step, stop, start, tmax):
         self.command(f"destroy all\ndelete all\nstop after {self.step_limit}")
         lines = self.command(f"tran {step:.12g} {stop:.12g} {start:.12g} {tmax:.12g}")
         if not any(line.startswith("No. of Data Rows") for line in lines):

@@ -339,13 +339,6 @@ def decisive(flop, pin, captured):
             yield state
 
 
-def most_pushed(pushouts):
-    """Index of the largest push-out, a wrong output (None) counting as the
-    largest; the first wins a tie."""
-    rank = [float("inf") if pushout is None else pushout for pushout in pushouts]
-    return max(range(len(rank)), key=lambda index: rank[index])
-
-
 class Constraint:
     """Setup or hold of one edge of one pin, searched state by state.
 
@@ -419,26 +412,24 @@ class Constraint:
                       failing, passing, self.bench.copies, RESOLUTION, ROUNDS)
 
 
-def constraint(session, copies, bench, flop, pin, kind, rising, clock_slews, load, found, references):
-    """Setup or hold (s) of one edge of one pin at each clock slew (s), and the
-    side state it was searched at.
+def worst(search, slew):
+    """Greatest setup or hold (s) over every decisive state at one clock slew,
+    and its state; the first state wins a tie.
 
-    The search starts at the decisive state whose capture was slowest in the
-    survey, at the middle clock slew; every other decisive state is then tried
-    at the offset found, and the one that pushes out most, if any fails
-    there, is searched instead."""
+    Every state is searched, because a push-out need not grow steadily as the
+    data moves toward the edge: at a slow clock a state can pass at the
+    offset that another state needs and still fail at a larger one."""
+    found = [(search.search(state, slew), state) for state in search.states]
+    return max(found, key=lambda pair: pair[0])
+
+
+def constraint(session, copies, bench, flop, pin, kind, rising, clock_slews, load, references):
+    """Setup or hold (s) of one edge of one pin at each clock slew (s), each
+    from the worst decisive state at that slew, and those states."""
     search = Constraint(session, copies, bench, flop, pin, kind, rising, load, references)
-    states = search.states
-    port = flop.outputs[0]
-    middle = clock_slews[len(clock_slews) // 2]
-    state = max(states, key=lambda candidate: found[tuple(candidate.items())][port][0])
-    value = search.search(state, middle)
-    others = [candidate for candidate in states if candidate != state]
-    if others:
-        pushouts = search.evaluate([(candidate, value) for candidate in others], middle)
-        worst = most_pushed(pushouts)
-        if pushouts[worst] is None or pushouts[worst] > 0.10:
-            state = others[worst]
-            value = search.search(state, middle)
-    values = [value if slew == middle else search.search(state, slew) for slew in clock_slews]
-    return values, state_text(state)
+    values, chosen = [], []
+    for slew in clock_slews:
+        value, state = worst(search, slew)
+        values.append(value)
+        chosen.append(state_text(state))
+    return values, "; ".join(sorted(set(chosen)))
