@@ -12,7 +12,7 @@ import pytest
 from egret.char import __main__ as char_main
 from egret.char import sequential
 from egret.char.ngspice import CharError, Session
-from egret.char.search import narrow
+from egret.char.search import Bracket, narrow
 from egret.char.wave import Wave
 from egret.spice import OPTIONS
 
@@ -157,49 +157,84 @@ def test_decisive_states_are_those_in_which_the_pin_flips_the_next_state():
 
 
 class Toy:
-    """Decisive states named by letter, each with its own setup (ps) at each
-    clock slew; it records what was searched."""
+    """Decisive states named by letter, each with the toy push-out of its own
+    setup (s) at each clock slew, searched by the real bracket; it counts the
+    offsets that each state was simulated at."""
 
     def __init__(self, setups):
         self.setups = setups
         self.states = [{"name": name} for name in setups]
-        self.searched = []
+        self.runs = {name: 0 for name in setups}
 
-    def search(self, state, slew):
-        self.searched.append(state["name"])
+    def evaluate(self, name, slew):
+        def run(offsets):
+            self.runs[name] += len(offsets)
+            return toy(self.setups[name][slew])(offsets)
+        return run
+
+    def open(self, state, slew):
         if slew not in self.setups[state["name"]]:
             raise CharError(f"the failing end of the bracket passes for {state['name']}")
-        return self.setups[state["name"]][slew]
+        return Bracket(self.evaluate(state["name"], slew), -1300e-12, 2300e-12, 2, 2e-12, 12)
+
+    def search(self, state, slew):
+        return self.open(state, slew).close().answer()
+
+
+def searched(setups, slew=0):
+    """Each state's own search, as sequential.worst would make it unpruned."""
+    return {name: Toy(setups).search({"name": name}, slew) for name in setups}
 
 
 @pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
 def test_the_greatest_setup_is_taken_in_either_order(order):
-    values = dict(a=-187, b=300, c=811)
-    toy = Toy({name: {0: values[name]} for name in order})
-    assert sequential.worst(toy, 0) == (811, {"name": "c"})
-    assert toy.searched == list(order)
+    values = dict(a=-187e-12, b=300e-12, c=811e-12)
+    toy_flop = Toy({name: {0: values[name]} for name in order})
+    value, state = sequential.worst(toy_flop, 0)
+    assert state == {"name": "c"}
+    assert value == searched(toy_flop.setups)["c"] == pytest.approx(811e-12, abs=0.5e-12)
 
 
-def test_a_state_just_over_another_is_taken():
-    toy = Toy({"a": {0: 400.0}, "b": {0: 400.001}})
-    assert sequential.worst(toy, 0) == (400.001, {"name": "b"})
+def test_states_far_below_the_worst_are_not_closed_to_the_resolution():
+    toy_flop = Toy({"a": {0: -187e-12}, "b": {0: 811e-12}})
+    sequential.worst(toy_flop, 0)
+    lone = Toy({"a": {0: -187e-12}})
+    lone.search({"name": "a"}, 0)
+    assert toy_flop.runs["a"] < lone.runs["a"]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_a_state_just_over_another_is_taken_in_either_order(order):
+    # 1 ps apart, so both brackets must be closed to the resolution
+    values = dict(a=400e-12, b=401e-12)
+    toy_flop = Toy({name: {0: values[name]} for name in order})
+    value, state = sequential.worst(toy_flop, 0)
+    assert state == {"name": "b"} and value == searched(toy_flop.setups)["b"]
 
 
 def test_the_first_state_wins_a_tie():
-    toy = Toy({"a": {0: 400.0}, "b": {0: 400.0}})
-    assert sequential.worst(toy, 0) == (400.0, {"name": "a"})
+    toy_flop = Toy({"a": {0: 400e-12}, "b": {0: 400e-12}})
+    assert sequential.worst(toy_flop, 0)[1] == {"name": "a"}
 
 
 def test_each_clock_slew_takes_its_own_worst_state():
-    toy = Toy({"a": {0: 300, 1: 500}, "b": {0: 250, 1: 600}})
-    assert sequential.worst(toy, 0) == (300, {"name": "a"})
-    assert sequential.worst(toy, 1) == (600, {"name": "b"})
+    toy_flop = Toy({"a": {0: 300e-12, 1: 500e-12}, "b": {0: 250e-12, 1: 600e-12}})
+    assert sequential.worst(toy_flop, 0)[1] == {"name": "a"}
+    assert sequential.worst(toy_flop, 1)[1] == {"name": "b"}
 
 
 def test_a_state_whose_search_fails_fails_the_constraint():
-    toy = Toy({"a": {0: 300}, "b": {}})
+    toy_flop = Toy({"a": {0: 300e-12}, "b": {}})
     with pytest.raises(CharError, match="failing end"):
-        sequential.worst(toy, 0)
+        sequential.worst(toy_flop, 0)
+
+
+def test_a_bracket_closed_in_two_steps_ends_where_one_closed_at_once_does():
+    for setup in (-470e-12, -187e-12, 150e-12, 811e-12, 2290e-12):
+        whole = Bracket(toy(setup), -1300e-12, 2300e-12, 2, 2e-12, 12).close()
+        steps = Bracket(toy(setup), -1300e-12, 2300e-12, 2, 2e-12, 12).close(50e-12)
+        assert steps.width <= 50e-12 and whole.span[0] >= steps.span[0] and whole.span[1] <= steps.span[1]
+        assert steps.close().answer() == whole.answer()
 
 
 # ==============================================================================

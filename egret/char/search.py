@@ -5,8 +5,9 @@
 from egret.char.ngspice import CharError
 
 
-def narrow(evaluate, failing, passing, copies, resolution, rounds):
-    """Least offset that passes, between a failing and a passing end.
+class Bracket:
+    """A failing and a passing offset with their push-outs, narrowed round by
+    round.
 
     evaluate(offsets) simulates one copy at each offset in one run and returns,
     for each, the push-out of clock-to-Q over its early-data value (None for a
@@ -14,23 +15,50 @@ def narrow(evaluate, failing, passing, copies, resolution, rounds):
     of the offset is free: failing may lie above or below passing. The bracket
     shrinks by copies + 1 in a plain round; once the failing end carries a
     push-out, a round straddles the crossing interpolated between the ends,
-    and the two kinds alternate until the bracket is within resolution. The
-    answer is then interpolated on the push-out between the last failing and
-    passing offsets, so it moves smoothly with the circuit."""
-    if copies < 1 or rounds < 1 or resolution <= 0:
-        raise CharError("a search needs at least one copy, one round and a resolution")
-    ends = evaluate([failing, passing])
-    if not passes(ends[1]):
-        raise CharError(f"the passing end {passing:.4g} of the bracket fails ({ends[1]})")
-    if passes(ends[0]):
-        raise CharError(f"the failing end {failing:.4g} of the bracket passes ({ends[0]})")
-    low, high = (failing, ends[0]), (passing, ends[1])
-    guessed = False
-    for _ in range(rounds):
+    and the two kinds alternate. Each round keeps the last failure and the
+    sample after it, so the bracket only ever shrinks inside itself."""
+
+    def __init__(self, evaluate, failing, passing, copies, resolution, rounds):
+        if copies < 1 or rounds < 1 or resolution <= 0:
+            raise CharError("a search needs at least one copy, one round and a resolution")
+        self.evaluate = evaluate
+        self.copies = copies
+        self.resolution = resolution
+        self.rounds = rounds
+        self.used = 0
+        self.guessed = False
+        ends = evaluate([failing, passing])
+        if not passes(ends[1]):
+            raise CharError(f"the passing end {passing:.4g} of the bracket fails ({ends[1]})")
+        if passes(ends[0]):
+            raise CharError(f"the failing end {failing:.4g} of the bracket passes ({ends[0]})")
+        self.low, self.high = (failing, ends[0]), (passing, ends[1])
+
+    @property
+    def width(self):
+        return abs(self.high[0] - self.low[0])
+
+    @property
+    def span(self):
+        """Least and greatest offset that the answer can take."""
+        return tuple(sorted((self.low[0], self.high[0])))
+
+    def close(self, until=0.0):
+        """Narrow until the bracket is within the resolution, or within
+        'until' where that is wider; every round is the one that a search to
+        the resolution makes, so a bracket closed in two steps ends where one
+        closed at once does."""
+        goal = max(self.resolution, until)
+        while self.width > goal:
+            if self.used == self.rounds:
+                raise CharError(f"the search ended {self.width:.3g} wide after {self.rounds} rounds")
+            self.round()
+        return self
+
+    def round(self):
+        low, high, resolution, copies = self.low, self.high, self.resolution, self.copies
         width = high[0] - low[0]
-        if abs(width) <= resolution:
-            break
-        if low[1] is not None and not guessed and abs(width) > 2 * resolution:
+        if low[1] is not None and not self.guessed and abs(width) > 2 * resolution:
             # both ends carry a push-out: straddle the interpolated crossing
             span = 0.9 * resolution * (1 if width > 0 else -1)
             lowest, highest = sorted((low[0], high[0]))
@@ -38,20 +66,27 @@ def narrow(evaluate, failing, passing, copies, resolution, rounds):
             centre = min(max(interpolate(low, high), lowest + room), highest - room)
             offsets = [centre - span / 2 + span * index / (copies - 1) for index in range(copies)] \
                 if copies > 1 else [centre]
-            guessed = True
+            self.guessed = True
         else:
             step = width / (copies + 1)
             offsets = [low[0] + step * index for index in range(1, copies + 1)]
-            guessed = False
-        results = evaluate(offsets)
+            self.guessed = False
+        results = self.evaluate(offsets)
+        self.used += 1
         # the passing side is taken past the last failure, so a stray pass is not trusted
         points = [low] + list(zip(offsets, results)) + [high]
         last_fail = max(index for index, (_, result) in enumerate(points) if not passes(result))
-        low, high = points[last_fail], points[last_fail + 1]
-    else:
-        if abs(high[0] - low[0]) > resolution:
-            raise CharError(f"the search ended {abs(high[0] - low[0]):.3g} wide after {rounds} rounds")
-    return interpolate(low, high)
+        self.low, self.high = points[last_fail], points[last_fail + 1]
+
+    def answer(self):
+        """The offset interpolated on the push-out between the last failing
+        and passing offsets, so it moves smoothly with the circuit."""
+        return interpolate(self.low, self.high)
+
+
+def narrow(evaluate, failing, passing, copies, resolution, rounds):
+    """Least offset that passes, between a failing and a passing end."""
+    return Bracket(evaluate, failing, passing, copies, resolution, rounds).close().answer()
 
 
 def passes(pushout):

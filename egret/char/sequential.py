@@ -7,7 +7,7 @@ import itertools
 from egret.char.deck import Bench, ramp, pwl
 from egret.char.measure import STEP, full_ramp, settle_time, state_text, supply_energy
 from egret.char.ngspice import CharError
-from egret.char.search import narrow
+from egret.char.search import Bracket
 
 EDGE = 0.1e-9          # the clock falls and inputs move to the test state (s)
 LOW = 2.5e-9           # clock low time before the test edge (s)
@@ -16,6 +16,7 @@ TMAX = 50e-12          # largest time step (s); PWL corners set the small ones
 DATA_SLEW = 0.01e-9    # slew of inputs that move long before the edge (s)
 RESOLUTION = 2e-12     # constraint bracket (s)
 ROUNDS = 12
+COARSE = 50e-12        # bracket to which every decisive state is first narrowed (s)
 COPIES = 2
 
 
@@ -400,16 +401,20 @@ class Constraint:
                                 max(result[out][0] / base[out][0] for out in flop.outputs) - 1)
         return pushouts
 
-    def search(self, state, slew):
-        """Setup or hold (s) of one state at one clock slew (s)."""
-        # bracket ends: data well after the decision, or well ahead of the edge
+    def open(self, state, slew):
+        """The bracket of one state at one clock slew (s), not yet narrowed."""
+        # ends: data well after the decision, or well ahead of the edge
         late = self.reference(state, slew)[self.flop.outputs[0]][0] + 0.3e-9
         if self.kind == "setup":
             failing, passing = -late, LOW - 0.2e-9
         else:
             failing, passing = -0.5 * LOW, late
-        return narrow(lambda offsets: self.evaluate([(state, offset) for offset in offsets], slew),
-                      failing, passing, self.bench.copies, RESOLUTION, ROUNDS)
+        return Bracket(lambda offsets: self.evaluate([(state, offset) for offset in offsets], slew),
+                       failing, passing, self.bench.copies, RESOLUTION, ROUNDS)
+
+    def search(self, state, slew):
+        """Setup or hold (s) of one state at one clock slew (s)."""
+        return self.open(state, slew).close().answer()
 
 
 def worst(search, slew):
@@ -418,8 +423,14 @@ def worst(search, slew):
 
     Every state is searched, because a push-out need not grow steadily as the
     data moves toward the edge: at a slow clock a state can pass at the
-    offset that another state needs and still fail at a larger one."""
-    found = [(search.search(state, slew), state) for state in search.states]
+    offset that another state needs and still fail at a larger one. Each
+    bracket is first closed to COARSE, and only those whose greatest offset
+    lies above the greatest least offset of all are closed to the
+    resolution. A bracket only shrinks inside itself, so the others cannot
+    end above the one that holds that least offset."""
+    brackets = [(state, search.open(state, slew).close(COARSE)) for state in search.states]
+    floor = max(bracket.span[0] for _, bracket in brackets)
+    found = [(bracket.close().answer(), state) for state, bracket in brackets if bracket.span[1] > floor]
     return max(found, key=lambda pair: pair[0])
 
 
