@@ -270,41 +270,37 @@ def test_an_error_line_fails_the_command(tmp_path):
 
 
 def test_an_operating_point_from_the_transient_fallback_fails(tmp_path):
-    script = tmp_path / "ngspice"
-    script.write_text("#!/bin/sh\n"
-                      "while read line; do\n"
-                      "  case \"$line\" in\n"
-                      "    op) echo 'Note: Transient op started' ;;\n"
-                      "    echo*) echo \"${line#echo }\" ;;\n"
-                      "    quit) exit 0 ;;\n"
-                      "  esac\n"
-                      "done\n")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    with Session(RC, tmp_path / "run", program=str(script)) as session:
+    program = stand_in(tmp_path, "    op) echo 'Note: Transient op started' ;;\n")
+    with Session(RC, tmp_path / "run", program=program) as session:
         with pytest.raises(CharError, match="Transient op started"):
             session.command("op")
 
 
-def stalling_ngspice(folder, stall):
-    """An ngspice stand-in whose transients to a stop time in 'stall' end on a
-    vanishing step at time 'at' (given with each stop), and whose others end
-    with their data; every tran line is kept in trans.txt."""
+def stand_in(folder, cases):
+    """An ngspice stand-in that answers every echo and runs the given sh case
+    lines for the other commands."""
     script = folder / "ngspice"
-    cases = "".join(f"      {stop}) echo 'doAnalyses: TRAN:  Timestep too small; time = {at}, "
-                    f"timestep = 6.25e-23: trouble with node \"vt2_1#branch\"' ;;\n" for stop, at in stall.items())
     script.write_text("#!/bin/sh\n"
                       "while read line; do\n"
-                      "  case \"$line\" in\n"
-                      "    tran*) echo \"$line\" >> trans.txt; set -- $line\n"
-                      "      case \"$3\" in\n" + cases +
-                      "      *) echo 'No. of Data Rows : 398' ;;\n"
-                      "      esac ;;\n"
+                      "  case \"$line\" in\n" + cases +
                       "    echo*) echo \"${line#echo }\" ;;\n"
                       "    quit) exit 0 ;;\n"
                       "  esac\n"
                       "done\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     return str(script)
+
+
+def stalling_ngspice(folder, stall):
+    """A stand-in whose transients to a stop time in 'stall' end on a
+    vanishing step at time 'at' (given with each stop), and whose others end
+    with their data; every tran line is kept in trans.txt."""
+    cases = "".join(f"      {stop}) echo 'doAnalyses: TRAN:  Timestep too small; time = {at}, "
+                    f"timestep = 6.25e-23: trouble with node \"vt2_1#branch\"' ;;\n" for stop, at in stall.items())
+    return stand_in(folder, "    tran*) echo \"$line\" >> trans.txt; set -- $line\n"
+                            "      case \"$3\" in\n" + cases +
+                            "      *) echo 'No. of Data Rows : 398' ;;\n"
+                            "      esac ;;\n")
 
 
 def test_a_run_that_stalls_at_its_stop_time_is_stopped_1_ps_later(tmp_path):
@@ -331,19 +327,9 @@ def test_a_run_that_stalls_again_1_ps_later_fails(tmp_path):
 
 
 def fake_ngspice(folder, reply):
-    """An ngspice stand-in that answers every echo but prints 'reply' for wrdata."""
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n"
-                      "while read line; do\n"
-                      "  case \"$line\" in\n"
-                      "    wrdata*) set -- $line; printf '" + reply + "\\n' > \"$2\" ;;\n"
-                      "    print*) echo 'v(out) = garbled' ;;\n"
-                      "    echo*) echo \"${line#echo }\" ;;\n"
-                      "    quit) exit 0 ;;\n"
-                      "  esac\n"
-                      "done\n")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    return str(script)
+    """A stand-in that prints 'reply' for wrdata and a garbled value for print."""
+    return stand_in(folder, "    wrdata*) set -- $line; printf '" + reply + "\\n' > \"$2\" ;;\n"
+                            "    print*) echo 'v(out) = garbled' ;;\n")
 
 
 def test_a_garbled_wave_line_fails(tmp_path):
