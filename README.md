@@ -17,7 +17,7 @@ The table below lists the cells that are drawn now. The datasheet sections in `d
 | `egret__tie_1` | tie-high and tie-low outputs | 4 |
 | `egret__fill_1`, `_2`, `_4`, `_8` | filler | 1, 2, 4, 8 |
 
-The CFGLAT leaks at most 0.455 times as much as the kit's `sky130_fd_sc_hd__dlxtp_1` in any held state, the worst case being at ss. Its datasheet is `doc/cfglat.rst`. Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built. Liberty at the three corners of the specification is in `lib/`, and Verilog models with `specify` delays are in `verilog/` (section 6). The tap and the fillers are in the Liberty as physical cells with their area only.
+At the three corners of the specification the CFGLAT leaks at most 0.455 times as much as the kit's `sky130_fd_sc_hd__dlxtp_1` in any held state, the worst case being at ss. With slow nMOS and fast pMOS, hot and at the high supply, it leaks more than the kit latch. Its datasheet is `doc/cfglat.rst`. Every other cell of the plan, and every bench and fault of the specification, is listed in `signoff/pending` until it is built. Liberty at the three corners of the specification is in `lib/`, and Verilog models with `specify` delays are in `verilog/` (section 6). The tap and the fillers are in the Liberty as physical cells with their area only.
 
 The TLFF is a StrongARM comparator whose banks are driven from inside the cell. On the netlist that `signoff extract` writes it decides all 64 codes right at the three corners, and the specification's margin rows pass, over mismatch too (`doc/tlff.rst`, section 7). Two limits stay open in `signoff/pending`. The decisions at the lowest thresholds carry up to 16.5 units of current, and under mismatch 4 of 30 samples decide the T = 0 tie wrong and 7 of 30 the sum of 0 against T = 1, so only T = 7 and T = 8 are dependable over mismatch. Its setup plus clock-to-Q is 1.75 times that of the kit's and4_1 and dfxtp_1 at tt (bench `tlff_kit`), against the bound of 0.8, and it draws 4.1 times their energy per cycle at 10 % data activity (`doc/tlff.rst`, section 8).
 
