@@ -291,39 +291,44 @@ def stand_in(folder, cases):
     return str(script)
 
 
-def stalling_ngspice(folder, stall):
-    """A stand-in whose transients to a stop time in 'stall' end on a
-    vanishing step at time 'at' (given with each stop), and whose others end
-    with their data; every tran line is kept in trans.txt."""
-    cases = "".join(f"      {stop}) echo 'doAnalyses: TRAN:  Timestep too small; time = {at}, "
-                    f"timestep = 6.25e-23: trouble with node \"vt2_1#branch\"' ;;\n" for stop, at in stall.items())
+def stalling_ngspice(folder, stall, error="Timestep too small; time = 2.44602e-09, timestep = 6.25e-23"):
+    """A stand-in whose transients with a largest step in 'stall' end on the
+    error given, and whose others end with their data; every tran line is
+    kept in trans.txt."""
+    cases = "".join(f"      {tmax}) echo 'doAnalyses: TRAN:  {error}: trouble with node \"vt2_1#branch\"' ;;\n"
+                    for tmax in stall)
     return stand_in(folder, "    tran*) echo \"$line\" >> trans.txt; set -- $line\n"
-                            "      case \"$3\" in\n" + cases +
+                            "      case \"$5\" in\n" + cases +
                             "      *) echo 'No. of Data Rows : 398' ;;\n"
                             "      esac ;;\n")
 
 
-def test_a_run_that_stalls_at_its_stop_time_is_stopped_1_ps_later(tmp_path):
-    # as seen at ff, time 4.71641e-09, on a TLFF constraint run
-    program = stalling_ngspice(tmp_path, {"4.71641025641e-09": "4.71641e-09"})
+def largest_steps(folder):
+    return [float(line.split()[4]) for line in (folder / "trans.txt").read_text().splitlines()]
+
+
+def test_a_run_that_stalls_is_run_again_with_a_shorter_largest_step(tmp_path):
+    # as seen at tt on a TLFF constraint run, at the start of a 17 ps data edge
+    program = stalling_ngspice(tmp_path, ["5e-11"])
     with Session(RC, tmp_path / "run", program=program) as session:
-        session.tran(1e-12, 4.71641025641e-09, 0, 5e-11)
-    stops = [line.split()[2] for line in (tmp_path / "run" / "trans.txt").read_text().splitlines()]
-    assert [float(stop) for stop in stops] == [4.71641025641e-09, pytest.approx(4.71741025641e-09, rel=1e-9)]
+        session.tran(1e-12, 4.72333333333e-09, 0, 5e-11)
+    assert largest_steps(tmp_path / "run") == [5e-11, pytest.approx(4.9e-11, rel=1e-9)]
 
 
-def test_a_run_that_stalls_before_its_stop_time_fails(tmp_path):
-    program = stalling_ngspice(tmp_path, {"4.71641025641e-09": "4.71631e-09"})
+def test_a_run_that_stalls_again_fails(tmp_path):
+    program = stalling_ngspice(tmp_path, ["5e-11", "4.9e-11"])
     with Session(RC, tmp_path / "run", program=program) as session:
         with pytest.raises(CharError, match="Timestep too small"):
-            session.tran(1e-12, 4.71641025641e-09, 0, 5e-11)
+            session.tran(1e-12, 4.72333333333e-09, 0, 5e-11)
+    assert len(largest_steps(tmp_path / "run")) == 2
 
 
-def test_a_run_that_stalls_again_1_ps_later_fails(tmp_path):
-    program = stalling_ngspice(tmp_path, {"4.71641025641e-09": "4.71641e-09", "4.71741025641e-09": "4.71741e-09"})
+def test_a_run_that_fails_otherwise_is_not_run_again(tmp_path):
+    program = stalling_ngspice(tmp_path, ["5e-11"], error="singular matrix")
     with Session(RC, tmp_path / "run", program=program) as session:
-        with pytest.raises(CharError, match="Timestep too small; time = 4.71741e-09"):
-            session.tran(1e-12, 4.71641025641e-09, 0, 5e-11)
+        with pytest.raises(CharError, match="singular matrix"):
+            session.tran(1e-12, 4.72333333333e-09, 0, 5e-11)
+    assert len(largest_steps(tmp_path / "run")) == 1
 
 
 def fake_ngspice(folder, reply):

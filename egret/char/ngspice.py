@@ -17,8 +17,8 @@ ERRORS = re.compile(r"^\s*(error\b|.*\bfatal\b|.*no such command|.*timestep too 
                     r"|.*cannot compute substitute|.*numparam expansion errors|.*unknown subckt"
                     r"|.*unknown model|.*transient op started)", re.I)
 PRIMER = "n: no such command available in ngspice"
-LAST_STEP = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
-LATER = 1e-12
+STALL = re.compile(r"timestep too small", re.I)
+SHORTER = 0.98
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -89,12 +89,12 @@ class Session:
         try:
             self.run_tran(step, stop, start, tmax)
         except CharError as error:
-            # ngspice can end a run on a vanishing last step just short of its
-            # stop time; the same run stopped 1 ps later gets past it
-            found = LAST_STEP.search(str(error))
-            if not found or abs(float(found.group(1)) - stop) > 1e-5 * stop:
+            # ngspice can stall on a vanishing step where a time point lands
+            # just short of a breakpoint; a largest step 2 % shorter places the
+            # points elsewhere and gets past it
+            if not STALL.search(str(error)):
                 raise
-            self.run_tran(step, stop + LATER, start, tmax)
+            self.run_tran(step, stop, start, tmax * SHORTER)
 
     def run_tran(self, step, stop, start, tmax):
         self.command(f"destroy all\ndelete all\nstop after {self.step_limit}")
