@@ -53,9 +53,9 @@ def extracted(cell):
 
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
 def test_lutmux4_s1_to_z_table_covers_the_switch_from_a2_to_a0(corner, tmp_path):
-    """On a slow falling S1 the second-level nMOS gated by S1 holds the
-    output on A2 and A3 until S1 is near VGND, which makes this state the
-    slowest at 1.5 ns although it is faster at the grid's middle."""
+    """On a slow falling S1 the second-level nMOS gated by S1 holds mz on m23
+    until S1 falls to its threshold, which makes this state the slowest at
+    1.5 ns although it is faster at the grid's middle."""
     cell = "egret__lutmux4_1"
     side = dict(A0=0, A1=0, A2=1, A3=0, S0=0)
     bench = Bench(cell, extracted(cell), CORNERS[corner], cells.LUTMUX_INPUTS, ["Z"])
@@ -91,3 +91,42 @@ def test_tlff_d2_setup_table_covers_the_tie_from_t0_and_t1(corner, tmp_path):
     arc = timing(committed(corner, cell, "D2"), "CLK", "setup_rising")
     table = entry(arc.find("rise_constraint")[0], slew)
     assert covers(table, figure), f"setup {table:.4f} ns against {figure:.4f} ns in this state"
+
+
+# ==============================================================================
+# TLFF: a failing pocket of D0 at a slow clock
+# ==============================================================================
+
+POCKET = dict(D0=1, D1=0, D2=0, T0=1, T1=0, T2=0)
+
+
+@pytest.fixture(scope="module")
+def pocket(tmp_path_factory):
+    """Push-out of D0 rising with T = 1 at tt, a 1.5 ns clock slew and the
+    data edge's midpoint 500 ps ahead of the clock's, and the committed
+    setup at that slew (ns)."""
+    cell = "egret__tlff_1"
+    corner = "tt_025C_1v80"
+    flop = cells.tlff_flop(cell, CORNERS[corner], extracted(cell))
+    copies = flop.bench(sequential.COPIES)
+    folder = tmp_path_factory.mktemp("pocket")
+    with Session(flop.bench().text(sequential.initial_conditions(flop, 1)), folder, cell) as session, \
+            Session(copies.text(sequential.initial_conditions(flop, copies.copies)), folder,
+                    f"{cell}_copies") as runs:
+        search = sequential.Constraint(session, runs, copies, flop, "D0", "setup", True,
+                                       cells.LOADS[1] * 1e-12, {})
+        pushout, = search.evaluate([(POCKET, 500e-12)], 1.5e-9)
+    arc = timing(committed(corner, cell, "D0"), "CLK", "setup_rising")
+    return pushout, entry(arc.find("rise_constraint")[0], 1.5)
+
+
+def test_tlff_d0_fails_at_500_ps_with_t1_at_a_slow_clock(pocket):
+    pushout, _ = pocket
+    assert pushout is not None and pushout > 0.10
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss views:constraint_pocket: the search finds a failing "
+                                        "range above a passing one only where one of its samples lands in it")
+def test_tlff_d0_setup_table_covers_a_failing_pocket_at_a_slow_clock(pocket):
+    _, table = pocket
+    assert table >= 0.5

@@ -55,17 +55,17 @@ module egret__tlff_1 (
         (CLK => Q) = (0.682766, 0.81625);
         (CLK => QN) = (0.677028, 0.806214);
         $setuphold(posedge CLK, posedge D0, -0.0309838, 0.152192);
-        $setuphold(posedge CLK, negedge D0, 0.292778, -0.133102);
-        $setuphold(posedge CLK, posedge D1, 0.310834, 0.1516);
+        $setuphold(posedge CLK, negedge D0, 0.292778, -0.107674);
+        $setuphold(posedge CLK, posedge D1, 0.326344, 0.1516);
         $setuphold(posedge CLK, negedge D1, 0.362528, -0.0209336);
-        $setuphold(posedge CLK, posedge D2, 0.367473, 0.167386);
+        $setuphold(posedge CLK, posedge D2, 0.387312, 0.167386);
         $setuphold(posedge CLK, negedge D2, 0.386887, -0.00578707);
         $setuphold(posedge CLK, posedge T0, -0.00689307, 0.07277);
-        $setuphold(posedge CLK, negedge T0, 0.182922, -0.0818928);
-        $setuphold(posedge CLK, posedge T1, 0.218623, 0.0571987);
+        $setuphold(posedge CLK, negedge T0, 0.182922, -0.0700713);
+        $setuphold(posedge CLK, posedge T1, 0.218623, 0.0636389);
         $setuphold(posedge CLK, negedge T1, 0.228028, -0.0167615);
         $setuphold(posedge CLK, posedge T2, 0.320498, 0.0655001);
-        $setuphold(posedge CLK, negedge T2, 0.255718, -0.0411074);
+        $setuphold(posedge CLK, negedge T2, 0.255718, -0.00501035);
     endspecify
 
 endmodule
