@@ -289,8 +289,8 @@ missing strobe inversion each fail the check (``tests/test_blockcheck.py``).
 7. Results
 ----------
 
-The figures below come from ``make block`` at commit aa3bb44 of this branch,
-with the committed Liberty of every cell. The table below gives the figures of
+The figures below come from ``make block`` at commit 8753a0d, with the
+committed Liberty of every cell. The table below gives the figures of
 ``build/block/report.txt``.
 
 .. list-table::
@@ -313,13 +313,13 @@ with the committed Liberty of every cell. The table below gives the figures of
    * - signal wire length
      - 1335.3 um
    * - worst setup and hold slack at tt_025C_1v80
-     - 0.557 ns, 0.142 ns
+     - 0.557 ns, 0.141 ns
    * - worst setup and hold slack at ss_100C_1v60
-     - 0.330 ns, 0.008 ns
+     - 0.330 ns, 0.007 ns
    * - worst setup and hold slack at ff_n40C_1v95
      - 0.605 ns, 0.201 ns
 
-The flow took 81 s, detailed routing ended with no violation, and
+The flow took 62 s, detailed routing ended with no violation, and
 ``check_antennas`` found no net or pin violation. The function check passed
 all 8 configurations in 512 cycles. ``signoff run signoff/egret.toml --only
 routed`` passed every item of the routed check: every row cell is placed as
@@ -330,4 +330,4 @@ At tt and ff the worst setup path is a write of CD into a table latch, which
 arrives 0.56 ns (tt) and 0.60 ns (ff) before the latch opens. At ss it is the
 path from a table latch through both LUT levels to D2 of the TLFF (0.33 ns),
 which has 1.36 ns at tt. The worst hold path runs from B[0] to the TLFF, with
-8 ps at ss.
+7 ps at ss.

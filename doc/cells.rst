@@ -111,11 +111,11 @@ the pMOS gates, and m01, m23 and mz run on met2 as well.
 ~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from ``python -m egret.char egret__lutmux4_1`` on the
-netlist that ``signoff extract`` writes, on branch work/cells11 at commit
-61f9e70. Delays and slews are taken at the middle of the grid (input slew
-0.2 ns, load 12 fF), and each is the largest over the side states that let
-the pin reach Z. S0 and S1 reach Z in either sense, so their arcs are
-non-unate.
+netlist that ``signoff extract`` writes, on the code of commit afe6a84.
+Delays and slews are taken at the middle of the grid (input slew 0.2 ns, load
+12 fF). Each entry of the Liberty tables is the largest over every side state
+that lets the pin reach Z, simulated at that entry. S0 and S1 reach Z in
+either sense, so their arcs are non-unate.
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +156,13 @@ non-unate.
      - 17.2
      - 45.8
      - 48.9
+
+Away from the middle of the grid another state can be the slowest. With a
+slow S1, the second-level nMOS that S1 gates holds mz on m23 until S1 falls
+to its threshold. On a falling S1 of 1.5 ns into 0.5 fF, with A2 high and A0
+low, mz crosses half the supply when S1 is at 0.49 V, and Z falls 609 ps
+after S1 at tt and 804 ps at ss, although this state is the faster one at the
+middle of the grid.
 
 2. egret__buf_1
 ---------------

@@ -485,6 +485,12 @@ Their figures come from the runs that each row names.
      - The bench ``tlff_margin`` runs on the extracted netlist, in which
        every drawn finger is its own device. The design aid
        ``benches/dev/tlff_budget.py`` gives each finger its own line.
+   * - P6
+     - serious
+     - Side states chosen at the grid's middle left the LUTMUX4 S1 to Z fall
+       38 % fast at 1.5 ns and the TLFF D2 setup 17 % short.
+     - Every state is simulated at every table entry.
+     - ``tests/test_side_states.py``
 
 
 5. Review of the TLFF redesign

@@ -727,11 +727,13 @@ The Liberty files in ``lib/`` and the timed model in ``verilog/`` are written
 by ``python -m egret.char``, ``python -m egret.char.liberty`` and
 ``python -m egret.verilog`` from the netlist that ``signoff extract`` writes.
 The README gives the measurement definitions. The figures below were read
-from the results of that run (``build/char/CORNER/egret__tlff_1.json``,
-committed as the Liberty of the same commit), at a clock slew of 0.2 ns and
-12 fF on Q and QN for the delays, at a clock slew of 0.2 ns for the setup and
-hold of D0 to D2 and of 0.05 ns for T0 to T2, each the worse of the rising
-and falling data edge.
+from the results of ``python -m egret.char egret__tlff_1`` on the code of
+commit aed0861 at tt and ff, and of commit f65ee16 at ss, which differs only
+in how a stalled transient is repeated and needed no repeat
+(``build/char/CORNER/egret__tlff_1.json``, committed as the Liberty). They
+are taken at a clock slew of 0.2 ns and 12 fF on Q and QN for the delays, at
+a clock slew of 0.2 ns for the setup and hold of D0 to D2 and of 0.05 ns for
+T0 to T2, each the worse of the rising and falling data edge.
 
 .. list-table::
    :header-rows: 1
@@ -749,8 +751,8 @@ and falling data edge.
      - 1286.9 / 1270.1
      - 569.7 / 561.4
    * - setup of D0 to D2 (ps)
-     - 386.9 (D2)
-     - 511.6 (D2)
+     - 387.3 (D2)
+     - 545.3 (D2)
      - 334.0 (D2)
    * - hold of D0 to D2 (ps)
      - 167.4 (D2)
@@ -782,9 +784,19 @@ and falling data edge.
      - 16.6 / 4.6 / 6.9 / 7.5
 
 The setup here differs from that of section 8, because the data edge has the
-clock's slew and the side state is searched over every decisive state. Its
+clock's slew and every decisive state is searched at each clock slew. Its
 sum with clock-to-Q is not the specification's latency figure, which waits
 for the bench ``tlff_kit``.
+
+With a clock slew of 1.5 ns the data and clock edges overlap, and the push-out
+need not grow steadily as the data edge moves toward the clock. At ss, D0
+rising with T = 1 passes with its data edge from 0.2 ns after to 0.4 ns ahead
+of the clock edge and fails again 0.6 and 0.8 ns ahead of it, so the D0 setup
+entry there is 811 ps, while every other decisive state needs at most -187 ps.
+The search narrows a bracket on its own samples and finds such a failing range
+only where one of them lands in it. At tt the same state pushes out 10.5 % at
+500 ps, which the search misses, so the tt entry reads -155 ps. The miss
+stands in ``signoff/pending``.
 
 ``signoff``'s ``arcs`` check simulates these tables again. In the run on the
 views of this commit every delay, slew, constraint, capacitance, energy and

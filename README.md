@@ -55,7 +55,7 @@ The TLFF is the one cell wider than the 64 sites that a tapless cell may take, b
 
 ## 6. Characterisation
 
-`python -m egret.char` characterises the cells on the netlists that `signoff extract` writes, with the kit's models from `libs.tech/combined`, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. Each cell and corner runs in its own process and run folder (`build/char/runs/`), which drives one single-threaded ngspice in pipe mode, so the models load once and every table is swept by altering sources. Every transient is bounded by a count of time points (`stop after`), and an error line, a garbled value or an ngspice that ends fails the cell without writing its result. `python -m egret.char.liberty` writes one Liberty file per corner, and `python -m egret.verilog` the Verilog models with `specify` delays from the typical Liberty (the middle entry of each table).
+`python -m egret.char` characterises the cells on the netlists that `signoff extract` writes, with the kit's models from `libs.tech/combined`, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. Each cell and corner runs in its own process and run folder (`build/char/runs/`), which drives one single-threaded ngspice in pipe mode, so the models load once and every table is swept by altering sources. Every transient is bounded by a count of time points (`stop after`), and an error line, a garbled value or an ngspice that ends fails the cell without writing its result. One exception is made, because ngspice can stall on a vanishing time step where a time point lands just short of a breakpoint. A transient that stops with a timestep too small is run once more with its largest step 2 % shorter, and a second failure fails the cell. `python -m egret.char.liberty` writes one Liberty file per corner, and `python -m egret.verilog` the Verilog models with `specify` delays from the typical Liberty (the middle entry of each table).
 
 The measurements follow the definitions of the table below.
 
@@ -64,9 +64,9 @@ The measurements follow the definitions of the table below.
 | delay, slew | 50 % of the swing; slew 20 to 80 %, driven by a straight ramp; 5 slews (0.01 to 1.5 ns) by 5 loads (0.5 to 100 fF) |
 | TLFF capture | the clock falls, stays low for 2.5 ns and rises; the stored value and the evaluated comparator are set at the operating point before the fall |
 | TLFF side state | the largest delay and slew at each grid point over the states that were slowest at the middle of the grid, from a survey of all 64 input states |
-| LUTMUX4 side state | the largest delay and slew at each grid point over the side states that were slowest at the middle of the grid, from a survey of every state that lets the pin reach Z, and each edge is given 2 ns more to settle than an inverter's |
+| LUTMUX4 side state | the largest delay and slew at each grid point over every side state that lets the pin reach Z, each simulated over the whole grid, with 2 ns more to settle after each edge than an inverter's |
 | setup, hold | least offset at which clock-to-Q is at most 10 % above its value with early data; a bracket narrowed by two offset copies of the cell in each transient to 2 ps, then interpolated; data and clock edges of the same slew; D0 to D2 at clock slews of 0.01, 0.2 and 1.5 ns, T0 to T2 at 0.05 ns |
-| constraint side state | first the decisive state with the slowest capture; every other decisive state is then tried at the offset found, and the one that fails there, if any, is searched instead |
+| constraint side state | the largest setup or hold at each clock slew over every decisive state, each searched on its own |
 | leakage | `.op` of every held state (128 with the clock low, 64 with it high), gmin and abstol of 1e-15 |
 | output energy | supply energy over the clock edge, less the same edge with no change, leakage and the load's C V^2, split evenly between Q and QN |
 | input energy | supply energy of each input edge with the clock held low, and with it held high, as two tables (`when` !CLK and CLK) |
