@@ -47,6 +47,19 @@ def extracted(cell):
     return netlist
 
 
+def test_a_table_may_lie_5_percent_or_2_ps_under_a_figure():
+    assert covers(0.5701, 0.6) and not covers(0.5699, 0.6)
+    assert covers(0.0181, 0.02) and not covers(0.0179, 0.02)
+    assert covers(0.9, 0.6)
+
+
+def test_an_index_value_that_the_table_lacks_fails():
+    library = liberty.read(pathlib.Path("lib/egret__tt_025C_1v80.lib").read_text())
+    arc = timing(library.find("cell", "egret__lutmux4_1")[0].find("pin", "Z")[0], "S1", "combinational")
+    with pytest.raises(ValueError):
+        entry(arc.find("cell_fall")[0], 1.4, 0.0005)
+
+
 # ==============================================================================
 # LUTMUX4: S1 to Z with A2 high
 # ==============================================================================
