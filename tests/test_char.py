@@ -90,8 +90,8 @@ def test_search_fails_when_the_answer_lies_past_either_end():
         narrow(toy(-600e-12), -500e-12, 800e-12, 2, 2e-12, 12)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the search finds a failing pocket above a passing "
-                                        "range only where one of its samples lands in it (signoff/pending)")
+@pytest.mark.xfail(strict=True, reason="listed miss views:constraint_pocket: the search finds a failing "
+                                        "pocket above a passing range only where one of its samples lands in it")
 def test_search_finds_the_top_of_a_failing_pocket():
     """Shaped as D0 rising with T = 1 at ss and a 1.5 ns clock slew: it passes
     from -0.19 to 0.5 ns and fails again up to 0.8 ns."""
