@@ -24,7 +24,7 @@ CHAR        := $(foreach corner,$(CORNERS),$(CHAR_CELLS:%=build/char/$(corner)/%
 LIB         := $(CORNERS:%=build/lib/egret__%.lib)
 VERILOG     := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all install cells lef extract lib verilog views block test unit signoff clean
+.PHONY: all install cells lef extract lib verilog views block test unit hvtp signoff clean
 
 all: cells lef extract lib verilog block
 
@@ -139,10 +139,14 @@ $(BLOCK_DIR)/function.txt: $(BLOCK_DIR)/6_final.odb block/le4_tb.v egret/blockch
 # Tests
 # ==============================================================================
 
-test: all unit signoff
+test: all unit hvtp signoff
 
 unit: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
+
+# hvtp.3, which neither of signoff's decks checks, on the cells, the gallery and the block
+hvtp: cells gallery block
+	$(PYTHON) -m egret.hvtp $(GDS) $$(sed 's|.*|build/gds/&.gds|' $(GALLERY)) $(BLOCK_DIR)/6_final.gds
 
 signoff: all
 	@echo "---- signoff/pending ----"

@@ -174,6 +174,12 @@ def mosfet(layout, model, w, l=0.15, fingers=1, *, gate="top", reach=None,
     drawing.raw("diff", x_left, 0, x_right, w)
     drawing.raw(implant, x_left - rules.implant_enclosure, -rules.implant_enclosure,
                 x_right + rules.implant_enclosure, w + rules.implant_enclosure)
+    if model == "pfet_01v8_hvt":
+        # hvtp encloses every gate by hvtp.3; the gates end on the strip's long edges
+        enclosure = rules.hvtp_gate_enclosure
+        first, last = 0.5 * pitch - l / 2, (fingers - 0.5) * pitch + l / 2
+        drawing.raw("hvtp", min(x_left - rules.implant_enclosure, first - enclosure), -enclosure,
+                    max(x_right + rules.implant_enclosure, last + enclosure), w + enclosure)
 
     # source-drain contacts
     sd_x = [j * pitch for j in range(fingers + 1)]
@@ -291,8 +297,9 @@ def nfet(layout, w, l=0.15, fingers=1, **options):
 
 
 def pfet_hvt(layout, w, l=0.15, fingers=1, **options):
-    """pfet_01v8_hvt; PDKMaster draws its psdm, hvtp and n-well, and the well is
-    grown here to the n-well's minimum width (nwell.1) away from the gate side."""
+    """pfet_01v8_hvt; PDKMaster draws its psdm, hvtp and n-well, `mosfet` grows
+    the hvtp to enclose the gates by hvtp.3, and the well is grown here to the
+    n-well's minimum width (nwell.1) away from the gate side."""
     pcell = mosfet(layout, "pfet_01v8_hvt", w, l, fingers, **options)
     sky130, rules = _tech(options.get("kit", tech.KIT))
     x0, y0, x1, y1 = pcell.diff

@@ -157,6 +157,7 @@ class Rules:
     met2_area: float = 0.0676             # m2.6
     tap_area: float = 0.07011             # nsd.10b, psd.10b
     poly_tap_space: float = 0.055         # poly.5
+    hvtp_gate_enclosure: float = 0.18     # hvtp.3; c4m-pdk-sky130 gives every implant 0.07 of the gate
 
 
 def rules(kit=KIT):

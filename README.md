@@ -26,13 +26,15 @@ The TLFF is a StrongARM comparator whose banks are driven from inside the cell. 
 Two commands do all set-up on a fresh machine of the project's kind (Debian with the kit under `$PDK_ROOT` and the EDA tools on `PATH`):
 
     make         # installs the Python packages into .venv, then builds every view
-    make test    # builds as above, then runs the unit tests and signoff
+    make test    # builds as above, then runs the unit tests, the hvtp.3 check and signoff
 
 `make` writes only under `build/`: GDS in `build/gds/` (the PCell gallery's too), the gallery's schematics and models in `build/gallery/`, LEF in `build/lef/`, the extracted netlists in `build/extracted/`, the characterisation results in `build/char/`, Liberty in `build/lib/` and the Verilog models with delays in `build/verilog/`. The committed views in `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, which CI never runs, so that the sign-off's comparison of committed and rebuilt views can fail. CI checks that the build leaves them untouched. `make` also places and routes the block `le4` with OpenROAD-flow-scripts on the project's platform `platform/egret12t/`, and writes the routed database, its GDS, a report and a picture into `build/block/` (`doc/block.rst`). `bash .ci/run` installs what the build uses (Debian packages where a tool is missing, Python packages into `.venv`) and runs `make test`, printing the time of each step.
 
 ## 3. Sign-off
 
 The project needs the `signoff` command of this machine (`signoff help`). `make test` runs `signoff run signoff/egret.toml`, whose configuration includes the locked specification `signoff/egret.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, which CI prints. A row keyed `unbuilt:KIND:NAME` names a cell, bench, fault or case of the specification that is not built yet.
+
+Neither of the decks that signoff's DRC runs checks the kit's rule hvtp.3, which asks that hvtp enclose each pfet gate that it marks by 0.18 um: the kit's KLayout deck carries hvtp.1 and hvtp.2, and Magic's rules hvtp.4. The project's own check stands in for it. `make test` runs `make hvtp`, which is `python -m egret.hvtp` on the GDS of every cell, of the PCell gallery and of the routed block `le4`. It fails on an enclosure under 0.18 um, on a gate that hvtp covers only in part, on a file that it can't read and on a run in which no file has a pfet gate. A gate is diffusion under poly inside the n-well. The check is the project's, not signoff's, and its pass is not a signoff item.
 
 ## 4. Layout stack and fallbacks
 
@@ -44,6 +46,7 @@ The PCells in `egret/pcells.py` are built on PDKMaster 0.12.1 and c4m-pdk-sky130
 | tap diffusion | `difftap` is exported on 65/20 only, which Magic reads as diffusion rather than tap | tap shapes on 65/44 drawn with klayout.db |
 | n-well of a narrow `pfet_01v8_hvt` | the primitive layout encloses the diffusion by 0.18 um only, under the n-well's minimum width of 0.84 um (nwell.1) for w below 0.48 um | the well is grown with klayout.db, and each cell carries an n-well band |
 | diffusion contact enclosure | the licon rule on `difftap` uses the tap value of 0.12 um (licon.7) in both directions | PDKMaster's via layout is called with the diffusion values of 0.04 and 0.06 um (licon.5a, licon.5c) |
+| hvtp of `pfet_01v8_hvt` | the primitive layout draws hvtp as it draws psdm, 0.125 um past the diffusion, so each gate, which ends on the diffusion's edge, is enclosed by 0.125 um against hvtp.3 (0.18 um); c4m-pdk-sky130 gives hvtp the gate enclosure of every implant, 0.07 um | the PCell adds a klayout.db rectangle of hvtp that reaches 0.18 um past the gates' ends and at least 0.18 um past the outer gates' sides |
 | rules PDKMaster does not carry | licon.9 + psdm.5a (0.235 um), licon.14, npc enclosure, li.6 and m1.6 areas | the values are kept in `egret.tech.Rules` with their rule names |
 | template, wiring and pins | c4m-flexcell's canvas is a different template | rails, bands, wires and pins are drawn with klayout.db in `egret/template.py` |
 
@@ -81,7 +84,7 @@ The repository is arranged as the table below shows.
 
 | path | contents |
 |---|---|
-| `egret/` | technology rules, PCells, template, cell generators, the PCell gallery, LEF writer, Verilog generator, the block flow's technology and cell LEF, the block's function check |
+| `egret/` | technology rules, PCells, template, cell generators, the PCell gallery, LEF writer, Verilog generator, the block flow's technology and cell LEF, the block's function check, the hvtp.3 check |
 | `egret/char/` | the characteriser and the Liberty writer |
 | `cells/` | hand-written schematics (`CELL.spice`) and functional models (`CELL.v`) |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog models with delays, made by `make views` |
@@ -89,7 +92,7 @@ The repository is arranged as the table below shows.
 | `doc/` | datasheet sections and the design review table |
 | `tests/` | the PCell gallery's parameter list (`tests/cases/gallery.toml`), unit tests of the PCells, the gallery, the template, the LEF, Liberty and Verilog writers, the characteriser, the device sizes and the benches' post-processing |
 | `benches/` | the sign-off's benches (`tlff_sweep`, `tlff_replay`, `tlff_tie`, `tlff_margin`, `tlff_kit`, `cfglat_leakage`, `tlff_cfglat_drive`) with their post-processing, the generators of the replay, tie and CFGLAT drive decks, and the TLFF and CFGLAT timing benches |
-| `tests/faults/` | the planted faults of the TLFF (`half_weight_removed`, `data_weights_swapped`), as patches that signoff's fault run applies to a copy |
+| `tests/faults/` | the planted faults of the TLFF (`half_weight_removed`, `data_weights_swapped`), as patches that signoff's fault run applies to a copy, and the planted fault of the hvtp.3 check (`hvtp_implant_enclosure`), which `tests/test_hvtp.py` applies to a copy of `egret/` |
 | `benches/dev/` | design aids, not part of the sign-off |
 | `block/` | the le4 netlist, constraints, flow settings, testbench, report and picture scripts |
 | `platform/egret12t/` | the OpenROAD-flow-scripts platform of the library |
@@ -145,24 +148,24 @@ A reach of 0.355 um meets every w, and the cells use 0.355 um or more.
 
 ### 8.2 Results
 
-The table below gives the sign-off of the gallery by `signoff run signoff/egret.toml --only lock,drc,lvs,pex,lef,original,abutment,logic,liberty` on branch `work/gallery`, with the parameter list as committed beside this section. DRC runs the kit's KLayout deck and Magic's full rules, LVS matches the extracted layout to the schematic written from the list, and pex gives the wiring capacitance. LVS compares the body of every transistor too, and a schematic with one pfet body moved to the well port of another entry fails it.
+The table below gives the sign-off of the gallery with the parameter list as committed beside this section. The drc, lvs and wiring columns come from `signoff run signoff/egret.toml --only lock,drc,lvs,pex` on the change that draws the PCells' hvtp for hvtp.3 (the commit after d1cd403), and the hvtp.3 column from `make hvtp` on the same change. The logic check below was run with `--only lock,drc,lvs,pex,lef,original,abutment,logic,liberty` on branch `work/gallery`, before that change. DRC runs the kit's KLayout deck and Magic's full rules, LVS matches the extracted layout to the schematic written from the list, and pex gives the wiring capacitance. LVS compares the body of every transistor too, and a schematic with one pfet body moved to the well port of another entry fails it.
 
-| cell | entries | devices | ports | drc | lvs | wiring (fF) |
-|---|---|---|---|---|---|---|
-| `egret__gallery_mos` | 16 | 51 | 54 | clean | match | 44.32 |
-| `egret__gallery_bank` | 7 | 79 | 34 | clean | match | 25.56 |
-| `egret__gallery_tap` | 8 | 0 | 5 | clean | match | 1.41 |
-| `egret__gallery_ring` | 8 | 9 | 14 | clean | match | 16.70 |
-| `egret__gallery_via` | 9 | 3 | 12 | clean | match | 3.51 |
-| `egret__gallery_mos_m11` | 1 | 2 | 4 | poly.2, pending | match | 0.76 |
-| `egret__gallery_ring_r9` | 1 | 0 | 1 | psdm.1, pending | match | 0 |
-| `egret__gallery_ring_r10` | 1 | 0 | 1 | nsdm.1, pending | match | 0.64 |
+| cell | entries | devices | ports | drc | hvtp.3 | lvs | wiring (fF) |
+|---|---|---|---|---|---|---|---|
+| `egret__gallery_mos` | 16 | 51 | 54 | clean | clean, 22 gates | match | 44.32 |
+| `egret__gallery_bank` | 7 | 79 | 34 | clean | no pfet | match | 25.56 |
+| `egret__gallery_tap` | 8 | 0 | 5 | clean | no pfet | match | 1.41 |
+| `egret__gallery_ring` | 8 | 9 | 14 | clean | clean, 4 gates | match | 16.70 |
+| `egret__gallery_via` | 9 | 3 | 12 | clean | no pfet | match | 3.51 |
+| `egret__gallery_mos_m11` | 1 | 2 | 4 | poly.2, pending | no pfet | match | 0.76 |
+| `egret__gallery_ring_r9` | 1 | 0 | 1 | psdm.1, pending | no pfet | match | 0 |
+| `egret__gallery_ring_r10` | 1 | 0 | 1 | nsdm.1, pending | no pfet | match | 0.64 |
 
 The logic check runs each gallery cell in ngspice at the three corners and passes with every terminal an inout of its Verilog model. It judges no function, because the gallery has none.
 
 ### 8.3 Limits found by the gallery
 
-The first gallery runs found four rule violations in PCells drawn alone. The cells do not show them, because their npc and n-well bands cover two, and they draw no case of the other two. They are corrected in the PCells, and the committed LEF and the cells' GDS (compared shape by shape) are unchanged. The table below lists them.
+The gallery found five rule violations in PCells drawn alone, four of them in signoff's DRC and hvtp.3 in the project's own check (section 3). The cells do not show them, because their npc, n-well and hvtp bands cover three, and they draw no case of the other two. They are corrected in the PCells, and the committed LEF and the cells' GDS (compared shape by shape) are unchanged. The table below lists them.
 
 | PCell | violation | correction |
 |---|---|---|
@@ -170,6 +173,7 @@ The first gallery runs found four rule violations in PCells drawn alone. The cel
 | `nfet`, `pfet_hvt`, `nbank` | li.3 between a gate contact and the source-drain li, at the reach that licon.14 or licon.9 allows | the least reach of section 8.1 is refused below |
 | `ntap` | nwell.1 for a tap shorter than 0.48 um | the well is grown to 0.84 um along the tap too |
 | `via_stack` | m1.4, via.4a and m2.4 for an array taller than wide with `along_x` | such an array keeps its own pad |
+| `pfet_hvt` | hvtp.3, hvtp 0.125 um past the gates' ends against 0.18 um | hvtp reaches 0.18 um past the gates' ends (section 4) |
 
 Entries past a limit stay in the list. Those that the PCell now refuses (M2, P5, R5, R6 and V8, all li.3) are marked `refused`, and the generator fails if a PCell draws one of them. Those that the PCell draws and signoff fails are listed misses, each drawn in a cell of its own and standing in `signoff/pending`. The table below lists them, and the stated range excludes them.
 
