@@ -148,7 +148,7 @@ A reach of 0.355 um meets every w, and the cells use 0.355 um or more.
 
 ### 8.2 Results
 
-The table below gives the sign-off of the gallery with the parameter list as committed beside this section. The drc, lvs and wiring columns come from `signoff run signoff/egret.toml --only lock,drc,lvs,pex` on the change that draws the PCells' hvtp for hvtp.3 (the commit after d1cd403), and the hvtp.3 column from `make hvtp` on the same change. The logic check below was run with `--only lock,drc,lvs,pex,lef,original,abutment,logic,liberty` on branch `work/gallery`, before that change. DRC runs the kit's KLayout deck and Magic's full rules, LVS matches the extracted layout to the schematic written from the list, and pex gives the wiring capacitance. LVS compares the body of every transistor too, and a schematic with one pfet body moved to the well port of another entry fails it.
+The table below gives the sign-off of the gallery with the parameter list as committed beside this section. The drc, lvs and wiring columns come from `signoff run signoff/egret.toml --only lock,drc,lvs,pex` on the change that draws the PCells' hvtp for hvtp.3 (84a9ea8), and the hvtp.3 column from `make hvtp` on the same change. The logic check below was run with `--only lock,drc,lvs,pex,lef,original,abutment,logic,liberty` on branch `work/gallery`, before that change. DRC runs the kit's KLayout deck and Magic's full rules, LVS matches the extracted layout to the schematic written from the list, and pex gives the wiring capacitance. LVS compares the body of every transistor too, and a schematic with one pfet body moved to the well port of another entry fails it.
 
 | cell | entries | devices | ports | drc | hvtp.3 | lvs | wiring (fF) |
 |---|---|---|---|---|---|---|---|
@@ -165,7 +165,7 @@ The logic check runs each gallery cell in ngspice at the three corners and passe
 
 ### 8.3 Limits found by the gallery
 
-The gallery found five rule violations in PCells drawn alone, four of them in signoff's DRC and hvtp.3 in the project's own check (section 3). The cells do not show them, because their npc, n-well and hvtp bands cover three, and they draw no case of the other two. They are corrected in the PCells, and the committed LEF and the cells' GDS (compared shape by shape) are unchanged. The table below lists them.
+PCells drawn alone in the gallery broke five rules: four that signoff's DRC shows, and hvtp.3, which it does not check (section 3). The cells do not show them, because their npc, n-well and hvtp bands cover three, and they draw no case of the other two. They are corrected in the PCells, and the committed LEF and the cells' GDS (compared shape by shape) are unchanged. The table below lists them.
 
 | PCell | violation | correction |
 |---|---|---|
